@@ -6,6 +6,7 @@ CASVET converter on a DC input
 
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/spice/vtv.spice
 .include @ROOT@/spice/casvet_core.spice
 
 * ------------------------------------------------------------------------------

@@ -10,38 +10,38 @@
 * About 22 ohm at 1.1 V input with 1.0 V across gate and source, so the 100 ohm
 * source and the switch settle 9.5 pF to 0.1 LSB within the 9.5 ns of track.
 * The shared-drain side faces the top plate to keep its junction small.
-xsw     out   gate  in    vss  sg13_lv_nmos w=60u  l=0.13u ng=30 as=9.6p ad=9p   ps=41.6u pd=39u
+xsw             out           gate          in            vss           sg13_lv_nmos w=60u l=0.13u ng=30 as=9.6p ad=9p ps=41.6u pd=39u
 
 * ------------------------------------------------------------------------------
 * Boost capacitor
 * ------------------------------------------------------------------------------
 * 0.6 pF against about 60 fF on the gate node keeps 1.0 V across the switch.
-xcboot  ct    cb    cap_cmim w=20u l=20u
+xboost          boost_top     boost_bottom  cap_cmim w=20u l=20u
 
 * ------------------------------------------------------------------------------
 * Hold: recharge and gate off
 * ------------------------------------------------------------------------------
 * Minimum-ratio inverter, its only load is four small gates.
-xinvn   smpb  smp   vss   vss  sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.3p ad=0.3p ps=1.6u pd=1.6u
-xinvp   smpb  smp   vdd   vdd  sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.6p ad=0.6p ps=2.6u pd=2.6u
+xinvert_n       smp_b         smp           vss           vss           sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=1.6u pd=1.6u
+xinvert_p       smp_b         smp           vdd           vdd           sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=2.6u pd=2.6u
 * The capacitor recharges over 90 ns of hold, so 2 um is ample.
-xcb     cb    smpb  vss   vss  sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.6p ad=0.6p ps=2.6u pd=2.6u
-xct     ct    gate  vdd   ct   sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.6p ad=0.6p ps=2.6u pd=2.6u
+xcharge_bottom  boost_bottom  smp_b         vss           vss           sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=2.6u pd=2.6u
+xcharge_top     boost_top     gate          vdd           boost_top     sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=2.6u pd=2.6u
 * 4 um discharges the gate node in about 0.1 ns.  The cascode keeps xoff
 * below vdd while the gate sits at vin + vdd.
-xoffc   off   vdd   gate  vss  sg13_lv_nmos w=4u   l=0.13u ng=2  as=1.2p ad=0.6p ps=5.2u pd=2.6u
-xoff    off   smpb  vss   vss  sg13_lv_nmos w=4u   l=0.13u ng=2  as=1.2p ad=0.6p ps=5.2u pd=2.6u
+xoff_cascode    off           vdd           gate          vss           sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=5.2u pd=2.6u
+xoff            off           smp_b         vss           vss           sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=5.2u pd=2.6u
 
 * ------------------------------------------------------------------------------
 * Track: capacitor across gate and input
 * ------------------------------------------------------------------------------
 * 4 um charges the gate node in about 0.2 ns.
-xon     gate  pg    ct    ct   sg13_lv_pmos w=4u   l=0.13u ng=2  as=1.2p ad=0.6p ps=5.2u pd=2.6u
+xturn_on        gate          on_gate       boost_top     boost_top     sg13_lv_pmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=5.2u pd=2.6u
 * The weak pull-up loses to xen at the start of track, then turns off.
-xpu     pg    gate  ct    ct   sg13_lv_pmos w=0.5u l=0.13u ng=1  as=0.15p ad=0.15p ps=1.1u pd=1.1u
-xen     pg    smp   cb    vss  sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.3p ad=0.3p ps=1.6u pd=1.6u
-xpd     pg    gate  cb    vss  sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.3p ad=0.3p ps=1.6u pd=1.6u
+xpull_up        on_gate       gate          boost_top     boost_top     sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.1u pd=1.1u
+xenable         on_gate       smp           boost_bottom  vss           sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=1.6u pd=1.6u
+xpull_down      on_gate       gate          boost_bottom  vss           sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=1.6u pd=1.6u
 * 4 um lifts the capacitor bottom to the input in about 0.2 ns.
-xin     cb    gate  in    vss  sg13_lv_nmos w=4u   l=0.13u ng=2  as=1.2p ad=0.6p ps=5.2u pd=2.6u
+xinput          boost_bottom  gate          in            vss           sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=5.2u pd=2.6u
 
 .ends bootstrap_switch

@@ -1,5 +1,5 @@
 * ==============================================================================
-* casvet_core.spice     Converter assembly with chopper and drivers
+* casvet_core.spice     Converter assembly with drivers and wire loads
 * ==============================================================================
 
 .subckt casvet_core vinp vinn vref ibias trim2 trim1 trim0
@@ -13,62 +13,75 @@
 * Drivers from the logic
 * ------------------------------------------------------------------------------
 * sampling and comparator clocks
-xdsmp   smp     smp_l     vdda vss sg13g2_buf_4
-xdcmp   cmpclk  cmpclk_l  vdda vss sg13g2_buf_4
+xdrive_sample  smp     smp_l     vdda vss sg13g2_buf_4
+xdrive_compare cmpclk  cmpclk_l  vdda vss sg13g2_buf_4
 
-* chopper and chain phases (the array and the bank take the logic through
-* their own kit-cell drivers)
-xdchop  chop    chop_l    vdda vss sg13g2_buf_2
-xdchopb chopb   chop_l    vdda vss sg13g2_inv_2
-xdpre   pre     pre_l     vdda vss sg13g2_buf_4
-xdstart start   start_l   vdda vss sg13g2_buf_2
+* chop and chain phases (the array and the bank take the logic through their
+* own kit-cell drivers)
+xdrive_chop   chop    chop_l    vdda vss sg13g2_buf_2
+xdrive_pre    pre     pre_l     vdda vss sg13g2_buf_4
+xdrive_start  start   start_l   vdda vss sg13g2_buf_2
 
 * ------------------------------------------------------------------------------
 * Sampling, CDAC and comparator
 * ------------------------------------------------------------------------------
-xsp vinp topp smp vdda vss bootstrap_switch
-xsn vinn topn smp vdda vss bootstrap_switch
+xsample_p vinp topp smp vdda vss bootstrap_switch
+xsample_n vinn topn smp vdda vss bootstrap_switch
 
 xdacp topp dap6_l dap5_l dap4_l dap3_l dap2_l dap1_l dap0_l dbp6_l dbp5_l dbp4_l dbp3_l dbp2_l dbp1_l dbp0_l drp_l vref vdda vss cdac
 xdacn topn dan6_l dan5_l dan4_l dan3_l dan2_l dan1_l dan0_l dbn6_l dbn5_l dbn4_l dbn3_l dbn2_l dbn1_l dbn0_l drn_l vref vdda vss cdac
 
-xcmp topp topn cmpclk cmpp cmpn vdda vss strongarm
-xcmpo cmp_o  cmpp vdda vss sg13g2_buf_1
+xcompare topp topn cmpclk compare_p compare_n vdda vss strongarm
+xcompare_out   cmp_o        compare_p vdda vss sg13g2_buf_1
 * matches the load on the other output
-xcmpd cmpn_d cmpn vdda vss sg13g2_buf_1
-
-* ------------------------------------------------------------------------------
-* Input chopper of stage A
-* ------------------------------------------------------------------------------
-* 20 um / 0.13 um gates pass the 360 uA ramp with about 40 mV of drop,
-* common to both sides, so only their mismatch remains, and it is chopped
-xchpsn topp chopb ina vss sg13_lv_nmos w=20u l=0.13u ng=8 as=3.4p ad=3.4p ps=28u pd=28u
-xchpsp topp chop  ina vdda sg13_lv_pmos w=20u l=0.13u ng=8 as=3.4p ad=3.4p ps=28u pd=28u
-xchnsn topn chopb inb vss sg13_lv_nmos w=20u l=0.13u ng=8 as=3.4p ad=3.4p ps=28u pd=28u
-xchnsp topn chop  inb vdda sg13_lv_pmos w=20u l=0.13u ng=8 as=3.4p ad=3.4p ps=28u pd=28u
-xchpxn topp chop  inb vss sg13_lv_nmos w=20u l=0.13u ng=8 as=3.4p ad=3.4p ps=28u pd=28u
-xchpxp topp chopb inb vdda sg13_lv_pmos w=20u l=0.13u ng=8 as=3.4p ad=3.4p ps=28u pd=28u
-xchnxn topn chop  ina vss sg13_lv_nmos w=20u l=0.13u ng=8 as=3.4p ad=3.4p ps=28u pd=28u
-xchnxp topn chopb ina vdda sg13_lv_pmos w=20u l=0.13u ng=8 as=3.4p ad=3.4p ps=28u pd=28u
+xcompare_dummy compare_dummy compare_n vdda vss sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
 * Residue chain
 * ------------------------------------------------------------------------------
 xbias ibias vbn vbc vbp vbpc vdda vss vtv_bias
 
-xsta ina  inb  abp abn pre start doneab trim2 trim1 trim0 vbn vbc vbp vbpc vdda vss vtv trip=0.417
-xstb abp  abn  bcp bcn pre doneab donebc trim2 trim1 trim0 vbn vbc vbp vbpc vdda vss vtv trip=0.82
-xstc bcp  bcn  outp outn pre donebc donec trim2 trim1 trim0 vbn vbc vbp vbpc vdda vss vtv trip=0.82
+* Stage A senses the top plates directly and chops inside itself. Stages B and
+* C are not chopped.
+xsta topp topn abp  abn  pre start  doneab chop trim2 trim1 trim0 vbn vbc vbp vbpc vdda vss vtv trip=0.417
+xstb abp  abn  bcp  bcn  pre doneab donebc vss  trim2 trim1 trim0 vbn vbc vbp vbpc vdda vss vtv trip=0.82
+xstc bcp  bcn  outp outn pre donebc donec  vss  trim2 trim1 trim0 vbn vbc vbp vbpc vdda vss vtv trip=0.82
 
 xdone done_o donec vdda vss sg13g2_buf_1
 
-* inter-stage nodes, one instance a side so that each mismatches alone
-xcabp abp vss cap_cmim w=73.5u l=73.5u
-xcabn abn vss cap_cmim w=73.5u l=73.5u
-xcbcp bcp vss cap_cmim w=68.7u l=68.7u
-xcbcn bcn vss cap_cmim w=68.7u l=68.7u
-xcgp  outp vss cap_cmim w=26.5u l=26.5u
-xcgn  outn vss cap_cmim w=26.5u l=26.5u
+* Inter-stage nodes, one instance a side so that each mismatches alone. The
+* nodes are 3 % (A out) and 2.6 % (B out) above the plan's ratio of 1.143,
+* because stages B and C ramp near vdd, where their cascodes and detectors give
+* them 3 % to 5 % less gain than stage A at the same ratio (chain run at tt).
+xstage_ab_p  abp  vss cap_cmim w=75.17u l=75.17u
+xstage_ab_n  abn  vss cap_cmim w=75.17u l=75.17u
+xstage_bc_p  bcp  vss cap_cmim w=70.05u l=70.05u
+xstage_bc_n  bcn  vss cap_cmim w=70.05u l=70.05u
+xstage_out_p outp vss cap_cmim w=26.5u l=26.5u
+xstage_out_n outn vss cap_cmim w=26.5u l=26.5u
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+* Estimated at 0.15 fF/um for Metal2 to Metal4 at minimum width, with the
+* route length beside each.
+* top plates to the comparator, stage A and the bank, 100 um
+cwire_top_p    topp  vss  15f
+cwire_top_n    topn  vss  15f
+* stage A to stage B, 150 um
+cwire_ab_p     abp   vss  22f
+cwire_ab_n     abn   vss  22f
+* stage B to stage C, 150 um
+cwire_bc_p     bcp   vss  22f
+cwire_bc_n     bcn   vss  22f
+* stage C to the bank, 100 um
+cwire_out_p    outp  vss  15f
+cwire_out_n    outn  vss  15f
+* bias lines along the three stages, 400 um each
+cwire_vbn      vbn   vss  60f
+cwire_vbc      vbc   vss  60f
+cwire_vbp      vbp   vss  60f
+cwire_vbpc     vbpc  vss  60f
 
 * ------------------------------------------------------------------------------
 * Residue bank

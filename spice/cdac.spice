@@ -26,8 +26,8 @@ xca0    top   ba0    cap_cmim w=4.9u    l=4.9u
 xcb0    top   bb0    cap_cmim w=4.9u    l=4.9u
 xcr     top   br     cap_cmim w=4.9u    l=4.9u
 
-* Top-plate routing on TopMetal1 across the array, estimated at 40 fF.
-xwire   top   vss    cap_cmim w=5.1u    l=5.1u
+* top-plate routing on TopMetal1 across the array, 270 um
+cwire   top   vss    40f
 
 * ------------------------------------------------------------------------------
 * Bottom-plate drivers

@@ -1,0 +1,115 @@
+* ==============================================================================
+* vtv_core.spice        Matched current legs of one V-T-V stage
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Cascode gate driver
+* ------------------------------------------------------------------------------
+* NOR2 that swings a cascode gate between vss and vbc. The PMOS stack runs from
+* vbc, so the gate reaches exactly the bias line when the leg is on.
+.subckt vtv_gate_nor out a b vbc vss
+xpull_a   mid  a   vbc  vbc  sg13_lv_pmos w=4u   l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u
+xpull_b   out  b   mid  vbc  sg13_lv_pmos w=4u   l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u
+xdown_a   out  a   vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdown_b   out  b   vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends vtv_gate_nor
+
+* ------------------------------------------------------------------------------
+* Stage core
+* ------------------------------------------------------------------------------
+.subckt vtv_core inp inn outp outn dac_on_p dac_on_n out_on_p out_on_n out_enable
++ precharge_b chop trim2 trim1 trim0 vbn vbc vdd vss
+
+* ---- control inverters -------------------------------------------------------
+xinv_dac_p_n  dac_off_p  dac_on_p   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinv_dac_p_p  dac_off_p  dac_on_p   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv_dac_n_n  dac_off_n  dac_on_n   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinv_dac_n_p  dac_off_n  dac_on_n   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv_chop_n   chop_b     chop       vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinv_chop_p   chop_b     chop       vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv_idle_n   idle       out_enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinv_idle_p   idle       out_enable vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---- I_DAC, 440 uA per side ----------------------------------------------------
+* Each leg has a cascode to either input and is steered by chop and gated by
+* dac_on through the cascode gates alone, so no switch sits between an input
+* and its current source. The gates swing only to vbc, and their small area
+* keeps the charge drawn from vbc near 0.1 pC a turn-on.
+* 224 fingers of 1 um give about 440 uA at tt and hold the leg near 0.4 %
+* sigma at gm/Id near 15.
+xdac_mirror_p      dac_mirror_p vbn          vss          vss sg13_lv_nmos w=224u l=1u   ng=224 as=43p  ad=43p  ps=314u  pd=314u
+xdac_mirror_n      dac_mirror_n vbn          vss          vss sg13_lv_nmos w=224u l=1u   ng=224 as=43p  ad=43p  ps=314u  pd=314u
+* 24u/0.3u leaves 0.24 V across the mirror at tt and 0.31 V at slow
+xdac_cascode_pp    inp          dac_gate_pp  dac_mirror_p vss sg13_lv_nmos w=24u  l=0.3u ng=4   as=4.56p ad=4.56p ps=27u pd=27u
+xdac_cascode_pn    inn          dac_gate_pn  dac_mirror_p vss sg13_lv_nmos w=24u  l=0.3u ng=4   as=4.56p ad=4.56p ps=27u pd=27u
+xdac_cascode_nn    inn          dac_gate_nn  dac_mirror_n vss sg13_lv_nmos w=24u  l=0.3u ng=4   as=4.56p ad=4.56p ps=27u pd=27u
+xdac_cascode_np    inp          dac_gate_np  dac_mirror_n vss sg13_lv_nmos w=24u  l=0.3u ng=4   as=4.56p ad=4.56p ps=27u pd=27u
+
+xgate_pp  dac_gate_pp  dac_off_p chop   vbc vss vtv_gate_nor
+xgate_pn  dac_gate_pn  dac_off_p chop_b vbc vss vtv_gate_nor
+xgate_nn  dac_gate_nn  dac_off_n chop   vbc vss vtv_gate_nor
+xgate_np  dac_gate_np  dac_off_n chop_b vbc vss vtv_gate_nor
+
+* ---- I_OUT, 1.75*I_DAC*(0.93 + 0.02*code) per side -----------------------------
+* Mirrors are 1 um fingers of the bias replica: I_DAC 224, I_OUT base 326 and
+* trim legs of 7, 14 and 28, so one code step is 2.0 % of the mid-code current.
+* The finger ratio at mid code, 1.565, is 11 % under 1.75, because the I_OUT
+* mirrors sit at a larger drain voltage and the steered pulses deliver more
+* charge than the DC current, together about 12 % at tt.
+* The leg runs from start to freeze and is steered either to its output or to
+* vdd, so its internal nodes do not move when the output pulse starts or ends.
+xout_mirror_p      out_mirror_p vbn          vss          vss sg13_lv_nmos w=326u l=1u   ng=326 as=62p  ad=62p  ps=456u  pd=456u
+xout_cascode_p     out_steer_p  vbc          out_mirror_p vss sg13_lv_nmos w=65u  l=0.5u ng=6   as=12p  ad=12p  ps=67.4u pd=67.4u
+xout_mirror_n      out_mirror_n vbn          vss          vss sg13_lv_nmos w=326u l=1u   ng=326 as=62p  ad=62p  ps=456u  pd=456u
+xout_cascode_n     out_steer_n  vbc          out_mirror_n vss sg13_lv_nmos w=65u  l=0.5u ng=6   as=12p  ad=12p  ps=67.4u pd=67.4u
+
+* trim legs, side p
+xtrim0_mirror_p    trim0_mirror_p  vbn   vss             vss sg13_lv_nmos w=7u   l=1u    ng=7  as=1.33p ad=1.33p ps=9.8u  pd=9.8u
+xtrim0_cascode_p   trim0_drain_p   vbc   trim0_mirror_p  vss sg13_lv_nmos w=1.4u l=0.5u  ng=1  as=0.48p ad=0.48p ps=3.5u  pd=3.5u
+xtrim0_switch_p    out_steer_p     trim0 trim0_drain_p   vss sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtrim1_mirror_p    trim1_mirror_p  vbn   vss             vss sg13_lv_nmos w=14u  l=1u    ng=14 as=2.66p ad=2.66p ps=19.6u pd=19.6u
+xtrim1_cascode_p   trim1_drain_p   vbc   trim1_mirror_p  vss sg13_lv_nmos w=2.8u l=0.5u  ng=1  as=0.95p ad=0.95p ps=6.3u  pd=6.3u
+xtrim1_switch_p    out_steer_p     trim1 trim1_drain_p   vss sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtrim2_mirror_p    trim2_mirror_p  vbn   vss             vss sg13_lv_nmos w=28u  l=1u    ng=28 as=5.32p ad=5.32p ps=39.2u pd=39.2u
+xtrim2_cascode_p   trim2_drain_p   vbc   trim2_mirror_p  vss sg13_lv_nmos w=5.6u l=0.5u  ng=1  as=1.9p  ad=1.9p  ps=12u   pd=12u
+xtrim2_switch_p    out_steer_p     trim2 trim2_drain_p   vss sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* trim legs, side n
+xtrim0_mirror_n    trim0_mirror_n  vbn   vss             vss sg13_lv_nmos w=7u   l=1u    ng=7  as=1.33p ad=1.33p ps=9.8u  pd=9.8u
+xtrim0_cascode_n   trim0_drain_n   vbc   trim0_mirror_n  vss sg13_lv_nmos w=1.4u l=0.5u  ng=1  as=0.48p ad=0.48p ps=3.5u  pd=3.5u
+xtrim0_switch_n    out_steer_n     trim0 trim0_drain_n   vss sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtrim1_mirror_n    trim1_mirror_n  vbn   vss             vss sg13_lv_nmos w=14u  l=1u    ng=14 as=2.66p ad=2.66p ps=19.6u pd=19.6u
+xtrim1_cascode_n   trim1_drain_n   vbc   trim1_mirror_n  vss sg13_lv_nmos w=2.8u l=0.5u  ng=1  as=0.95p ad=0.95p ps=6.3u  pd=6.3u
+xtrim1_switch_n    out_steer_n     trim1 trim1_drain_n   vss sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtrim2_mirror_n    trim2_mirror_n  vbn   vss             vss sg13_lv_nmos w=28u  l=1u    ng=28 as=5.32p ad=5.32p ps=39.2u pd=39.2u
+xtrim2_cascode_n   trim2_drain_n   vbc   trim2_mirror_n  vss sg13_lv_nmos w=5.6u l=0.5u  ng=1  as=1.9p  ad=1.9p  ps=12u   pd=12u
+xtrim2_switch_n    out_steer_n     trim2 trim2_drain_n   vss sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ---- steering ------------------------------------------------------------------
+* Output and dump switches are equal, so the steering node sits one Vgs below
+* vdd either way. The dump gate is low while the leg is idle.
+xout_switch_p      outp         out_on_p     out_steer_p  vss sg13_lv_nmos w=24u  l=0.13u ng=4   as=4.56p ad=4.56p ps=27u pd=27u
+xdump_switch_p     vdd          dump_p       out_steer_p  vss sg13_lv_nmos w=24u  l=0.13u ng=4   as=4.56p ad=4.56p ps=27u pd=27u
+xout_switch_n      outn         out_on_n     out_steer_n  vss sg13_lv_nmos w=24u  l=0.13u ng=4   as=4.56p ad=4.56p ps=27u pd=27u
+xdump_switch_n     vdd          dump_n       out_steer_n  vss sg13_lv_nmos w=24u  l=0.13u ng=4   as=4.56p ad=4.56p ps=27u pd=27u
+
+* dump gates, NOR of out_on and idle
+xdump_pull_a_p     dump_mid_p   idle         vdd          vdd sg13_lv_pmos w=4u   l=0.13u ng=2   as=0.76p ad=0.76p ps=5.52u pd=5.52u
+xdump_pull_b_p     dump_p       out_on_p     dump_mid_p   vdd sg13_lv_pmos w=4u   l=0.13u ng=2   as=0.76p ad=0.76p ps=5.52u pd=5.52u
+xdump_down_a_p     dump_p       idle         vss          vss sg13_lv_nmos w=1u   l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdump_down_b_p     dump_p       out_on_p     vss          vss sg13_lv_nmos w=1u   l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdump_pull_a_n     dump_mid_n   idle         vdd          vdd sg13_lv_pmos w=4u   l=0.13u ng=2   as=0.76p ad=0.76p ps=5.52u pd=5.52u
+xdump_pull_b_n     dump_n       out_on_n     dump_mid_n   vdd sg13_lv_pmos w=4u   l=0.13u ng=2   as=0.76p ad=0.76p ps=5.52u pd=5.52u
+xdump_down_a_n     dump_n       idle         vss          vss sg13_lv_nmos w=1u   l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdump_down_b_n     dump_n       out_on_n     vss          vss sg13_lv_nmos w=1u   l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---- precharge -----------------------------------------------------------------
+* 40u/0.13u settles a 0.4 V drop on 8.34 pF within the 5 ns of pre
+xprecharge_p       outp         precharge_b  vdd          vdd sg13_lv_pmos w=40u  l=0.13u ng=8   as=7.6p  ad=7.6p  ps=43u   pd=43u
+xprecharge_n       outn         precharge_b  vdd          vdd sg13_lv_pmos w=40u  l=0.13u ng=8   as=7.6p  ad=7.6p  ps=43u   pd=43u
+
+* ---- local decoupling ----------------------------------------------------------
+xdecouple_vbn      vbn          vss          cap_cmim     w=50u l=50u
+xdecouple_vbc      vbc          vss          cap_cmim     w=50u l=50u
+
+.ends vtv_core

@@ -1,0 +1,103 @@
+* ==============================================================================
+* vtv_timing.spice      Detectors, trip latches and gates of one V-T-V stage
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Level detector
+* ------------------------------------------------------------------------------
+* A current-starved inverter is auto-zeroed while pre is high, with the coupling
+* plate on vss and the step line on vdd. Once armed, the plate follows one of
+* the two inputs, chosen by chop, and the step line falls, so the inverter
+* trips when that input falls to vdd*Cstep/Ccouple, whatever the inverter
+* threshold is at that corner. The plate switches carry no current.
+.subckt vtv_detector straight cross tripped enable pre pre_b select select_b cross_on cross_on_b
++ arm_b step vbn vbp vbpc vdd vss side=3.3u
+
+* plate switches and reset
+* The PMOS is wide because at 1.08 V and -40 C neither device is far above
+* threshold with a 0.6 V plate, and a lagging plate trips the detector early.
+xplate_n      plate select     straight vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xplate_p      plate select_b   straight vdd sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcross_n      plate cross_on   cross    vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcross_p      plate cross_on_b cross    vdd sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xplate_reset  plate arm_b      vss      vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p  ad=0.1p  ps=1.27u pd=1.27u
+
+* coupling and step capacitors, 24.6 fF and the trip fraction of it
+xcouple       gate  plate  cap_cmim w=4u     l=4u
+xstep         gate  step   cap_cmim w={side} l={side}
+
+* auto-zero switch
+xzero_n       gate  pre    out  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.27u pd=1.27u
+xzero_p       gate  pre_b  out  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.27u pd=1.27u
+
+* inverter starved to 25 uA, disabled once its latch is set
+xhead         head   vbp    vdd    vdd sg13_lv_pmos w=20u  l=1u    ng=4  as=3.8p  ad=3.8p  ps=22u   pd=22u
+xhead_cascode head_c vbpc   head   vdd sg13_lv_pmos w=20u  l=0.5u  ng=4  as=3.8p  ad=3.8p  ps=22u   pd=22u
+xinv_p        out    gate   head_c vdd sg13_lv_pmos w=1u   l=0.25u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv_n        out    gate   foot   vss sg13_lv_nmos w=0.5u l=0.25u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xfoot         foot   vbn    foot_e vss sg13_lv_nmos w=14u  l=1u    ng=14 as=2.66p ad=2.66p ps=19.6u pd=19.6u
+xfoot_enable  foot_e enable vss    vss sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+xbuffer       tripped out vdd vss sg13g2_buf_1
+.ends vtv_detector
+
+* ------------------------------------------------------------------------------
+* Stage timing
+* ------------------------------------------------------------------------------
+* trip: V2T detector level as a fraction of vdd (stage A 0.417, B and C 0.82)
+.subckt vtv_timing inp inn pre start done chop dac_on_p dac_on_n out_on_p out_on_n
++ out_enable precharge_b vbn vbp vbpc vdd vss trip=0.82
+
+* ---- phase chain -------------------------------------------------------------
+* The auto-zero opens on pre, the plates follow three gates later and the step
+* lines fall a delay cell after that, once the plates have settled. The latches
+* stay reset until the step, so no detector can set its latch while it is armed.
+xchain_pre    precharge_b  pre          vdd vss sg13g2_inv_4
+xchain_delay  pre_delayed  precharge_b  vdd vss sg13g2_inv_1
+xchain_arm    arm          pre_delayed  vdd vss sg13g2_inv_1
+xchain_arm_b  arm_b        arm          vdd vss sg13g2_inv_1
+xchain_step   step         arm_b        vdd vss sg13g2_dlygate4sd3_1
+
+* ---- plate selection by chop ---------------------------------------------------
+xchop_b       chop_b       chop             vdd vss sg13g2_inv_1
+xselect       select       arm_b  chop      vdd vss sg13g2_nor2_1
+xselect_b     select_b     select           vdd vss sg13g2_inv_1
+xcross        cross_on     arm_b  chop_b    vdd vss sg13g2_nor2_1
+xcross_b      cross_on_b   cross_on         vdd vss sg13g2_inv_1
+
+* ---- V2T detectors -------------------------------------------------------------
+xdetect_p  inp inn tripped_p enable_p pre precharge_b select select_b cross_on cross_on_b
++          arm_b step vbn vbp vbpc vdd vss vtv_detector side={4u*sqrt(trip)}
+xdetect_n  inn inp tripped_n enable_n pre precharge_b select select_b cross_on cross_on_b
++          arm_b step vbn vbp vbpc vdd vss vtv_detector side={4u*sqrt(trip)}
+
+* ---- trip latches --------------------------------------------------------------
+xlatch_set_p   latched_p   step      hold_p    vdd vss sg13g2_nor2_1
+xlatch_hold_p  hold_p      tripped_p latched_p vdd vss sg13g2_nor2_1
+xlatch_inv_p   enable_p    latched_p vdd vss sg13g2_inv_1
+xlatch_set_n   latched_n   step      hold_n    vdd vss sg13g2_nor2_1
+xlatch_hold_n  hold_n      tripped_n latched_n vdd vss sg13g2_nor2_1
+xlatch_inv_n   enable_n    latched_n vdd vss sg13g2_inv_1
+
+* ---- freeze --------------------------------------------------------------------
+* Freeze follows the later trip by about 0.3 ns at tt. The common window gives
+* the later side's I_OUT pulse a full width, so the output stays linear at small
+* inputs, and it is short because stage C's output has only about 1.2 pF of
+* common-mode capacitance: each 0.1 ns of window drops it by about 55 mV.
+xfreeze_nand   both_b      latched_p latched_n vdd vss sg13g2_nand2_1
+xfreeze_both   both        both_b    vdd vss sg13g2_inv_1
+* long channels make the window, 0.5u/1.2u and 1u/1.2u
+xfreeze_slow_n freeze_b    both      vss vss sg13_lv_nmos w=0.5u l=1.2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xfreeze_slow_p freeze_b    both      vdd vdd sg13_lv_pmos w=1u   l=1.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfreeze        freeze      freeze_b  vdd vss sg13g2_inv_2
+xdone          done        freeze_b  vdd vss sg13g2_inv_2
+
+* ---- switch gates --------------------------------------------------------------
+xstart_b       start_b     start               vdd vss sg13g2_inv_1
+xdac_gate_p    dac_on_p    start_b  latched_p  vdd vss sg13g2_nor2_1
+xdac_gate_n    dac_on_n    start_b  latched_n  vdd vss sg13g2_nor2_1
+xout_gate_p    out_on_p    enable_p freeze     vdd vss sg13g2_nor2_2
+xout_gate_n    out_on_n    enable_n freeze     vdd vss sg13g2_nor2_2
+xout_enable    out_enable  start_b  freeze     vdd vss sg13g2_nor2_1
+
+.ends vtv_timing
