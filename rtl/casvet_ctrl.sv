@@ -92,7 +92,6 @@ module casvet_ctrl (
       share2b <= 1'b0;
       chop    <= 1'b0;
       pre     <= 1'b0;
-      start   <= 1'b0;
       dout    <= 8'h00;
       dvalid  <= 1'b0;
     end else begin
@@ -114,9 +113,6 @@ module casvet_ctrl (
         chop <= ~chop;
         dout <= decision;
       end
-
-      if (cycle_next == CHAIN_START)  start <= 1'b1;
-      else if (cycle_next == RELEASE) start <= 1'b0;
     end
   end
 
@@ -131,6 +127,7 @@ module casvet_ctrl (
       write2a    <= 1'b0;
       write2b    <= 1'b0;
       late       <= 1'b0;
+      start      <= 1'b0;
       cmp_enable <= 1'b0;
       smp_cut    <= 1'b0;
       decision   <= 8'h00;
@@ -151,6 +148,13 @@ module casvet_ctrl (
 
       if (cycle >= FIRST_CMP && cycle <= LAST_CMP)
         decision[LAST_CMP - cycle] <= cmp;
+
+      // Stage A starts half a cycle after pre ends, so its detectors are armed
+      // before I_DAC flows. Start falls half a cycle before the next pre,
+      // because pre clears the trip latches and a high start would then turn
+      // I_DAC on during the precharge.
+      if (cycle == CHAIN_START)   start <= 1'b1;
+      else if (cycle == LAST_CMP) start <= 1'b0;
     end
   end
 
