@@ -25,43 +25,89 @@ RESET = 1.1e-6
 CYCLES = 20
 SETTLE = 4
 MEASURED = 64
-INPUT = 0.305
-IDEAL_CODE = 128 + INPUT / measure.LSB
+INPUT = 0.307
+IDEAL_CODE = 127.5 + INPUT / measure.LSB
 
 # instants within a conversion, from the rising edge of smp (cycle 0)
 BEFORE_SHARE = 2.0 * PERIOD - 0.3e-9
 AFTER_SHARE = 3.0 * PERIOD - 0.3e-9
-RESIDUE = 12.0 * PERIOD - 0.3e-9
-WRITTEN = CYCLES * PERIOD + 1.5 * PERIOD - 0.3e-9
+DURING_SHARE = 2.5 * PERIOD
+
+# instants against the edges they follow or precede
+AFTER_DONE = 0.2e-9
+BEFORE_WRITE_END = 0.2e-9
+
+# windows in cycles from the rising edge of smp, and the least arming time
+RELEASE_WINDOW = (9, 14)
+NEXT_SHARE_WINDOW = (20, 23)
+CHAIN_END = 22
+ARMING = 1e-9
+
+# ------------------------------------------------------------------------------
+# Saved nodes
+# ------------------------------------------------------------------------------
+LOGIC_NODES = ["v(smp_l)", "v(chop_l)", "v(drp_l)", "v(drn_l)", "v(share1_l)", "v(share2a_l)",
+               "v(share2b_l)", "v(write1_l)", "v(pre_l)", "v(start_l)",
+               "v(xcore.doneab)", "v(xcore.donebc)", "v(xcore.donec)"]
+DONE_NODES = ("v(xcore.doneab)", "v(xcore.donebc)", "v(xcore.donec)")
+ANALOG_NODES = ["v(xcore.topp)", "v(xcore.topn)", "v(xcore.abp)", "v(xcore.abn)",
+                "v(xcore.bcp)", "v(xcore.bcn)", "v(xcore.outp)", "v(xcore.outn)",
+                "v(xcore.xbank.c1x)", "v(xcore.xbank.c1y)", "v(xcore.xbank.c2ax)",
+                "v(xcore.xbank.c2ay)", "v(xcore.xbank.c2bx)", "v(xcore.xbank.c2by)",
+                "v(xcore.xstc.xcore.out_mirror_p)", "v(xcore.xstc.xcore.out_mirror_n)"]
+NODES = LOGIC_NODES + ANALOG_NODES
+
+
+# ------------------------------------------------------------------------------
+# Phase order
+# ------------------------------------------------------------------------------
+def crossings(table, vdd):
+    """Rising and falling mid-supply crossings of every logic node."""
+    time = table["time"]
+    return {name: (measure.rising_edges(time, table[name], vdd / 2),
+                   measure.falling_edges(time, table[name], vdd / 2))
+            for name in LOGIC_NODES}
+
+
+def phase_edges(edges, begin):
+    """Bank, residue and chain edges of the conversion whose sampling starts at begin; None if absent."""
+    def find(name, window, rising):
+        rises, falls = edges[name]
+        first, last = (begin + cycle * PERIOD for cycle in window)
+        return measure.first_within(rises if rising else falls, first, last)
+
+    residue = [find(name, RELEASE_WINDOW, False) for name in ("v(drp_l)", "v(drn_l)")]
+    return {
+        "residue": min((value for value in residue if value is not None), default=None),
+        "release": find("v(share1_l)", RELEASE_WINDOW, False),
+        "write_on": find("v(write1_l)", RELEASE_WINDOW, True),
+        "pre_end": find("v(pre_l)", RELEASE_WINDOW, False),
+        "start": find("v(start_l)", RELEASE_WINDOW, True),
+        "write_end": find("v(write1_l)", NEXT_SHARE_WINDOW, False),
+        "share": find("v(share1_l)", NEXT_SHARE_WINDOW, True),
+    }
+
+
+def in_order(phases):
+    if None in phases.values():
+        return False
+    return (phases["residue"] < phases["release"] < phases["write_on"]
+            and phases["release"] < phases["start"]
+            and phases["pre_end"] + ARMING <= phases["start"]
+            and phases["write_end"] < phases["share"])
 
 
 def order_violations(table, starts, vdd):
     """Conversions whose bank, residue and chain phases are out of order.
 
-    The residue unit must switch before the bank is released, the bank must
-    be released before it is written and before stage A starts, and the write
-    must end before the next share.
+    The residue unit must switch before the bank is released, and the bank must
+    be released before it is written and before stage A starts. Stage A must
+    start at least ARMING after pre ends, so its detectors are armed before
+    I_DAC flows, and the write must end before the next share. A missing edge
+    counts as a violation.
     """
-    time = table["time"]
-    half = vdd / 2
-
-    def edge(name, first, last, rising):
-        return measure.first_edge(time, table[name], half, first, last, rising)
-
-    violations = 0
-    for start in starts:
-        window = [start + cycle * PERIOD for cycle in (9, 13, 20, 23)]
-        residue = [edge(name, window[0], window[1], False) for name in ("v(drp_l)", "v(drn_l)")]
-        residue = min((value for value in residue if value is not None), default=None)
-        release = edge("v(share1_l)", window[0], window[1], False)
-        write_on = edge("v(write1_l)", window[0], window[1], True)
-        chain = edge("v(start_l)", window[0], window[1], True)
-        write_off = edge("v(write1_l)", window[2], window[3], False)
-        share_on = edge("v(share1_l)", window[2], window[3], True)
-        edges = (residue, release, write_on, chain, write_off, share_on)
-        if None in edges or not (residue < release < write_on < chain and write_off < share_on):
-            violations += 1
-    return violations
+    edges = crossings(table, vdd)
+    return sum(not in_order(phase_edges(edges, begin)) for begin in starts)
 
 
 def check_cosimulation(log):
@@ -124,6 +170,29 @@ def write_deck(workdir, header, netlist, image, code, vdd):
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
+def chain_instants(edges, begins):
+    """Stage A's start, each stage's done and the end of the write in every conversion."""
+    names = ("start", "done_a", "done_b", "done_c", "write_end")
+    instants = {name: [] for name in names}
+    for number, begin in enumerate(begins):
+        phases = phase_edges(edges, begin)
+        if phases["start"] is None:
+            raise MeasurementError(f"stage A did not start in measured conversion {number}")
+        if phases["write_end"] is None:
+            raise MeasurementError(f"the write did not end in measured conversion {number}")
+        found = [phases["start"]]
+        for stage, node in zip("ABC", DONE_NODES):
+            done = measure.first_within(edges[node][0], found[-1], begin + CHAIN_END * PERIOD)
+            if done is None:
+                raise MeasurementError(f"stage {stage} did not freeze before the share "
+                                       f"in measured conversion {number}")
+            found.append(done)
+        found.append(phases["write_end"])
+        for name, value in zip(names, found):
+            instants[name].append(value)
+    return {name: np.array(values) for name, values in instants.items()}
+
+
 def figures(workdir, log, vdd, vref):
     conversions = measure.read_code_log(workdir / "ctrl_cosim.log")
     if len(conversions) < SETTLE + MEASURED:
@@ -133,27 +202,56 @@ def figures(workdir, log, vdd, vref):
     mean_code, error = measure.code_error(codes, IDEAL_CODE)
     late = sum(flag for _, _, flag in measured)
 
-    names = ["v(xcore.topp)", "v(xcore.topn)", "v(xcore.outp)", "v(xcore.outn)",
-             "v(xcore.smp)", "v(xcore.chop)", "v(drp_l)", "v(drn_l)", "v(share1_l)",
-             "v(write1_l)", "v(start_l)"]
-    table = measure.read_table(workdir / "nodes.txt", names)
+    table = measure.read_table(workdir / "nodes.txt", NODES)
     time = table["time"]
-    top = table["v(xcore.topp)"] - table["v(xcore.topn)"]
-    out = table["v(xcore.outp)"] - table["v(xcore.outn)"]
-
-    starts = measure.rising_edges(time, table["v(xcore.smp)"], vdd / 2)
+    edges = crossings(table, vdd)
+    starts = edges["v(smp_l)"][0]
     if len(starts) < SETTLE + MEASURED + 1:
         raise MeasurementError(f"{len(starts)} sampling phases found, {SETTLE + MEASURED + 1} needed")
-    measured_starts = starts[SETTLE:SETTLE + MEASURED]
-    starts = starts[SETTLE - 2:SETTLE + MEASURED]
+    begins = starts[SETTLE:SETTLE + MEASURED]
+    chain = chain_instants(edges, begins)
 
-    step = measure.sample(time, top, starts + AFTER_SHARE) - measure.sample(time, top, starts + BEFORE_SHARE)
-    residue = measure.sample(time, top, starts + RESIDUE)
-    chop = np.where(measure.sample(time, table["v(xcore.chop)"], starts + RESIDUE) > vdd / 2, -1.0, 1.0)
-    written = chop * measure.sample(time, out, starts + WRITTEN)
+    def at(name, instants):
+        return measure.sample(time, table[name], instants)
 
-    first, second = measure.share_taps(step, residue)
-    gain = measure.chain_gain(written[2:], residue[2:])
+    def difference(name, instants):
+        return at(f"v(xcore.{name}p)", instants) - at(f"v(xcore.{name}n)", instants)
+
+    def plates(name, instants):
+        return at(f"v(xcore.xbank.{name}x)", instants) - at(f"v(xcore.xbank.{name}y)", instants)
+
+    # stage gains in place
+    chop = measure.chop_signs(at("v(chop_l)", chain["start"]), vdd)
+    residue = difference("top", chain["start"])
+    stage_a = chop * difference("ab", chain["done_a"] + AFTER_DONE)
+    gain_a = measure.stage_gain(stage_a, residue, chop, "stage A gain fit")
+    gain_b = measure.stage_gain(difference("bc", chain["done_b"] + AFTER_DONE),
+                                difference("ab", chain["done_a"]), chop, "stage B gain fit")
+    gain_c = measure.stage_gain(difference("out", chain["done_c"] + AFTER_DONE),
+                                difference("bc", chain["done_b"]), chop, "stage C gain fit")
+
+    # G1 and the share taps
+    written = plates("c1", chain["write_end"] - BEFORE_WRITE_END)
+    g1 = measure.residue_gain(written, residue, chop)
+
+    before = begins + BEFORE_SHARE
+    step = difference("top", begins + AFTER_SHARE) - difference("top", before)
+    half_a = at("v(share2a_l)", begins + DURING_SHARE) > vdd / 2
+    half_b = at("v(share2b_l)", begins + DURING_SHARE) > vdd / 2
+    if np.any(half_a == half_b):
+        raise MeasurementError("a share connected both C2 halves or neither")
+    second_plate = np.where(half_a, plates("c2a", before), plates("c2b", before))
+    k1, k2 = measure.share_taps(step, plates("c1", before), second_plate)
+
+    # stage C common mode and headroom
+    def common(instants):
+        return (at("v(xcore.outp)", instants) + at("v(xcore.outn)", instants)) / 2
+
+    fall = measure.largest_fall(common(chain["done_b"]), common(chain["done_c"]))
+    headroom = measure.smallest_headroom(
+        (at("v(xcore.outp)", chain["done_c"]), at("v(xcore.outn)", chain["done_c"])),
+        (at("v(xcore.xstc.xcore.out_mirror_p)", chain["done_c"]),
+         at("v(xcore.xstc.xcore.out_mirror_n)", chain["done_c"])))
 
     charge_vdda = measure.meas_value(log, "q_vdda")
     charge_vref = measure.meas_value(log, "q_vref")
@@ -163,13 +261,19 @@ def figures(workdir, log, vdd, vref):
     return {
         "code_error_lsb": error,
         "mean_code": mean_code,
-        "ef_product": measure.ef_product(first, second),
-        "ef_first_tap_half": first / 2,
-        "ef_second_tap_negated": -second,
-        "chain_gain": gain,
+        "ef_product": measure.ef_product(g1, k1, k2),
+        "g1": g1,
+        "k1": k1,
+        "k2": k2,
+        "gain_a": gain_a,
+        "gain_b": gain_b,
+        "gain_c": gain_c,
+        "chain_gain": gain_a * gain_b * gain_c,
+        "stage_c_cm_fall_v": fall,
+        "stage_c_headroom_v": headroom,
         "analog_power_uw": power * 1e6,
         "late_flags": late,
-        "order_violations": order_violations(table, measured_starts, vdd),
+        "order_violations": order_violations(table, begins, vdd),
     }
 
 

@@ -92,14 +92,22 @@ xcore vinp vinn vref ibias trim2 trim1 trim0
 + cmp_a done_a vdda 0 casvet_core
 
 .control
-save v(xcore.topp) v(xcore.topn) v(xcore.outp) v(xcore.outn) v(xcore.smp) v(xcore.chop) i(vvdda) i(vvref) v(drp_l) v(drn_l) v(share1_l) v(write1_l) v(start_l)
+save v(smp_l) v(chop_l) v(drp_l) v(drn_l) v(share1_l) v(share2a_l) v(share2b_l) v(write1_l) v(pre_l)
++ v(start_l) v(xcore.doneab) v(xcore.donebc) v(xcore.donec) v(xcore.topp) v(xcore.topn) v(xcore.abp)
++ v(xcore.abn) v(xcore.bcp) v(xcore.bcn) v(xcore.outp) v(xcore.outn) v(xcore.xbank.c1x)
++ v(xcore.xbank.c1y) v(xcore.xbank.c2ax) v(xcore.xbank.c2ay) v(xcore.xbank.c2bx) v(xcore.xbank.c2by)
++ v(xcore.xstc.xcore.out_mirror_p) v(xcore.xstc.xcore.out_mirror_n) i(vvdda) i(vvref)
 * Steps are held to 0.1 ns. With 0.5 ns the run stopped with 'timestep too
 * small' where both detectors of a stage tripped together after a long step.
 tran 20p @STOP@ 0 0.1n
 @MEASURES@
 set wr_singlescale
 set wr_vecnames
-wrdata @TABLE@ v(xcore.topp) v(xcore.topn) v(xcore.outp) v(xcore.outn) v(xcore.smp) v(xcore.chop) v(drp_l) v(drn_l) v(share1_l) v(write1_l) v(start_l)
+wrdata @TABLE@ v(smp_l) v(chop_l) v(drp_l) v(drn_l) v(share1_l) v(share2a_l) v(share2b_l)
++ v(write1_l) v(pre_l) v(start_l) v(xcore.doneab) v(xcore.donebc) v(xcore.donec) v(xcore.topp)
++ v(xcore.topn) v(xcore.abp) v(xcore.abn) v(xcore.bcp) v(xcore.bcn) v(xcore.outp) v(xcore.outn)
++ v(xcore.xbank.c1x) v(xcore.xbank.c1y) v(xcore.xbank.c2ax) v(xcore.xbank.c2ay) v(xcore.xbank.c2bx)
++ v(xcore.xbank.c2by) v(xcore.xstc.xcore.out_mirror_p) v(xcore.xstc.xcore.out_mirror_n)
 .endc
 
 .end

@@ -8,8 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-LSB = 2.0 / 256
-IDEAL_EF = 0.95
+LSB           = 2.0 / 256
+IDEAL_EF      = 0.95
+MIN_SPAN      = 0.5e-3
+MAX_CONDITION = 100.0
 
 
 class MeasurementError(RuntimeError):
@@ -105,6 +107,11 @@ def falling_edges(time, value, level):
 def first_edge(time, value, level, start, stop, rising=True):
     """The first crossing of level within [start, stop], or None."""
     edges = rising_edges(time, value, level) if rising else falling_edges(time, value, level)
+    return first_within(edges, start, stop)
+
+
+def first_within(edges, start, stop):
+    """The first of a sorted array of edge times within [start, stop], or None."""
     inside = edges[(edges >= start) & (edges <= stop)]
     return float(inside[0]) if inside.size else None
 
@@ -138,57 +145,97 @@ def code_error(codes, ideal):
     return mean, abs(mean - ideal)
 
 
-def _regress(target, columns, what):
-    matrix = np.column_stack(columns)
-    if matrix.shape[0] <= matrix.shape[1]:
-        raise MeasurementError(f"{what}: too few conversions for the fit")
-    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
-        raise MeasurementError(f"{what}: the conversions do not separate the terms")
-    coefficients, *_ = np.linalg.lstsq(matrix, target, rcond=None)
-    return coefficients
+def fit(target, regressors, nuisances, what):
+    """Least-squares slopes of target on the named regressors, with nuisance columns beside them.
 
-
-def alternating(count):
-    return np.where(np.arange(count) % 2 == 0, 1.0, -1.0)
-
-
-def share_taps(step, residue):
-    """Fit the top-plate step at each share to the two previous residues.
-
-    step[n] is the differential top-plate step when conversion n shares the
-    bank, residue[n] the top-plate residue that conversion n leaves for the
-    chain. A constant and an alternating term take the sampled input's share
-    and the chopped chain offset. Returns the taps on residue[n-1] and
-    residue[n-2], ideally +2*G1*K_EF and -G1*K_EF.
+    A regressor that spans less than MIN_SPAN, or a design matrix whose condition
+    number with unit-norm columns exceeds MAX_CONDITION, fails the fit: a stuck loop
+    gives nearly collinear columns and a slope that means nothing.
     """
-    step = np.asarray(step, dtype=float)
-    residue = np.asarray(residue, dtype=float)
-    if step.shape != residue.shape:
-        raise MeasurementError("share fit: steps and residues differ in number")
-    count = len(step) - 2
-    if count < 1:
-        raise MeasurementError("share fit: too few conversions for the fit")
-    target = step[2:]
-    columns = [np.ones(count), residue[1:-1], residue[:-2], alternating(count)]
-    _, first, second, _ = _regress(target, columns, "share fit")
-    return first, second
+    target = np.asarray(target, dtype=float)
+    names = list(regressors)
+    columns = [np.asarray(regressors[name], dtype=float) for name in names]
+    columns += [np.asarray(column, dtype=float) for column in nuisances]
+    if target.ndim != 1 or any(column.shape != target.shape for column in columns):
+        raise MeasurementError(f"{what}: the columns differ in length")
+    if not all(np.all(np.isfinite(column)) for column in (target, *columns)):
+        raise MeasurementError(f"{what}: a sample is not a finite number")
+    if target.size <= len(columns):
+        raise MeasurementError(f"{what}: {target.size} conversions for {len(columns)} terms")
+
+    for name, column in zip(names, columns):
+        span = float(np.ptp(column))
+        if span < MIN_SPAN:
+            raise MeasurementError(f"{what}: the {name} spans {span * 1e3:.3f} mV, "
+                                   f"under {MIN_SPAN * 1e3:.1f} mV")
+
+    matrix = np.column_stack(columns)
+    norms = np.linalg.norm(matrix, axis=0)
+    if np.any(norms == 0):
+        raise MeasurementError(f"{what}: a column is zero")
+    condition = np.linalg.cond(matrix / norms)
+    if not condition <= MAX_CONDITION:
+        raise MeasurementError(f"{what}: condition number {condition:.3g} exceeds {MAX_CONDITION:g}")
+
+    coefficients, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    return coefficients[:len(names)]
 
 
-def ef_product(first_tap, second_tap, ideal=IDEAL_EF):
-    """G1*K_EF as the tap further from the ideal: half the first, or minus the second."""
-    candidates = (first_tap / 2, -second_tap)
+def chop_signs(level, vdd):
+    """+1 where chop is low (direct), -1 where it is high (swapped)."""
+    level = np.asarray(level, dtype=float)
+    if not np.all(np.abs(level - vdd / 2) >= vdd / 4):
+        raise MeasurementError("chop was sampled between its levels")
+    return np.where(level > vdd / 2, -1.0, 1.0)
+
+
+def stage_gain(output, stage_input, chop, what):
+    """Output over input of one stage across the conversions, with a constant and a chop-sign column."""
+    chop = np.asarray(chop, dtype=float)
+    ones = np.ones(chop.shape)
+    return float(fit(output, {"input difference": stage_input}, [ones, chop], what)[0])
+
+
+def residue_gain(plate, residue, chop):
+    """G1: the written C1 plate voltage over the top-plate residue, with a constant and a chop-sign column."""
+    chop = np.asarray(chop, dtype=float)
+    ones = np.ones(chop.shape)
+    return float(fit(plate, {"top-plate residue": residue}, [ones, chop], "G1 fit")[0])
+
+
+def share_taps(step, first_plate, second_plate):
+    """Taps k1 and k2 of the top-plate step at the share on the C1 and shared C2 plate voltages.
+
+    A constant takes the sampled input's share. Ideally k1 = 2*K_EF and k2 = -K_EF,
+    since the C2 half is shared reversed.
+    """
+    ones = np.ones(np.shape(step))
+    plates = {"C1 plate voltage": first_plate, "C2 plate voltage": second_plate}
+    first, second = fit(step, plates, [ones], "share fit")
+    return float(first), float(second)
+
+
+def ef_product(g1, first_tap, second_tap, ideal=IDEAL_EF):
+    """G1*K_EF through the tap further from the ideal: G1*k1/2 or -G1*k2."""
+    candidates = (g1 * first_tap / 2, -g1 * second_tap)
     return max(candidates, key=lambda value: abs(value - ideal))
 
 
-def chain_gain(written, residue):
-    """Residue written to the bank over the top-plate residue, chop offset removed."""
-    written = np.asarray(written, dtype=float)
-    residue = np.asarray(residue, dtype=float)
-    if written.shape != residue.shape:
-        raise MeasurementError("gain fit: written and top-plate residues differ in number")
-    count = len(written)
-    _, gain, _ = _regress(written, [np.ones(count), residue, alternating(count)], "gain fit")
-    return gain
+def largest_fall(before, after):
+    """The largest drop from before to after over the conversions."""
+    fall = np.asarray(before, dtype=float) - np.asarray(after, dtype=float)
+    if fall.size == 0 or not np.all(np.isfinite(fall)):
+        raise MeasurementError("no usable conversions to take a fall from")
+    return float(np.max(fall))
+
+
+def smallest_headroom(outputs, drains):
+    """The smallest output-to-drain voltage over both sides and all conversions."""
+    margins = [np.asarray(output, dtype=float) - np.asarray(drain, dtype=float)
+               for output, drain in zip(outputs, drains, strict=True)]
+    if not margins or any(margin.size == 0 or not np.all(np.isfinite(margin)) for margin in margins):
+        raise MeasurementError("no usable conversions to take a headroom from")
+    return float(min(np.min(margin) for margin in margins))
 
 
 def finite(name, value):

@@ -10,81 +10,142 @@ from casvet.measure import MeasurementError
 
 
 # ------------------------------------------------------------------------------
-# Error-feedback loop with known taps
+# Fits
 # ------------------------------------------------------------------------------
-def loop_run(first, second, count=64, level=0.1234, offset=0.0):
-    """Top-plate steps and residues of an ideal two-tap loop on a DC input."""
-    step_size = 0.0078125 * 0.644
-    residue = np.zeros(count)
-    step = np.zeros(count)
-    for n in range(count):
-        sampled = level
-        previous = residue[n - 1] if n >= 1 else 0.0
-        older = residue[n - 2] if n >= 2 else 0.0
-        chop = 1.0 if n % 2 == 0 else -1.0
-        shared = 0.644 * sampled + first * previous + second * older + chop * offset
-        step[n] = shared - sampled
-        code = np.floor(shared / step_size)
-        residue[n] = shared - (code + 0.5) * step_size
-    return step, residue
+COUNT = 64
+CHOP = np.where(np.arange(COUNT) % 2 == 0, 1.0, -1.0)
+
+
+def residues(seed=5, span=4e-3):
+    return span / 2 * np.random.default_rng(seed).uniform(-1, 1, COUNT)
+
+
+@pytest.mark.parametrize("gain", [2.0, 1.0, -2.0])
+def test_stage_gain_recovers_the_gain(gain):
+    stage_input = residues()
+    output = gain * stage_input + 0.02 + 5e-3 * CHOP
+    assert measure.stage_gain(output, stage_input, CHOP, "stage") == pytest.approx(gain, rel=1e-9)
+
+
+def test_stage_gain_of_a_chopped_stage_needs_the_chop_sign():
+    stage_input = residues()
+    output = CHOP * 2.0 * stage_input + 3e-3
+    assert measure.stage_gain(CHOP * output, stage_input, CHOP, "stage") == pytest.approx(2.0, rel=1e-9)
+    assert abs(measure.stage_gain(output, stage_input, CHOP, "stage")) < 0.5
+
+
+def test_residue_gain_removes_the_chopped_offset():
+    residue = residues(seed=7)
+    plate = 8.0 * residue - 0.01 + 0.04 * CHOP
+    assert measure.residue_gain(plate, residue, CHOP) == pytest.approx(8.0, rel=1e-9)
+    assert measure.residue_gain(-plate, residue, CHOP) == pytest.approx(-8.0, rel=1e-9)
 
 
 def test_share_taps_recover_known_taps():
-    step, residue = loop_run(first=2 * 0.95 * 0.119, second=-0.95 * 0.119)
-    first, second = measure.share_taps(step, residue)
-    assert first == pytest.approx(2 * 0.95 * 0.119, rel=1e-6)
-    assert second == pytest.approx(-0.95 * 0.119, rel=1e-6)
+    first_plate = 8 * residues(seed=1)
+    second_plate = 8 * residues(seed=2)
+    step = -0.109 + 0.2377 * first_plate - 0.1188 * second_plate
+    first, second = measure.share_taps(step, first_plate, second_plate)
+    assert first == pytest.approx(0.2377, rel=1e-9)
+    assert second == pytest.approx(-0.1188, rel=1e-9)
+    first, second = measure.share_taps(step, second_plate, first_plate)
+    assert first == pytest.approx(-0.1188, rel=1e-9)
+    assert second == pytest.approx(0.2377, rel=1e-9)
 
 
-def test_share_taps_see_through_chopped_offset():
-    step, residue = loop_run(first=1.9, second=-0.95, offset=2e-3)
-    first, second = measure.share_taps(step, residue)
-    assert measure.ef_product(first, second) == pytest.approx(0.95, rel=1e-6)
+def test_share_taps_refuse_a_stuck_plate():
+    first_plate = 8 * residues(seed=1)
+    second_plate = np.full(COUNT, 0.02) + 1e-4 * residues(seed=2)
+    with pytest.raises(MeasurementError, match="C2 plate voltage spans"):
+        measure.share_taps(first_plate, first_plate, second_plate)
 
 
-def test_ef_product_flags_a_reversed_second_tap():
-    step, residue = loop_run(first=1.9, second=+0.95)
-    first, second = measure.share_taps(step, residue)
-    assert measure.ef_product(first, second) == pytest.approx(-0.95, rel=1e-6)
+def test_a_constant_residue_fails():
+    with pytest.raises(MeasurementError, match="spans"):
+        measure.residue_gain(residues(), np.full(COUNT, 1e-3), CHOP)
 
 
-def test_ef_product_flags_a_halved_first_tap():
-    step, residue = loop_run(first=0.95, second=-0.95)
-    first, second = measure.share_taps(step, residue)
-    assert measure.ef_product(first, second) == pytest.approx(0.475, rel=1e-6)
+def test_a_residue_that_follows_the_chop_fails():
+    residue = 3e-3 * CHOP + 1e-6 * residues()
+    with pytest.raises(MeasurementError, match="condition number"):
+        measure.stage_gain(2 * residue, residue, CHOP, "stage")
 
 
-@pytest.mark.parametrize("first, second, expected", [
-    (2 * 0.90, -0.99, 0.90),
-    (2 * 0.99, -0.90, 0.90),
-    (2 * 1.02, -0.96, 1.02),
-    (2 * 0.96, -1.02, 1.02),
+def test_a_residue_on_a_large_constant_fails():
+    residue = 0.2 + residues(span=0.6e-3)
+    with pytest.raises(MeasurementError, match="condition number"):
+        measure.stage_gain(2 * residue, residue, CHOP, "stage")
+
+
+def test_a_chop_that_never_toggles_fails():
+    residue = residues()
+    with pytest.raises(MeasurementError, match="condition number"):
+        measure.stage_gain(2 * residue, residue, np.ones(COUNT), "stage")
+
+
+def test_a_well_spread_residue_passes_the_condition_limit():
+    residue = 5e-3 + residues(span=3e-3)
+    assert measure.stage_gain(2 * residue, residue, CHOP, "stage") == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("output, stage_input, chop", [
+    (np.zeros(COUNT), np.zeros(COUNT - 1), CHOP),
+    (np.zeros(COUNT), residues(), CHOP[:-1]),
+    (np.zeros(3), residues()[:3], CHOP[:3]),
+    (np.full(COUNT, np.nan), residues(), CHOP),
 ])
-def test_ef_product_takes_the_worse_tap_in_either_order(first, second, expected):
-    assert measure.ef_product(first, second) == pytest.approx(expected)
-
-
-def test_share_taps_refuse_too_few_conversions():
+def test_fits_refuse_unusable_columns(output, stage_input, chop):
     with pytest.raises(MeasurementError):
-        measure.share_taps([0.1, 0.2, 0.3], [0.01, 0.02, 0.03])
+        measure.stage_gain(output, stage_input, chop, "stage")
 
 
-def test_share_taps_refuse_a_constant_residue():
+@pytest.mark.parametrize("g1, first, second, expected", [
+    (8.0, 2 * 0.90 / 8, -0.99 / 8, 0.90),
+    (8.0, 2 * 0.99 / 8, -0.90 / 8, 0.90),
+    (8.0, 2 * 1.02 / 8, -0.96 / 8, 1.02),
+    (8.0, 2 * 0.96 / 8, -1.02 / 8, 1.02),
+    (4.0, 0.2377, -0.1188, 0.4752),
+    (8.0, 0.2377, +0.1188, -0.9504),
+])
+def test_ef_product_takes_the_worse_tap_in_either_order(g1, first, second, expected):
+    assert measure.ef_product(g1, first, second) == pytest.approx(expected, rel=1e-4)
+
+
+def test_chop_signs():
+    assert list(measure.chop_signs([0.0, 1.2, 0.1, 1.1], 1.2)) == [1.0, -1.0, 1.0, -1.0]
     with pytest.raises(MeasurementError):
-        measure.share_taps(np.linspace(0, 1, 20), np.full(20, 1e-3))
-
-
-def test_share_taps_refuse_unequal_lengths():
+        measure.chop_signs([0.0, 0.6], 1.2)
     with pytest.raises(MeasurementError):
-        measure.share_taps(np.zeros(10), np.zeros(9))
+        measure.chop_signs([0.0, np.nan], 1.2)
 
 
-def test_chain_gain_removes_chopped_offset():
-    rng = np.random.default_rng(5)
-    residue = 4e-3 * rng.uniform(-1, 1, 64)
-    written = 8.0 * residue + 0.02 + 5e-3 * measure.alternating(64)
-    assert measure.chain_gain(written, residue) == pytest.approx(8.0, rel=1e-9)
-    assert measure.chain_gain(-written, residue) == pytest.approx(-8.0, rel=1e-9)
+@pytest.mark.parametrize("before, after, expected", [
+    ([1.2, 1.2, 1.2], [0.7, 0.8, 0.9], 0.5),
+    ([1.2, 1.2, 1.2], [0.9, 0.8, 0.7], 0.5),
+    ([1.2, 1.1, 1.2], [1.0, 0.5, 0.9], 0.6),
+])
+def test_largest_fall_in_either_order(before, after, expected):
+    assert measure.largest_fall(before, after) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("outputs, drains, expected", [
+    (([0.9, 0.8], [0.9, 0.9]), ([0.5, 0.5], [0.4, 0.4]), 0.3),
+    (([0.9, 0.9], [0.9, 0.8]), ([0.4, 0.4], [0.5, 0.5]), 0.3),
+    (([0.8, 0.9], [0.9, 0.9]), ([0.5, 0.5], [0.4, 0.65]), 0.25),
+])
+def test_smallest_headroom_in_either_order(outputs, drains, expected):
+    assert measure.smallest_headroom(outputs, drains) == pytest.approx(expected)
+
+
+def test_worst_pickers_need_conversions():
+    with pytest.raises(MeasurementError):
+        measure.largest_fall([], [])
+    with pytest.raises(MeasurementError):
+        measure.smallest_headroom(([], []), ([], []))
+    with pytest.raises(MeasurementError):
+        measure.largest_fall([1.2, 1.2], [0.7, np.nan])
+    with pytest.raises(MeasurementError):
+        measure.smallest_headroom(([0.9], [np.nan]), ([0.5], [0.5]))
 
 
 # ------------------------------------------------------------------------------
@@ -98,6 +159,12 @@ def test_code_error_is_the_distance_either_way():
 def test_code_error_needs_codes():
     with pytest.raises(MeasurementError):
         measure.code_error([], 167.04)
+
+
+def test_first_within_picks_the_first_edge_inside():
+    edges = np.array([1.0, 2.0, 3.0])
+    assert measure.first_within(edges, 1.5, 3.5) == 2.0
+    assert measure.first_within(edges, 3.5, 4.0) is None
 
 
 def test_rising_edges_interpolate():
