@@ -45,10 +45,17 @@ xdac_cascode_pn    inn          dac_gate_pn  dac_mirror_p vss sg13_lv_nmos w=24u
 xdac_cascode_nn    inn          dac_gate_nn  dac_mirror_n vss sg13_lv_nmos w=24u  l=0.3u ng=4   as=4.56p ad=4.56p ps=27u pd=27u
 xdac_cascode_np    inp          dac_gate_np  dac_mirror_n vss sg13_lv_nmos w=24u  l=0.3u ng=4   as=4.56p ad=4.56p ps=27u pd=27u
 
-xgate_pp  dac_gate_pp  dac_off_p chop   vbc vss vtv_gate_nor
-xgate_pn  dac_gate_pn  dac_off_p chop_b vbc vss vtv_gate_nor
-xgate_nn  dac_gate_nn  dac_off_n chop   vbc vss vtv_gate_nor
-xgate_np  dac_gate_np  dac_off_n chop_b vbc vss vtv_gate_nor
+xgate_pp  dac_gate_pp  dac_off_p chop   vbc_dac vss vtv_gate_nor
+xgate_pn  dac_gate_pn  dac_off_p chop_b vbc_dac vss vtv_gate_nor
+xgate_nn  dac_gate_nn  dac_off_n chop   vbc_dac vss vtv_gate_nor
+xgate_np  dac_gate_np  dac_off_n chop_b vbc_dac vss vtv_gate_nor
+
+* The I_OUT legs start at the first trip and kick vbc by about 20 mV through
+* their cascodes while the later detector is still deciding. The I_DAC gates
+* therefore run from vbc through an 18 ns filter (5 kohm, 3.7 pF), so the later
+* leg's cascode sees about a fifteenth of the kick within the 1.3 ns that its
+* detector takes. Their 1 uA average draw drops 5 mV across the resistor.
+xfilter_vbc        vbc          vbc_dac      vss          rhigh        w=0.5u l=1.8u
 
 * ---- I_OUT, 1.75*I_DAC*(0.93 + 0.02*code) per side -----------------------------
 * Mirrors are 1 um fingers of the bias replica: I_DAC 224, I_OUT base 326 and
@@ -111,5 +118,6 @@ xprecharge_n       outn         precharge_b  vdd          vdd sg13_lv_pmos w=40u
 * ---- local decoupling ----------------------------------------------------------
 xdecouple_vbn      vbn          vss          cap_cmim     w=50u l=50u
 xdecouple_vbc      vbc          vss          cap_cmim     w=50u l=50u
+xdecouple_vbc_dac  vbc_dac      vss          cap_cmim     w=50u l=50u
 
 .ends vtv_core

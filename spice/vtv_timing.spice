@@ -79,13 +79,28 @@ xlatch_set_n   latched_n   step      hold_n    vdd vss sg13g2_nor2_1
 xlatch_hold_n  hold_n      tripped_n latched_n vdd vss sg13g2_nor2_1
 xlatch_inv_n   enable_n    latched_n vdd vss sg13g2_inv_1
 
-* ---- freeze --------------------------------------------------------------------
-* Freeze follows the later trip by about 0.3 ns at tt. The common window gives
-* the later side's I_OUT pulse a full width, so the output stays linear at small
-* inputs, and it is short because stage C's output has only about 1.2 pF of
-* common-mode capacitance: each 0.1 ns of window drops it by about 55 mV.
-xfreeze_nand   both_b      latched_p latched_n vdd vss sg13g2_nand2_1
-xfreeze_both   both        both_b    vdd vss sg13g2_inv_1
+* ---- output pulses -----------------------------------------------------------
+* The I_OUT legs start at the first trip and dump into vdd while they settle.
+* Each side's pulse starts a matched delay after its own trip, and freeze ends
+* both pulses about 0.25 ns after the later one starts. The common window gives
+* the later pulse its full width, so the output stays linear at small inputs,
+* and it is short because stage C's output has only about 1.2 pF of common-mode
+* capacitance: each 0.1 ns of window drops it by about 55 mV.
+* long channels make the delays, 0.5u/4u and 1u/4u
+xdelay_slow_n_p delayed_b_p latched_p vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdelay_slow_p_p delayed_b_p latched_p vdd vdd sg13_lv_pmos w=1u   l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdelay_p        delayed_p   delayed_b_p vdd vss sg13g2_inv_1
+xdelay_slow_n_n delayed_b_n latched_n vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdelay_slow_p_n delayed_b_n latched_n vdd vdd sg13_lv_pmos w=1u   l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdelay_n        delayed_n   delayed_b_n vdd vss sg13g2_inv_1
+
+* Gates that take both sides load each side by an amount that depends on the
+* other side's state, which pulled the two pulse edges together by up to 4 ps
+* (0.2 mV at stage A's input). Each side therefore feeds them through an
+* inverter of its own, off the pulse path.
+xfreeze_in_p   freeze_in_p delayed_p vdd vss sg13g2_inv_1
+xfreeze_in_n   freeze_in_n delayed_n vdd vss sg13g2_inv_1
+xfreeze_both   both        freeze_in_p freeze_in_n vdd vss sg13g2_nor2_1
 * long channels make the window, 0.5u/1.2u and 1u/1.2u
 xfreeze_slow_n freeze_b    both      vss vss sg13_lv_nmos w=0.5u l=1.2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xfreeze_slow_p freeze_b    both      vdd vdd sg13_lv_pmos w=1u   l=1.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -93,11 +108,14 @@ xfreeze        freeze      freeze_b  vdd vss sg13g2_inv_2
 xdone          done        freeze_b  vdd vss sg13g2_inv_2
 
 * ---- switch gates --------------------------------------------------------------
-xstart_b       start_b     start               vdd vss sg13g2_inv_1
-xdac_gate_p    dac_on_p    start_b  latched_p  vdd vss sg13g2_nor2_1
-xdac_gate_n    dac_on_n    start_b  latched_n  vdd vss sg13g2_nor2_1
-xout_gate_p    out_on_p    enable_p freeze     vdd vss sg13g2_nor2_2
-xout_gate_n    out_on_n    enable_n freeze     vdd vss sg13g2_nor2_2
-xout_enable    out_enable  start_b  freeze     vdd vss sg13g2_nor2_1
+xstart_b       start_b     start                 vdd vss sg13g2_inv_1
+xdac_gate_p    dac_on_p    start_b    latched_p  vdd vss sg13g2_nor2_1
+xdac_gate_n    dac_on_n    start_b    latched_n  vdd vss sg13g2_nor2_1
+xpulse_b_p     pulse_b_p   delayed_p             vdd vss sg13g2_inv_1
+xpulse_b_n     pulse_b_n   delayed_n             vdd vss sg13g2_inv_1
+xout_gate_p    out_on_p    pulse_b_p  freeze     vdd vss sg13g2_nor2_2
+xout_gate_n    out_on_n    pulse_b_n  freeze     vdd vss sg13g2_nor2_2
+xfirst         none        enable_p   enable_n   vdd vss sg13g2_and2_1
+xout_enable    out_enable  none       freeze     vdd vss sg13g2_nor2_1
 
 .ends vtv_timing
