@@ -91,6 +91,57 @@ its fix. Runs are ``signoff sim`` runs of the named bench on the schematic.
      - Both NMOS gate lines of ``vtv_bias`` run at eight times the finger
        current, and the converter bench starts the clock and releases reset
        1.5 µs after power-up.
+   * - Stage A's gain in place was 0.61 (chain 3.1) while it read 2.0 on its
+       own bench.
+     - I_DAC flowed through the series chopper between the top plates and stage
+       A, so the sensed node sat 63 mV to 80 mV below the plate.
+     - The chopper is inside the stage: each I_DAC leg has a cascode to either
+       plate, chosen by chop through the cascode gates, and the detectors sense
+       the plates through chop-selected switches that carry no current.
+   * - A cascode of 20 µm by 0.13 µm passed only 200 µA at the gate drive that
+       gives 935 µA with 40 µm by 0.5 µm.
+     - The threshold rises steeply below L = 0.25 µm.
+     - The gated I_DAC cascodes are 24 µm by 0.3 µm, which leaves 0.24 V across
+       the mirror at tt and 0.31 V at slow with one fifth of the old gate area.
+   * - Stage C's common mode fell by about 0.5 V at tt.
+     - Both I_OUT legs ran for about 1 ns after the later trip, and the
+       floating bank gives stage C's output no common-mode capacitance.
+     - I_OUT is steered to its output or to vdd, so a pulse needs no turn-on
+       time, and the common window is cut to about 0.3 ns. The fall is 0.18 V
+       to 0.23 V at tt on the chain bench.
+   * - With a window of about 50 ps the stage gains read 2.59, 2.47 and 2.26.
+     - The later side's pulse ended before its gate had risen, so the leading
+       side alone moved the output.
+     - The window comes from a long-channel inverter (L = 1.2 µm).
+   * - Running the I_OUT legs from ``start`` would have cost about 250 µW.
+     - Each leg burned its current through the whole ramp.
+     - The legs start at the first trip and dump into vdd, and each side's
+       pulse starts a matched delay (about 1.5 ns, L = 4 µm inverters) after
+       its own trip, once the legs have settled.
+   * - A dead zone of about 0.2 mV at stage A's input: 0.25 mV in gave 0.19 mV
+       out at 0.1 ns steps and 0.14 mV at 0.02 ns steps.
+     - The freeze NAND and the first-trip NOR took both sides, and their input
+       load depends on the other input's state, so the later pulse edge was
+       pulled toward the earlier one (5 ps of trip difference became 0.5 ps).
+     - Each side feeds those gates through an inverter of its own, off the
+       pulse path. The small-signal gain is now 2.09 against 1.95 at 2.4 mV.
+   * - At the plan's equal ratio of 1.143 the gains in place were 2.01, 1.93 and
+       1.90 at code 3 (chain bench, tt).
+     - Stages B and C ramp near vdd, where their cascodes and detectors give
+       them less gain than stage A.
+     - The A-to-B and B-to-C nodes are 3.2 % and 2.6 % larger, which gives
+       1.946, 1.947 and 1.971.
+   * - The gain was 12 % above the finger ratio of the legs.
+     - The I_OUT mirrors sit at a higher drain voltage than the I_DAC mirrors
+       (3.4 % at DC), and the steered pulses deliver more than the DC current.
+     - I_DAC is 224 fingers against an I_OUT base of 326, so the trim's middle
+       is near 2.0.
+   * - The stage gain moved by 6 % between two step settings of one bench
+       (1.98 at 0.1 ns and reltol 1e-4, 1.86 at 0.02 ns and reltol 1e-5).
+     - Trip times differ by picoseconds, and the transient's truncation error
+       is of that order.
+     - The trim bench and the converter bench use the same settings, and
+       figures are compared only between runs with equal settings.
 
 3. Residue bank and conversion control
 ======================================

@@ -12,10 +12,13 @@ CASVET design review
 The plan of the converter was reviewed before design work by reading it against
 the specification, one kind of failure at a time: ordinary operation, limits and
 mode changes, and the budgets. A second reading added two cases on the gate drive
-of the bank switches and on the figure that shows the residue chain at work. Each
-finding below is a case that failed on the plan, with its fix and the run that
-covers it now. Severity is serious where a binding row would fail, moderate where
-only margin is lost.
+of the bank switches and on the figure that shows the residue chain at work. The
+first converter was then reviewed on its schematic, by reading its netlists and
+benches and by simulating the converter, the residue chain and single devices at
+tt (the chain once at slow), and the revised plan was read once more with a
+behavioural loop model. Each finding below is a case that failed, with its fix and
+the run that covers it now. Severity is serious where a binding row would fail,
+moderate where only margin is lost.
 
 2. Findings
 ===========
@@ -72,7 +75,7 @@ The findings and their coverage are listed in the table below.
      - moderate
      - The chain is chopped on alternate conversions, stage A's inputs and the
        bank's write polarity together.
-     - the chopper in ``casvet_core``; ``dc_code``
+     - the chopping inside stage A and the bank's write polarity; ``dc_code``
    * - 6
      - Three stages at ±3 % spread G1·K_EF from 0.87 to 1.04, which the
        quantization budget did not assume.
@@ -90,23 +93,174 @@ The findings and their coverage are listed in the table below.
      - serious
      - Falls of at most 0.25 V, ramps of at most 0.15 V and the larger C_S.
      - a ``.noise`` bench of stage A for the model (open)
-   * - 9
+
+3. Second reading
+=================
+
+The two cases of the second reading are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
      - ``ef_product`` taken as the written residue over the top-plate residue
        times the share ratio reads 0.95 even when C2 shares with the wrong
        polarity, which leaves the loop near 50 dB.
      - serious
-     - ``ef_product`` is fitted from the top-plate step at each share against
-       the two previous top-plate residues, and the tap further from 0.95 is
-       reported (half the first, or minus the second).
+     - ``ef_product`` is G1 from the C1 plate over the top-plate residue times
+       K_EF from the share step against the bank plates, and the tap further
+       from 0.95 is reported (half the first, or minus the second).
      - ``main_tt``; the fit's tests in ``tests/test_measure.py``
-   * - 10
+   * - S2
      - Share and write switches driven from the 1.08 V supply have under 0.5 V of
        gate drive at the 0.60 V top-plate common mode at the slow corner.
      - serious
-     - Open. The share and write switches are transmission gates on
-       ``vdda``. At slow they measure 3.8 kΩ (share1), 8.1 kΩ (share2) and
-       3.3 kΩ (write) at 0.60 V, and the share settles in 26.8 ns against
-       4 ns (``bank_share``, slow, schematic). Boosted share gates are the
-       planned fix.
+     - Open. The share switches are transmission gates on ``vdda``. At slow
+       they measure 3.8 kΩ (share1) and 8.1 kΩ (share2) at 0.60 V, and the
+       share settles in 26.8 ns against 4 ns (``bank_share``, slow,
+       schematic). Boosted share gates are the planned fix.
      - the project's own row ``bank_settle`` (``bank_share.settle_ns``, at most
        4 ns at every corner), open at slow
+
+4. Review of the first converter and of the revised plan
+========================================================
+
+The findings on the first converter (9 to 19) and on the revised plan (20 to 24)
+are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - Stage A sensed the top plates through a series chopper that carried
+       I_DAC, so the sensed node sat 63 mV to 80 mV below the plate and stage
+       A's gain in place was 0.61 (chain 3.1).
+     - serious
+     - The chopper is gone. Each I_DAC leg of stage A has a cascode to either
+       plate, steered by chop and gated by its gate, and the detectors sense the
+       plates through chop-selected switches that carry no current.
+     - ``adc_dc.gain_a`` in place; ``main_tt``
+   * - 10
+     - ``pre`` fell and ``start`` rose on one edge, so stage A's I_DAC flowed
+       0.65 ns before its detectors were armed.
+     - serious
+     - ``start`` rises at the middle of cycle 12, half a cycle after ``pre``
+       ends, and falls at the middle of cycle 10.
+     - ``adc_dc.order_violations``, which requires ``pre`` to end at least 1 ns
+       before ``start`` on every measured conversion
+   * - 11
+     - The trim bench had no chopper or sampling path, started I_DAC 5 ns after
+       ``pre`` and used stand-in nodes, so it could not see the stage in place.
+     - serious
+     - The trim bench samples through the bootstrapped switch onto the real
+       top-plate load with the converter's phase timing, and checks tracking
+       before it fits a point.
+     - ``vtv_trim`` against ``adc_dc.gain_a``, ``gain_b``, ``gain_c``
+   * - 12
+     - The share-step fit against the two previous residues had nearly collinear
+       columns, read 0.093 where the product was about 0.4, and could pass a
+       dead chain.
+     - serious
+     - G1 is fitted from the C1 plate at the end of the write against the
+       top-plate residue with a chop column, and K_EF from the share step
+       against the bank plates. A fit fails when its regressor spans under
+       0.5 mV or its scaled condition number exceeds 100. The DC input is
+       +0.307 V, so a working loop toggles between codes.
+     - ``main_tt``; tests in ``tests/test_measure.py`` and
+       ``tests/test_adc_dc.py``
+   * - 13
+     - Every code was 168 for an ideal 167.04, consistent with about 0.2 pF of
+       top-plate parasitic, most of it the chopper switches.
+     - serious
+     - The chopper is gone, and the assembled top plate is measured against a
+       budget of 115 fF.
+     - the project's own row ``top_parasitic``; ``dc_code``
+   * - 14
+     - A 20 µm transmission gate at 0.60 V is 2.0 kΩ to 5.2 kΩ at slow, so the
+       share settled in 26.8 ns and the trim bench's input covered 22 % of its
+       step.
+     - serious
+     - Open for the share and write switches (next step: boosted gates). The
+       trim bench samples through the bootstrapped switch and fails a point that
+       did not track within 1 %.
+     - ``bank_settle`` (open at slow); the trim bench's tracking check
+   * - 15
+     - Stage C's output has no common-mode capacitance, so its common mode fell
+       from 1.216 V to 0.675 V at tt and stage C lost 5 % to 8 % of gain.
+     - serious at slow
+     - I_OUT runs from start to freeze and is steered to its output or to vdd,
+       and the common window after the later trip is cut from about 1 ns to
+       about 0.25 ns at tt.
+     - ``adc_dc.stage_c_cm_fall_v`` and ``stage_c_headroom_v``
+   * - 16
+     - Trim legs of 7, 14 and 28 fingers on 309 gave steps of 2.27 % to 1.99 %,
+       a range of -6.4 % to +8.5 % about code 3, and 2.5 % of drift after
+       trim.
+     - serious
+     - The base is 326 fingers, so the legs give 2.0 % steps and ±7.0 % about
+       the middle of the range by finger count. The measured span, step and
+       drift are open.
+     - ``vtv_gain`` at every corner; span and step rows are open
+   * - 17
+     - The front-end benches used a 9.4 ns sampling window, and none ran at
+       slow or fast.
+     - moderate
+     - The front-end bench uses the logic's 7.5 ns window and the DAC reset
+       step.
+     - the project's own front-end settling row at every corner
+   * - 18
+     - The bank's wires were left to extraction, and the top-plate wire was a
+       MIM capacitor with the MIM's corners and mismatch.
+     - moderate
+     - Plain capacitors stand for the estimated wire loads on the top-plate,
+       stage, bank and bias routes, each with its length.
+     - ``top_parasitic``
+   * - 19
+     - The converter run took about 63 minutes per corner.
+     - serious
+     - A digital clock source, a coarse power-up restarted from ``.ic`` and KLU.
+     - the run time of ``adc_dc``, printed in the README
+   * - 20
+     - Stage C's fall also has a term from its output, about 2.7 times the
+       differential output, and slower cells at slow double the window's term,
+       so the common mode would end near 0.1 V.
+     - serious
+     - The window's term is cut as in case 15. The chain's offset at the top
+       plates must stay under about 15 mV at 3σ.
+     - ``adc_dc.stage_c_cm_fall_v`` at every corner (slow open)
+   * - 21
+     - The ideal mean code is 127.5 + v/LSB, not 128 + v/LSB, so the first
+       bench hid half an LSB.
+     - serious
+     - The bench uses 127.5 + v/LSB, 166.80 at +0.307 V.
+     - ``dc_code``; tests in ``tests/test_adc_dc.py``
+   * - 22
+     - The measured run-time remedies reach about 39 minutes, not 30.
+     - moderate
+     - The budget is 40 minutes per corner.
+     - the run time of ``adc_dc``
+   * - 23
+     - The chain window is 47.5 ns, and one trip level would give stages B and
+       C ramps of 0.64 V.
+     - moderate
+     - ``vtv_timing`` takes its trip level as a parameter (0.417 for stage A,
+       0.82 for B and C).
+     - ``adc_dc.late_flags``
+   * - 24
+     - One shared trim code leaves each stage up to 1 % off in the same
+       direction.
+     - low
+     - The quantization budget covers G1·K_EF from 0.89 to 1.01.
+     - model runs at 0.87 and 1.04 (open)
