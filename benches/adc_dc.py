@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -117,6 +118,22 @@ def check_cosimulation(log):
             raise MeasurementError(f"the co-simulated logic did not run cleanly: '{sign}' in the log")
 
 
+_SIMULATOR_ERROR = re.compile(
+    r"^\s*(?:error|fatal)\b(?!\s*=)|^\s*error:|timestep too small|simulation\(s\) aborted|"
+    r"interrupted due to error|no such command|is not a valid .* line, ignored|undefined parameter|"
+    r"unable to open|cannot open|too (?:few|many) parameters|no such vector|"
+    r"could not find node|unknown node|measure\s+\S+\s+failed|meas\w*\s.*failed!",
+    re.I | re.M)
+
+
+def check_simulator(log, run):
+    """Every error line voids the run, since ngspice often prints one and carries on."""
+    found = _SIMULATOR_ERROR.search(log)
+    if found:
+        line = log[log.rfind("\n", 0, found.start()) + 1:log.find("\n", found.start())]
+        raise MeasurementError(f"the {run} run reported: {line.strip()}")
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -131,40 +148,176 @@ def compile_logic(workdir):
     return image
 
 
-def write_deck(workdir, header, netlist, image, code, vdd):
-    conversions = SETTLE + MEASURED + 1
-    stop = RESET + (conversions + 0.5) * CYCLES * PERIOD
-    half = vdd / 2
-    measures = "\n".join([
-        f"meas tran t_begin when v(xcore.smp)={half} rise={SETTLE + 1}",
-        f"meas tran t_end when v(xcore.smp)={half} rise={SETTLE + MEASURED + 1}",
-        "meas tran q_vdda integ i(vvdda) from=$&t_begin to=$&t_end",
-        "meas tran q_vref integ i(vvref) from=$&t_begin to=$&t_end",
-    ])
-    fields = {
-        "@HEADER@": str(header),
-        "@NETLIST@": str(netlist),
-        "@ROOT@": str(ROOT),
-        "@VVP@": image.name,
-        "@TABLE@": str(workdir / "nodes.txt"),
-        "@MEASURES@": measures,
-        "@TRIM2@": str((code >> 2) & 1),
-        "@TRIM1@": str((code >> 1) & 1),
-        "@TRIM0@": str(code & 1),
-        "@STOP@": f"{stop:.4e}",
-        "@VDIFF@": f"{INPUT}",
-        "@RESET@": f"{RESET:.4e}",
-        "@CLOCK@": f"{RESET - 97.5e-9:.4e}",
-        "@RELEASE@": f"{RESET + 0.1e-9:.4e}",
-    }
-    text = (ROOT / "benches" / "adc_dc.sp").read_text()
+# ------------------------------------------------------------------------------
+# Power-up and restart
+# ------------------------------------------------------------------------------
+# The converter run takes over from the power-up run 100 ns before reset is
+# released, while the logic is still held in reset, so the logic's state
+# needs no transfer. Times in the converter run count from that instant.
+RESTART       = RESET - 100e-9
+POWERUP_STEP  = 2e-9
+CLOCK_LEAD    = 97.5e-9
+EDGE          = 100e-12
+MARK_LEAD     = 5e-12
+HIGH_TIME     = 2.4e-9
+RESTART_LINE  = ".include @INITIAL@"
+
+
+def board_edges(first_clock, release, stop):
+    """d_source table of the clock and reset_n at the mid-swing of the board's edges."""
+    if not 0 <= first_clock < stop or not 0 <= release < stop:
+        raise MeasurementError(f"clock from {first_clock:g} s and release at {release:g} s do not fit before {stop:g} s")
+
+    # events on a femtosecond grid, so that coincident edges share one line
+    def grid(time):
+        return round(time * 1e15)
+
+    rises = {grid(first_clock + cycle * PERIOD + EDGE / 2)
+             for cycle in range(int(np.ceil((stop - first_clock) / PERIOD)))}
+    falls = {rise + grid(EDGE + HIGH_TIME) for rise in rises}
+    released = grid(release + EDGE / 2)
+    lines = []
+    clock, reset_n = 0, 0
+    for instant in sorted({0, released, *rises, *falls}):
+        clock = 1 if instant in rises else 0 if instant in falls else clock
+        reset_n = int(instant >= released)
+        lines.append(f"{instant * 1e-15:.6e} {clock}s {reset_n}s")
+    return "\n".join(lines) + "\n"
+
+
+def read_final_voltages(raw_path, instant):
+    """Node voltages at the last point of an ASCII raw file, which must lie at instant."""
+    try:
+        text = Path(raw_path).read_text()
+    except OSError as problem:
+        raise MeasurementError(f"the power-up run left no raw file: {problem}") from None
+    header, found, values = text.partition("\nValues:\n")
+    if not found:
+        raise MeasurementError(f"{raw_path} holds no values")
+    counts = re.findall(r"^No\. (Variables|Points): (\d+)", header, re.M)
+    counts = {name: int(number) for name, number in counts}
+    if set(counts) != {"Variables", "Points"} or counts["Points"] < 1:
+        raise MeasurementError(f"{raw_path} has no variable or point count")
+    listed = header.partition("\nVariables:\n")[2].splitlines()
+    variables = [line.split() for line in listed if line.strip()]
+    if len(variables) != counts["Variables"] or any(len(entry) < 3 for entry in variables):
+        raise MeasurementError(f"{raw_path} lists {len(variables)} variables against {counts['Variables']}")
+    numbers = values.split()
+    width = counts["Variables"] + 1
+    if len(numbers) != width * counts["Points"]:
+        raise MeasurementError(f"{raw_path} holds {len(numbers)} numbers, {width * counts['Points']} expected")
+    last = [float(number) for number in numbers[-width + 1:]]
+    if variables[0][1] != "time" or abs(last[0] - instant) > 1e-12:
+        raise MeasurementError(f"{raw_path} ends at {last[0]:g} s, not at the restart instant {instant:g} s")
+    voltages = {}
+    for (_, name, kind, *_), value in zip(variables, last):
+        if kind == "voltage" and "#" not in name:
+            voltages[re.sub(r"^v\((.*)\)$", r"\1", name)] = value
+    if not voltages:
+        raise MeasurementError(f"{raw_path} holds no node voltage")
+    return voltages
+
+
+def initial_conditions(voltages):
+    return "".join(f".ic v({name})={value:.9e}\n" for name, value in sorted(voltages.items()))
+
+
+def fill(text, fields):
     for key, value in fields.items():
         text = text.replace(key, value)
     if re.search(r"@[A-Z0-9]+@", text):
         raise MeasurementError("adc_dc.sp holds a field that the bench does not fill")
-    deck = workdir / "adc_dc.cir"
-    deck.write_text(text)
+    return text
+
+
+def common_fields(header, netlist, image, code):
+    return {
+        "@HEADER@": str(header),
+        "@NETLIST@": str(netlist),
+        "@ROOT@": str(ROOT),
+        "@VVP@": image.name,
+        "@TRIM2@": str((code >> 2) & 1),
+        "@TRIM1@": str((code >> 1) & 1),
+        "@TRIM0@": str(code & 1),
+        "@VDIFF@": f"{INPUT}",
+    }
+
+
+def write_powerup_deck(workdir, header, netlist, image, code):
+    """The circuit part of adc_dc.sp with ramped sources, run at coarse steps up to the restart."""
+    text = (ROOT / "benches" / "adc_dc.sp").read_text()
+    circuit, found, _ = text.partition(RESTART_LINE)
+    if not found:
+        raise MeasurementError(f"adc_dc.sp has no line '{RESTART_LINE}'")
+    (workdir / "powerup_edges.txt").write_text("0 0s 0s\n")
+    control = "\n".join([
+        ".control",
+        "save all",
+        f"tran {POWERUP_STEP:.4e} {RESTART:.4e} {RESTART - 5 * POWERUP_STEP:.4e} {POWERUP_STEP:.4e}",
+        "rusage all",
+        "set filetype=ascii",
+        "write powerup.raw",
+        ".endc",
+        ".end",
+    ])
+    fields = common_fields(header, netlist, image, code) | {
+        "@RISEN@": "0",
+        "@EDGES@": "powerup_edges.txt",
+        "@MARKS@": f"{RESTART:.4e}",
+    }
+    deck = workdir / "powerup.cir"
+    deck.write_text(fill(circuit, fields) + control + "\n")
     return deck
+
+
+def write_deck(workdir, header, netlist, image, code, vdd, conversions=SETTLE + MEASURED + 1):
+    """The converter run, from the restart instant to half a conversion after the last one."""
+    stop = RESET - RESTART + (conversions + 0.5) * CYCLES * PERIOD
+    half = vdd / 2
+    first_clock = RESET - RESTART - CLOCK_LEAD
+    (workdir / "edges.txt").write_text(board_edges(first_clock, RESET - RESTART, stop))
+    measures = "\n".join([
+        f"meas tran t_begin when v(xcore.smp)={half} rise={SETTLE + 1}",
+        f"meas tran t_end when v(xcore.smp)={half} rise={min(conversions, SETTLE + MEASURED + 1)}",
+        "meas tran q_vdda integ i(vvdda) from=$&t_begin to=$&t_end",
+        "meas tran q_vref integ i(vvref) from=$&t_begin to=$&t_end",
+    ])
+    fields = common_fields(header, netlist, image, code) | {
+        "@RISEN@": "1",
+        "@EDGES@": "edges.txt",
+        "@MARKS@": f"{first_clock + EDGE / 2 - MARK_LEAD:.6e}",
+        "@INITIAL@": str(workdir / "initial.ic"),
+        "@TABLE@": str(workdir / "nodes.txt"),
+        "@MEASURES@": measures,
+        "@STOP@": f"{stop:.4e}",
+    }
+    deck = workdir / "adc_dc.cir"
+    deck.write_text(fill((ROOT / "benches" / "adc_dc.sp").read_text(), fields))
+    return deck
+
+
+def run_converter(workdir, header, netlist, code, vdd, conversions=SETTLE + MEASURED + 1):
+    """Power-up, restart and converter runs. Returns the converter run's log and each run's seconds."""
+    image = compile_logic(workdir)
+    seconds = {}
+
+    began = time.monotonic()
+    deck = write_powerup_deck(workdir, header, netlist, image, code)
+    log = trim.run_ngspice(deck, workdir / "powerup.log")
+    check_simulator(log, "power-up")
+    check_cosimulation(log)
+    voltages = read_final_voltages(workdir / "powerup.raw", RESTART)
+    (workdir / "initial.ic").write_text(initial_conditions(voltages))
+    seconds["powerup"] = time.monotonic() - began
+
+    began = time.monotonic()
+    (workdir / "ctrl_cosim.log").unlink(missing_ok=True)
+    deck = write_deck(workdir, header, netlist, image, code, vdd, conversions)
+    log = trim.run_ngspice(deck, workdir / "adc_dc.log")
+    check_simulator(log, "converter")
+    check_cosimulation(log)
+    seconds["converter"] = time.monotonic() - began
+    return log, seconds
 
 
 # ------------------------------------------------------------------------------
@@ -283,21 +436,22 @@ def main():
     netlist = Path(environment("SIGNOFF_NETLIST"))
     vdd = float(environment("SIGNOFF_VDD"))
     vref = float(environment("SIGNOFF_VREF"))
-
     temp = float(environment("SIGNOFF_TEMP"))
 
+    began = time.monotonic()
     result = trim.run_trim(header, netlist, workdir / "trim", vdd, temp)
     print(f"trim_code = {result.code}")
     print(f"gain_untrimmed = {result.gain_untrimmed:.5f}")
+    trim_seconds = time.monotonic() - began
 
-    image = compile_logic(workdir)
-    deck = write_deck(workdir, header, netlist, image, result.code, vdd)
-    log = trim.run_ngspice(deck, workdir / "adc_dc.log")
-    check_cosimulation(log)
-
+    log, seconds = run_converter(workdir, header, netlist, result.code, vdd)
     for name, value in figures(workdir, log, vdd, vref).items():
         measure.finite(name, value)
         print(f"{name} = {value:.6g}")
+
+    print(f"trim_minutes = {trim_seconds / 60:.2f}")
+    print(f"powerup_minutes = {seconds['powerup'] / 60:.2f}")
+    print(f"converter_minutes = {seconds['converter'] / 60:.2f}")
 
 
 if __name__ == "__main__":

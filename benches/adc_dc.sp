@@ -2,53 +2,63 @@ CASVET converter on a DC input
 * ==============================================================================
 * adc_dc.sp             Converter at one corner under its control logic
 * ==============================================================================
-* adc_dc.py fills in the fields between at signs
+* adc_dc.py fills in the fields between at signs. It runs the circuit above
+* the restart include once as the power-up, then the whole deck.
 
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/vtv.spice
 .include @ROOT@/spice/casvet_core.spice
 
+* PSP evaluation dominates, and KLU still saves a few percent. KLU breaks
+* .noise, which this bench does not run.
+.option klu
+
 * ------------------------------------------------------------------------------
 * Board
 * ------------------------------------------------------------------------------
-* Every source ramps up from zero over 20 ns, so the operating point is the
-* trivial all-zero one and the circuit powers up in the transient. A 5 ns
-* ramp stopped the slow corner with 'timestep too small'.
+* RISEN is 0 in the power-up run, where every source ramps up from zero over
+* 20 ns so that the operating point is the trivial all-zero one (a 5 ns ramp
+* stopped the slow corner with 'timestep too small'). It is 1 in the converter
+* run, which restarts from the power-up's last node voltages.
 
 * supplies and reference behind their package resistance
-vvdda   vdda_board  0  pwl(0 0 20n {vdd})
+vvdda   vdda_board  0  pwl(0 {@RISEN@*vdd} 20n {vdd})
 rvdda   vdda_board  vdda  0.5
-vvref   vref_board  0  pwl(0 0 20n {vref})
+vvref   vref_board  0  pwl(0 {@RISEN@*vref} 20n {vref})
 rvref   vref_board  vref  1
 
 * mirror input current, from vdda so that it counts in the analog power
-iibias  vdda  ibias  pwl(0 0 20n 10u)
+iibias  vdda  ibias  pwl(0 {@RISEN@*10u} 20n 10u)
 ribias  vdda  ibias  1meg
 
 * differential DC input at 0.60 V common mode, 50 ohm per side
-vinp    vinp_board  0  pwl(0 0 20n {0.6 + @VDIFF@/2})
-vinn    vinn_board  0  pwl(0 0 20n {0.6 - @VDIFF@/2})
+vinp    vinp_board  0  pwl(0 {@RISEN@*(0.6 + @VDIFF@/2)} 20n {0.6 + @VDIFF@/2})
+vinn    vinn_board  0  pwl(0 {@RISEN@*(0.6 - @VDIFF@/2)} 20n {0.6 - @VDIFF@/2})
 rinp    vinp_board  vinp  50
 rinn    vinn_board  vinn  50
 
-* The V-T-V bias charges its decoupling for about 1 us after power-up, so
-* the board starts the 200 MHz clock (100 ps edges) and releases reset after
-* that.
-vclk    clk_board  0  pulse(0 {vdd} @CLOCK@ 100p 100p 2.4n 5n)
-vrst    rst_board  0  pwl(0 0 @RESET@ 0 @RELEASE@ {vdd})
-xbclk   clk_a  clk_board  vdda 0 sg13g2_buf_4
-xbrst   rst_a  rst_board  vdda 0 sg13g2_buf_1
-
 * trim pins
-vtrim2  trim2  0  pwl(0 0 20n {@TRIM2@*vdd})
-vtrim1  trim1  0  pwl(0 0 20n {@TRIM1@*vdd})
-vtrim0  trim0  0  pwl(0 0 20n {@TRIM0@*vdd})
+vtrim2  trim2  0  pwl(0 {@RISEN@*@TRIM2@*vdd} 20n {@TRIM2@*vdd})
+vtrim1  trim1  0  pwl(0 {@RISEN@*@TRIM1@*vdd} 20n {@TRIM1@*vdd})
+vtrim0  trim0  0  pwl(0 {@RISEN@*@TRIM0@*vdd} 20n {@TRIM0@*vdd})
+
+* The 200 MHz clock and the reset come from a table of the board's edge
+* times, mid-swing of 100 ps edges. An analog clock through a buffer and a
+* bridge cut the step at every edge and cost 1.5 times the iterations.
+aboard  [clk_d rst_d] board_edges
+.model  board_edges  d_source  input_file="@EDGES@"
+
+* ngspice hands the logic each edge before the analog step that reaches it is
+* accepted, and Icarus cannot step back when that step is rejected ('time
+* reversal'). A breakpoint 5 ps before every edge keeps that step at 10 ps.
+vmark   marks  0  pwl(0 0 2.5n 0 r=0 td=@MARKS@)
+rmark   marks  0  1k
 
 * ------------------------------------------------------------------------------
 * Conversion control in Icarus
 * ------------------------------------------------------------------------------
-abin    [clk_a rst_a cmp_a done_a] [clk_d rst_d cmp_d done_d] bridge_in
+abin    [cmp_a done_a] [cmp_d done_d] bridge_in
 .model  bridge_in  adc_bridge  in_low={0.5*vdd} in_high={0.5*vdd}
 +                              rise_delay=10p fall_delay=10p
 
@@ -92,6 +102,12 @@ xcore vinp vinn vref ibias trim2 trim1 trim0
 + share1_l share2a_l share2b_l write1_l write2a_l write2b_l chop_l pre_l start_l
 + cmp_a done_a vdda 0 casvet_core
 
+* ------------------------------------------------------------------------------
+* Restart
+* ------------------------------------------------------------------------------
+* One .ic line for every node, written from the end of the power-up run
+.include @INITIAL@
+
 .control
 save v(smp_l) v(chop_l) v(drp_l) v(drn_l) v(share1_l) v(share2a_l) v(share2b_l) v(write1_l) v(pre_l)
 + v(start_l) v(xcore.doneab) v(xcore.donebc) v(xcore.donec) v(xcore.topp) v(xcore.topn) v(xcore.abp)
@@ -99,8 +115,10 @@ save v(smp_l) v(chop_l) v(drp_l) v(drn_l) v(share1_l) v(share2a_l) v(share2b_l) 
 + v(xcore.xbank.c1y) v(xcore.xbank.c2ax) v(xcore.xbank.c2ay) v(xcore.xbank.c2bx) v(xcore.xbank.c2by)
 + v(xcore.xstc.xcore.out_mirror_p) v(xcore.xstc.xcore.out_mirror_n) i(vvdda) i(vvref)
 * Steps are held to 0.1 ns. With 0.5 ns the run stopped with 'timestep too
-* small' where both detectors of a stage tripped together after a long step.
+* small' where both detectors of a stage tripped together after a long step,
+* and without a maximum ngspice caps the step at the 20 ps print step.
 tran 20p @STOP@ 0 0.1n
+rusage all
 @MEASURES@
 set wr_singlescale
 set wr_vecnames
