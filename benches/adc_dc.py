@@ -277,8 +277,8 @@ def write_deck(workdir, header, netlist, image, code, vdd, conversions=SETTLE + 
     first_clock = RESET - RESTART - CLOCK_LEAD
     (workdir / "edges.txt").write_text(board_edges(first_clock, RESET - RESTART, stop))
     measures = "\n".join([
-        f"meas tran t_begin when v(xcore.smp)={half} rise={SETTLE + 1}",
-        f"meas tran t_end when v(xcore.smp)={half} rise={min(conversions, SETTLE + MEASURED + 1)}",
+        f"meas tran t_begin when v(smp_l)={half} rise={SETTLE + 1}",
+        f"meas tran t_end when v(smp_l)={half} rise={min(conversions, SETTLE + MEASURED + 1)}",
         "meas tran q_vdda integ i(vvdda) from=$&t_begin to=$&t_end",
         "meas tran q_vref integ i(vvref) from=$&t_begin to=$&t_end",
     ])

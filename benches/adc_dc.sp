@@ -44,8 +44,8 @@ vtrim1  trim1  0  pwl(0 {@RISEN@*@TRIM1@*vdd} 20n {@TRIM1@*vdd})
 vtrim0  trim0  0  pwl(0 {@RISEN@*@TRIM0@*vdd} 20n {@TRIM0@*vdd})
 
 * The 200 MHz clock and the reset come from a table of the board's edge
-* times, mid-swing of 100 ps edges. An analog clock through a buffer and a
-* bridge cut the step at every edge and cost 1.5 times the iterations.
+* times, mid-swing of 100 ps edges, in place of an analog clock through a kit
+* buffer and a bridge.
 aboard  [clk_d rst_d] board_edges
 .model  board_edges  d_source  input_file="@EDGES@"
 

@@ -2,6 +2,7 @@
 # test_adc_run.py       Converter bench power-up, restart and run checks
 # ==============================================================================
 
+import re
 import sys
 from pathlib import Path
 
@@ -131,3 +132,14 @@ def test_a_simulator_error_fails_the_run(line):
 def test_a_clean_log_passes():
     adc_dc.check_simulator("Circuit: casvet\nWarning: redefinition of .subckt sg13g2_inv_1, ignored\n"
                            "Reducing trtol to 1 for xspice 'A' devices\nt_end = 1.0e-06\n", "converter")
+
+
+def test_measures_read_only_saved_vectors(tmp_path):
+    deck = adc_dc.write_deck(tmp_path, Path("h.spice"), Path("c.spice"), tmp_path / "ctrl.vvp", 4, 1.2)
+    text = deck.read_text().replace("\n+", " ")
+    saved = set(re.search(r"(?m)^save (.*)$", text).group(1).split())
+    measures = re.findall(r"(?m)^meas tran .*$", text)
+    assert len(measures) == 4
+    for line in measures:
+        for vector in re.findall(r"[vi]\([\w.]+\)", line):
+            assert vector in saved, line
