@@ -27,13 +27,13 @@ vinp    srcp  0     pwl(0 0.6  100.4n 0.6  100.5n 1.05 200.4n 1.05 200.5n 0.45
 +                       215n 0.45 215.1n 1.1 300.4n 1.1 300.5n 0.15)
 vinn    srcn  0     pwl(0 0.6  100.4n 0.6  100.5n 0.15 200.4n 0.15 200.5n 0.45
 +                       215n 0.45 215.1n 0.1 300.4n 0.1 300.5n 1.05)
-rsp     srcp  inp   100
-rsn     srcn  inn   100
+rsp     srcp  inp   50
+rsn     srcn  inn   50
 
 * ------------------------------------------------------------------------------
 * Sample clock from a kit cell
 * ------------------------------------------------------------------------------
-vsmp    smpin 0     pulse(0 {vdd} 0.5n 0.1n 0.1n 9.4n 100n)
+vsmp    smpin 0     pulse(0 {vdd} 0.5n 0.1n 0.1n 7.4n 100n)
 xbsmp   smp   smpin vddd  0     sg13g2_buf_4
 
 * ------------------------------------------------------------------------------

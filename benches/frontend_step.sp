@@ -20,15 +20,15 @@ vrefs   vref  0     {vref}
 * ------------------------------------------------------------------------------
 vinp    srcp  0     0.6
 vinn    srcn  0     0.6
-rsp     srcp  inp   100
-rsn     srcn  inn   100
+rsp     srcp  inp   50
+rsn     srcn  inn   50
 
 * ------------------------------------------------------------------------------
 * Sample and controls from kit cells
 * ------------------------------------------------------------------------------
-* Track until 10 ns, then lower P and raise N by bit 6 at 15 ns and by bit 0
+* Track for 7.5 ns, then lower P and raise N by bit 6 at 15 ns and by bit 0
 * at 25 ns, and raise P by the residue unit at 35 ns.
-vsmp    smpin 0     pwl(0 0 0.5n 0 0.6n {vdd} 10n {vdd} 10.1n 0)
+vsmp    smpin 0     pwl(0 0 0.5n 0 0.6n {vdd} 8n {vdd} 8.1n 0)
 va6     a6in  0     pwl(0 {vdd} 15n {vdd} 15.1n 0)
 vb6     b6in  0     pwl(0 0 15n 0 15.1n {vdd})
 va0     a0in  0     pwl(0 {vdd} 25n {vdd} 25.1n 0)

@@ -1,89 +1,106 @@
-V-T-V stage A gain with stage B as load
+V-T-V stage A gain in the converter assembly
 * ==============================================================================
-* vtv_gain.sp           Stage A gain deck, filled in by casvet.trim
+* vtv_gain.sp           Stage A gain under the converter's phases
 * ==============================================================================
-* Names between at signs are filled in by casvet.trim: the corner header, the
-* cells, the trim bits, the input levels and the stop time.
+* casvet.trim fills in the fields between at signs
 
 .include @HEADER@
 .include @NETLIST@
-.option method=gear reltol=1e-4
-* bias hint: the 1 Mohm board shunt leaves ibias weak for the operating point at -40 C
-.nodeset v(ibias)=0.4 v(vbn)=0.38 v(vbc)=0.8 v(vbp)=0.6 v(vbpc)=0.47
-.param tper=60n
+.include @ROOT@/spice/vtv.spice
+.include @ROOT@/spice/casvet_core.spice
 
-* ---- supplies and board bias -------------------------------------------------
-vsupply vdd 0 {vdd}
-vground vss 0 0
-ibias   vdd ibias 10u
-rshunt  vdd ibias 1meg
-xbias   ibias vbn vbc vbp vbpc vdd vss vtv_bias
+* The bank plates and the held top plates float in DC, so the operating point
+* needs a path. 10 Gohm moves a held top plate by under 1 uV per conversion.
+.option method=gear reltol=1e-4 rshunt=1e10
+* bias hint: the 1 Mohm board shunt leaves ibias weak for the operating point at -40 C
+.nodeset v(xcore.vbn)=0.38 v(xcore.vbc)=0.8 v(xcore.vbp)=0.6 v(xcore.vbpc)=0.47
+
+* ------------------------------------------------------------------------------
+* Board
+* ------------------------------------------------------------------------------
+vvdda   vdda_board  0  {vdd}
+rvdda   vdda_board  vdda  0.5
+vvref   vref_board  0  {vref}
+rvref   vref_board  vref  1
+iibias  vdda  ibias  10u
+ribias  vdda  ibias  1meg
 
 * simulator temperature as a node voltage, read back to prove the override
 bcelsius celsius 0 v=temper
 
-* ---- trim code ---------------------------------------------------------------
-vtrim2 trim2 0 {@TRIM2@*vdd}
-vtrim1 trim1 0 {@TRIM1@*vdd}
-vtrim0 trim0 0 {@TRIM0@*vdd}
+vtrim2  trim2  0  {@TRIM2@*vdd}
+vtrim1  trim1  0  {@TRIM1@*vdd}
+vtrim0  trim0  0  {@TRIM0@*vdd}
 
-* ---- input, 0.6 V common mode through a 50 ohm source and a switch -----------
-vsource_p src_p 0 pwl(@SOURCE_P@)
-vsource_n src_n 0 pwl(@SOURCE_N@)
-rsource_p src_p sw_p 50
-rsource_n src_n sw_n 50
-vsample   sample   0 pulse({vdd} 0 8n 100p 100p {tper-8n} {tper})
-vsample_b sample_b 0 pulse(0 {vdd} 8n 100p 100p {tper-8n} {tper})
-xswitch_pn top_p sample   sw_p vss sg13_lv_nmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=22u pd=22u
-xswitch_pp top_p sample_b sw_p vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=22u pd=22u
-xswitch_nn top_n sample   sw_n vss sg13_lv_nmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=22u pd=22u
-xswitch_np top_n sample_b sw_n vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=22u pd=22u
+* differential levels at 0.60 V common mode, 50 ohm per side
+vinp    vinp_board  0  pwl(@SOURCE_P@)
+vinn    vinn_board  0  pwl(@SOURCE_N@)
+rinp    vinp_board  vinp  50
+rinn    vinn_board  vinn  50
 
-* ---- phases ------------------------------------------------------------------
-vpre   pre   0 pulse({vdd} 0 15n 100p 100p {tper-5n} {tper})
-vstart start 0 pulse(0 {vdd} 20n 100p 100p {tper-25n} {tper})
+* ------------------------------------------------------------------------------
+* Phases of the conversion logic
+* ------------------------------------------------------------------------------
+* 100 ns conversions of 20 cycles, with edges of 100 ps as the logic's bridges
+* give them: sample in cycles 0 to 1.5, pre in cycle 11, chop toggled at
+* cycle 11, start from the middle of cycle 12 to the next cycle 11, and the
+* bank written from the middle of cycle 11 to the middle of cycle 1.
+vsmp     smp_l      0  pulse(0 {vdd} 0     100p 100p 7.4n  100n)
+vpre     pre_l      0  pulse(0 {vdd} 55n   100p 100p 4.9n  100n)
+vstart   start_l    0  pulse(0 {vdd} 62.5n 100p 100p 92.4n 100n)
+vchop    chop_l     0  pulse(0 {vdd} 55n   100p 100p 99.9n 200n)
+vwrite1  write1_l   0  pulse(0 {vdd} 57.5n 100p 100p 49.9n 100n)
+vwrite2a write2a_l  0  pulse(0 {vdd} 57.5n 100p 100p 49.9n 200n)
+vwrite2b write2b_l  0  pulse(0 {vdd} 157.5n 100p 100p 49.9n 200n)
 
-* ---- stand-in nodes ----------------------------------------------------------
-*   node            total    stand-in
-*   top plate       9.53 pF  9.48 pF
-*   A out, B in     8.34 pF  8.25 pF
-*   B out           7.30 pF  7.21 pF
-xtop_p  top_p vss cap_cmim w=79.45u l=79.45u
-xtop_n  top_n vss cap_cmim w=79.45u l=79.45u
-xab_p   ab_p  vss cap_cmim w=74.11u l=74.11u
-xab_n   ab_n  vss cap_cmim w=74.11u l=74.11u
-xbc_p   bc_p  vss cap_cmim w=69.28u l=69.28u
-xbc_n   bc_n  vss cap_cmim w=69.28u l=69.28u
+* The share switches stay open and the comparator idle, so the top plates
+* keep the sampled level until stage A starts. The array holds its reset
+* state, with the residue unit low on P and high on N.
+vhigh    high_l     0  {vdd}
+vlow     low_l      0  0
 
-* ---- stage A and its load ----------------------------------------------------
-xstage_a top_p top_n ab_p ab_n pre start  done_a trim2 trim1 trim0 vbn vbc vbp vbpc vdd vss vtv trip=0.417
-xstage_b ab_p  ab_n  bc_p bc_n pre done_a done_b trim2 trim1 trim0 vbn vbc vbp vbpc vdd vss vtv trip=0.82
+* ------------------------------------------------------------------------------
+* Converter
+* ------------------------------------------------------------------------------
+xcore vinp vinn vref ibias trim2 trim1 trim0
++ smp_l low_l
++ high_l high_l high_l high_l high_l high_l high_l low_l low_l low_l low_l low_l low_l low_l low_l
++ high_l high_l high_l high_l high_l high_l high_l low_l low_l low_l low_l low_l low_l low_l high_l
++ low_l low_l low_l write1_l write2a_l write2b_l chop_l pre_l start_l
++ cmp_o done_o vdda 0 casvet_core
 
 .control
-save v(vdd) v(celsius) v(top_p) v(top_n) v(ab_p) v(ab_n) v(done_a)
-tran 20p @STOP@
+save v(vdda) v(vdda_board) v(celsius) v(vinp_board) v(vinn_board) v(xcore.topp) v(xcore.topn)
++    v(xcore.abp) v(xcore.abn) v(xcore.doneab) v(xcore.chop)
+tran 20p @STOP@ 0 @MAXSTEP@
 
-let input = v(top_p) - v(top_n)
-let output = v(ab_p) - v(ab_n)
-let half = v(vdd)[0]/2
+let source = v(vinp_board) - v(vinn_board)
+let top = v(xcore.topp) - v(xcore.topn)
+let output = v(xcore.abp) - v(xcore.abn)
+let half = v(vdda)[0]/2
 
-* Stage A is read just after its done rises, when both I_OUT legs are off and
-* stage B has only moved the common mode.
+* Per conversion: the source and the top plates at the end of sampling, the
+* top plates and chop just before start, and stage A's output 0.3 ns after
+* its done rises. Stage B then only moves the common mode.
 let k = 0
 while k < @COUNT@
-  let t_sample = k*60n + 19.8n
-  let n = k + 1
-  unlet m_in m_done m_out
-  meas tran m_in find input at=$&t_sample > /dev/null
-  meas tran m_done when v(done_a)=$&half rise=$&n > /dev/null
+  let t_sampled = k*100n + 7.5n
+  let t_start = k*100n + 62.5n
+  let t_input = t_start - 0.1n
+  unlet m_source m_tracked m_input m_chop m_done m_output
+  meas tran m_source find source at=$&t_sampled
+  meas tran m_tracked find top at=$&t_sampled
+  meas tran m_input find top at=$&t_input
+  meas tran m_chop find v(xcore.chop) at=$&t_input
+  meas tran m_done when v(xcore.doneab)=$&half rise=1 td=$&t_start
   let t_read = m_done + 0.3n
-  meas tran m_out find output at=$&t_read > /dev/null
-  let time_a = (m_done - k*60n - 20n)*1e9
-  echo "point_$&k = $&m_in $&m_out $&time_a"
+  meas tran m_output find output at=$&t_read
+  let time_a = (m_done - t_start)*1e9
+  echo "point_$&k = $&m_input $&m_output $&time_a $&m_tracked $&m_source $&m_chop"
   let k = k + 1
 end
 
-let supply = v(vdd)[0]
+let supply = v(vdda_board)[0]
 let degrees = v(celsius)[0]
 echo "sim_vdd = $&supply"
 echo "sim_temp = $&degrees"

@@ -18,8 +18,15 @@ CODES          = range(8)
 TRIM_VDD       = 1.20
 TRIM_TEMP      = 27.0
 LEVELS_MV      = (-9.0, -4.5, 0.0, 4.5, 9.0)
+SMALL_MV       = (-1.0, -0.5, 0.5, 1.0)
+MISMATCH_MV    = (-9.0, 0.0, 9.0)
 COMMON_MODE    = 0.60
-PERIOD_NS      = 60
+PERIOD_NS      = 100
+CHANGE_NS      = 10
+CHAIN_NS       = 47.5
+MAX_STEP       = "0.1n"
+TRACKING       = 0.01
+TRACKING_MV    = 1.0
 
 
 class SimulationError(RuntimeError):
@@ -32,6 +39,8 @@ class GainMeasurement:
     inputs: list
     outputs: list
     stage_time_ns: float
+    signs: list = None
+    gain_small: float = None
 
 
 @dataclass
@@ -40,6 +49,7 @@ class TrimResult:
     code: int
     gain: float
     stage_time_ns: float
+    gain_small: float = None
 
 
 # ------------------------------------------------------------------------------
@@ -80,6 +90,48 @@ def fit_gain(inputs, outputs):
     return sum((x - mean_in) * (y - mean_out) for x, y in zip(inputs, outputs)) / spread
 
 
+def fit_chopped_gain(inputs, outputs, signs):
+    """Common slope of both chop states, each state with its own offset.
+
+    A sign of -1 marks a point taken with the inputs swapped, whose output must
+    fall as the input rises. A state whose own slope has the wrong sign means
+    that chop does not swap the inputs, and fails."""
+    if not len(inputs) == len(outputs) == len(signs):
+        raise ValueError(f"{len(inputs)} inputs, {len(outputs)} outputs and {len(signs)} chop signs")
+    if not all(math.isfinite(value) for value in list(inputs) + list(outputs)):
+        raise ValueError("a point is not a finite number")
+    if any(sign not in (1, -1) for sign in signs):
+        raise ValueError(f"chop signs must be +1 or -1, got {sorted(set(signs))}")
+    numerator = denominator = 0.0
+    for state in (1, -1):
+        group = [(x, y) for x, y, sign in zip(inputs, outputs, signs) if sign == state]
+        if len(group) < 2:
+            raise ValueError(f"chop state {state:+d} has {len(group)} points, and a gain needs two in each state")
+        mean_in = sum(x for x, _ in group) / len(group)
+        mean_out = sum(y for _, y in group) / len(group)
+        covariance = sum((x - mean_in) * (y - mean_out) for x, y in group)
+        spread = sum((x - mean_in) ** 2 for x, _ in group)
+        if spread < len(group) * 1e-12:
+            raise ValueError(f"the inputs of chop state {state:+d} do not differ")
+        if covariance * state <= 0:
+            raise ValueError(f"chop state {state:+d} has a slope of {covariance / spread:.4g}, "
+                             "so chop does not swap the inputs")
+        numerator += state * covariance
+        denominator += spread
+    return numerator / denominator
+
+
+def check_tracking(levels_mv, tracked, sources):
+    """Every sampled level within 1 % of the source, or 1 % of 1 mV near zero."""
+    for index, (level, top, source) in enumerate(zip(levels_mv, tracked, sources)):
+        if abs(source - level * 1e-3) > 1e-6:
+            raise SimulationError(f"conversion {index}: the source read {source * 1e3:.4f} mV, the deck asked for {level} mV")
+        allowed = TRACKING * max(abs(level), TRACKING_MV) * 1e-3
+        if abs(top - source) > allowed:
+            raise SimulationError(f"conversion {index}: the top plates held {top * 1e3:.4f} mV against {source * 1e3:.4f} mV "
+                                  f"at the end of sampling, beyond {allowed * 1e6:.1f} uV")
+
+
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
@@ -95,10 +147,20 @@ def override_header(text, vdd, temp):
     return "\n".join(lines) + "\n"
 
 
+def conversion_levels(levels_mv):
+    """A settling conversion at 0 V, then the levels forward and back.
+
+    Chop toggles every conversion, so the way back meets each level in the
+    other chop state, whatever the number of levels."""
+    return [0.0] + list(levels_mv) + list(reversed(levels_mv))
+
+
 def source_waveforms(levels_mv):
+    """Board sources that move to each conversion's level 10 ns before its sampling."""
     points_p, points_n = [], []
     for index, level in enumerate(levels_mv):
-        start, end = index * PERIOD_NS, (index + 1) * PERIOD_NS - 1
+        start = max(index * PERIOD_NS - CHANGE_NS, 0)
+        end = (index + 1) * PERIOD_NS - CHANGE_NS - 1
         half = level * 1e-3 / 2
         for time in (start, end):
             points_p.append(f"{time}n {COMMON_MODE + half:.6f}")
@@ -107,14 +169,16 @@ def source_waveforms(levels_mv):
 
 
 def render_deck(header_path, netlist_path, code, levels_mv=LEVELS_MV, template=None):
+    """The gain deck for the conversions of conversion_levels(levels_mv)."""
     text = (template or GAIN_TEMPLATE.read_text())
     trim_factor(code)
-    source_p, source_n = source_waveforms(levels_mv)
+    conversions = conversion_levels(levels_mv)
+    source_p, source_n = source_waveforms(conversions)
     fields = {
-        "HEADER": str(header_path), "NETLIST": str(netlist_path),
+        "HEADER": str(header_path), "NETLIST": str(netlist_path), "ROOT": str(ROOT),
         "TRIM2": str(code >> 2 & 1), "TRIM1": str(code >> 1 & 1), "TRIM0": str(code & 1),
-        "SOURCE_P": source_p, "SOURCE_N": source_n,
-        "COUNT": str(len(levels_mv)), "STOP": f"{len(levels_mv) * PERIOD_NS}n",
+        "SOURCE_P": source_p, "SOURCE_N": source_n, "MAXSTEP": MAX_STEP,
+        "COUNT": str(len(conversions)), "STOP": f"{len(conversions) * PERIOD_NS}n",
     }
     for name, value in fields.items():
         text = text.replace(f"@{name}@", value)
@@ -133,14 +197,17 @@ _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def parse_log(text, count):
-    """Points, supply and temperature from a gain run. Anything missing or garbled raises."""
+    """Points (input, output, stage time, tracked, source, chop), supply and
+    temperature from a gain run. Anything missing or garbled raises."""
     failure = _FAILURE.search(text)
     if failure:
         line = text[text.rfind("\n", 0, failure.start()) + 1:text.find("\n", failure.start())]
         raise SimulationError(f"ngspice reported: {line.strip()}")
     points = {}
-    for match in re.finditer(rf"^point_(\d+) = (\S+) (\S+) (\S+)\s*$", text, re.M):
-        values = match.group(2, 3, 4)
+    for match in re.finditer(r"^point_(\d+) = (.*?)\s*$", text, re.M):
+        values = match.group(2).split()
+        if len(values) != 6:
+            raise SimulationError(f"point line without six values: {match.group(0)!r}")
         if not all(re.fullmatch(_NUMBER, value) for value in values):
             raise SimulationError(f"garbled point line: {match.group(0)!r}")
         index = int(match.group(1))
@@ -156,7 +223,7 @@ def parse_log(text, count):
             raise SimulationError(f"{name} missing or garbled: {found!r}")
         figures[name] = float(found[0])
     ordered = [points[index] for index in range(count)]
-    return [p[0] for p in ordered], [p[1] for p in ordered], [p[2] for p in ordered], figures
+    return [list(column) for column in zip(*ordered)], figures
 
 
 # ------------------------------------------------------------------------------
@@ -173,8 +240,33 @@ def run_ngspice(deck_path, log_path):
     return log
 
 
-def measure_gain(header_path, netlist_path, workdir, code, vdd, temp, label, override=False, levels_mv=LEVELS_MV):
-    """Stage A gain at one trim code. With override, the header's supply and temperature are replaced."""
+def fitted_conversions(main_count, small_count):
+    """Conversion numbers of the main and the small levels in conversion_levels(main + small).
+    The settling conversion is in neither."""
+    count = main_count + small_count
+    position = [None] + list(range(count)) + list(reversed(range(count)))
+    main = [index for index in range(1, len(position)) if position[index] < main_count]
+    small = [index for index in range(1, len(position)) if position[index] >= main_count]
+    return main, small
+
+
+def chop_signs(levels, supply):
+    """+1 for chop low and -1 for chop high, from the chop levels read at start."""
+    signs = []
+    for index, level in enumerate(levels):
+        if abs(level) < 0.1 * supply:
+            signs.append(1)
+        elif abs(level - supply) < 0.1 * supply:
+            signs.append(-1)
+        else:
+            raise SimulationError(f"conversion {index}: chop sat at {level:.3f} V, neither low nor high")
+    return signs
+
+
+def measure_gain(header_path, netlist_path, workdir, code, vdd, temp, label, override=False,
+                 levels_mv=LEVELS_MV, small_mv=()):
+    """Stage A gain at one trim code over levels_mv, and over small_mv alone when given.
+    With override, the header's supply and temperature are replaced."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     header_path = Path(header_path)
@@ -182,18 +274,29 @@ def measure_gain(header_path, netlist_path, workdir, code, vdd, temp, label, ove
         overridden = workdir / f"{label}.header.spice"
         overridden.write_text(override_header(header_path.read_text(), vdd, temp))
         header_path = overridden
+    levels = list(levels_mv) + list(small_mv)
+    conversions = conversion_levels(levels)
     deck = workdir / f"{label}.sp"
-    deck.write_text(render_deck(header_path, Path(netlist_path).resolve(), code, levels_mv))
+    deck.write_text(render_deck(header_path, Path(netlist_path).resolve(), code, levels))
     log = run_ngspice(deck, workdir / f"{label}.log")
-    inputs, outputs, times, figures = parse_log(log, len(levels_mv))
+    (inputs, outputs, times, tracked, sources, chops), figures = parse_log(log, len(conversions))
 
     # the override must have reached the simulator
     if abs(figures["sim_vdd"] - vdd) > 1e-6 or abs(figures["sim_temp"] - temp) > 1e-3:
         raise SimulationError(f"{label} ran at {figures['sim_vdd']} V and {figures['sim_temp']} C, "
                               f"expected {vdd} V and {temp} C")
-    if not all(0 < time < PERIOD_NS - 20 for time in times):
-        raise SimulationError(f"{label}: stage A times {times} ns fall outside the conversion")
-    return GainMeasurement(fit_gain(inputs, outputs), inputs, outputs, max(times))
+    check_tracking(conversions, tracked, sources)
+    if not all(0 < time < CHAIN_NS for time in times):
+        raise SimulationError(f"{label}: stage A times {times} ns fall outside the chain window")
+    signs = chop_signs(chops, vdd)
+
+    main_points, small_points = fitted_conversions(len(levels_mv), len(small_mv))
+
+    def fit(indices):
+        return fit_chopped_gain([inputs[i] for i in indices], [outputs[i] for i in indices], [signs[i] for i in indices])
+
+    return GainMeasurement(fit(main_points), inputs, outputs, max(times[1:]), signs,
+                           fit(small_points) if small_points else None)
 
 
 def run_trim(header_path, netlist_path, workdir, vdd, temp):
@@ -201,5 +304,5 @@ def run_trim(header_path, netlist_path, workdir, vdd, temp):
     untrimmed = measure_gain(header_path, netlist_path, workdir, UNTRIMMED_CODE, TRIM_VDD, TRIM_TEMP,
                              "untrimmed", override=True)
     code = pick_code(untrimmed.gain)
-    trimmed = measure_gain(header_path, netlist_path, workdir, code, vdd, temp, "trimmed")
-    return TrimResult(untrimmed.gain, code, trimmed.gain, trimmed.stage_time_ns)
+    trimmed = measure_gain(header_path, netlist_path, workdir, code, vdd, temp, "trimmed", small_mv=SMALL_MV)
+    return TrimResult(untrimmed.gain, code, trimmed.gain, trimmed.stage_time_ns, trimmed.gain_small)
