@@ -11,7 +11,9 @@ V-T-V stage A gain in the converter assembly
 
 * The bank plates and the held top plates float in DC, so the operating point
 * needs a path. 10 Gohm moves a held top plate by under 1 uV per conversion.
-.option method=gear reltol=1e-4 rshunt=1e10
+* With the default truncation tolerance the fitted gain moved by 3 % between
+* 0.1 ns and 20 ps steps. trtol=1 at 0.1 ns comes within 0.5 % of 20 ps.
+.option method=gear reltol=1e-4 rshunt=1e10 trtol=1
 * bias hint: the 1 Mohm board shunt leaves ibias weak for the operating point at -40 C
 .nodeset v(xcore.vbn)=0.38 v(xcore.vbc)=0.8 v(xcore.vbp)=0.6 v(xcore.vbpc)=0.47
 
