@@ -1,4 +1,4 @@
-V-T-V stage A gain in the converter assembly
+V-T-V stage A gain on its converter input path
 * ==============================================================================
 * vtv_gain.sp           Stage A gain under the converter's phases
 * ==============================================================================
@@ -7,25 +7,20 @@ V-T-V stage A gain in the converter assembly
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/vtv.spice
-.include @ROOT@/spice/casvet_core.spice
 
-* The bank plates and the held top plates float in DC, so the operating point
-* needs a path. 10 Gohm moves a held top plate by under 1 uV per conversion.
-* With the default truncation tolerance the fitted gain moved by 3 % between
-* 0.1 ns and 20 ps steps. trtol=1 at 0.1 ns comes within 0.5 % of 20 ps.
+* The held top plates float in DC, so the operating point needs a path.
+* 10 Gohm moves a held plate by under 1 uV per conversion. trtol=1 matches the
+* converter run, where the co-simulated logic forces it, and the fitted gain
+* moved by 3 % between 0.1 ns and 20 ps steps with the default.
 .option method=gear reltol=1e-4 rshunt=1e10 trtol=1
-* bias hint: the 1 Mohm board shunt leaves ibias weak for the operating point at -40 C
-.nodeset v(xcore.vbn)=0.38 v(xcore.vbc)=0.8 v(xcore.vbp)=0.6 v(xcore.vbpc)=0.47
+.nodeset v(vbn)=0.38 v(vbc)=0.8 v(vbp)=0.6 v(vbpc)=0.47
 
 * ------------------------------------------------------------------------------
 * Board
 * ------------------------------------------------------------------------------
 vvdda   vdda_board  0  {vdd}
 rvdda   vdda_board  vdda  0.5
-vvref   vref_board  0  {vref}
-rvref   vref_board  vref  1
 iibias  vdda  ibias  10u
-ribias  vdda  ibias  1meg
 
 * simulator temperature as a node voltage, read back to prove the override
 bcelsius celsius 0 v=temper
@@ -43,42 +38,64 @@ rinn    vinn_board  vinn  50
 * ------------------------------------------------------------------------------
 * Phases of the conversion logic
 * ------------------------------------------------------------------------------
-* 100 ns conversions of 20 cycles, with edges of 100 ps as the logic's bridges
-* give them: sample in cycles 0 to 1.5, pre in cycle 11, chop toggled at
-* cycle 11, start from the middle of cycle 12 to the next cycle 11, and the
-* bank written from the middle of cycle 11 to the middle of cycle 1.
-vsmp     smp_l      0  pulse(0 {vdd} 0     100p 100p 7.4n  100n)
-vpre     pre_l      0  pulse(0 {vdd} 55n   100p 100p 4.9n  100n)
-vstart   start_l    0  pulse(0 {vdd} 62.5n 100p 100p 92.4n 100n)
-vchop    chop_l     0  pulse(0 {vdd} 55n   100p 100p 99.9n 200n)
-vwrite1  write1_l   0  pulse(0 {vdd} 57.5n 100p 100p 49.9n 100n)
-vwrite2a write2a_l  0  pulse(0 {vdd} 57.5n 100p 100p 49.9n 200n)
-vwrite2b write2b_l  0  pulse(0 {vdd} 157.5n 100p 100p 49.9n 200n)
-
-* The share switches stay open and the comparator idle, so the top plates
-* keep the sampled level until stage A starts. The array holds its reset
-* state, with the residue unit low on P and high on N.
-vhigh    high_l     0  {vdd}
-vlow     low_l      0  0
+* Stage A sees the logic's edges with 100 ps slopes: 7.5 ns of sampling, pre
+* for 5 ns with chop set at its start, and start half a cycle after pre ends.
+* The eight SAR cycles between sampling and pre are left out, since the array
+* is held and nothing else acts on the top plates then, so a conversion here
+* lasts @PERIOD@ ns.
+vsmp     smp     0  pulse(0 {vdd} 0     100p 100p 7.4n  @PERIOD@n)
+vpre     pre     0  pulse(0 {vdd} 10n   100p 100p 4.9n  @PERIOD@n)
+vstart   start   0  pulse(0 {vdd} 17.5n 100p 100p @START_WIDTH@n @PERIOD@n)
+vchop    chop    0  pulse(0 {vdd} 10n   100p 100p @CHOP_WIDTH@n @CHOP_PERIOD@n)
+vlow     low     0  0
 
 * ------------------------------------------------------------------------------
-* Converter
+* Stage A's input path
 * ------------------------------------------------------------------------------
-xcore vinp vinn vref ibias trim2 trim1 trim0
-+ smp_l low_l
-+ high_l high_l high_l high_l high_l high_l high_l low_l low_l low_l low_l low_l low_l low_l low_l
-+ high_l high_l high_l high_l high_l high_l high_l low_l low_l low_l low_l low_l low_l low_l high_l
-+ low_l low_l low_l write1_l write2a_l write2b_l chop_l pre_l start_l
-+ cmp_o done_o vdda 0 casvet_core
+xsample_p vinp topp smp vdda 0 bootstrap_switch
+xsample_n vinn topn smp vdda 0 bootstrap_switch
+
+* C_S of 255 units held at reset (9.38 pF), the array's top-plate route and
+* the assembly's route to the comparator, stage A and the bank
+xarray_p  topp  0  cap_cmim w=79.02u l=79.02u
+xarray_n  topn  0  cap_cmim w=79.02u l=79.02u
+cwire_array_p topp 0 40f
+cwire_array_n topn 0 40f
+cwire_top_p   topp 0 15f
+cwire_top_n   topn 0 15f
+
+* comparator held in reset, bank switches open
+xcompare topp topn low compare_p compare_n vdda 0 strongarm
+xbank topp topn res_p res_n low low low low low low chop vdda 0 residue_bank
+cbank_p res_p 0 1.11p
+cbank_n res_n 0 1.11p
+
+* ------------------------------------------------------------------------------
+* Stage A and its load
+* ------------------------------------------------------------------------------
+xbias ibias vbn vbc vbp vbpc vdda 0 vtv_bias
+
+xsta topp topn abp abn pre start doneab chop trim2 trim1 trim0 vbn vbc vbp vbpc vdda 0 vtv trip=0.417
+xstb abp  abn  bcp bcn pre doneab donebc low  trim2 trim1 trim0 vbn vbc vbp vbpc vdda 0 vtv trip=0.82
+
+* the assembly's inter-stage capacitors and routes
+xstage_ab_p  abp  0  cap_cmim w=75.17u l=75.17u
+xstage_ab_n  abn  0  cap_cmim w=75.17u l=75.17u
+xstage_bc_p  bcp  0  cap_cmim w=70.05u l=70.05u
+xstage_bc_n  bcn  0  cap_cmim w=70.05u l=70.05u
+cwire_ab_p   abp  0  22f
+cwire_ab_n   abn  0  22f
+cwire_bc_p   bcp  0  22f
+cwire_bc_n   bcn  0  22f
 
 .control
-save v(vdda) v(vdda_board) v(celsius) v(vinp_board) v(vinn_board) v(xcore.topp) v(xcore.topn)
-+    v(xcore.abp) v(xcore.abn) v(xcore.doneab) v(xcore.chop)
+save v(vdda) v(vdda_board) v(celsius) v(vinp_board) v(vinn_board) v(topp) v(topn)
++    v(abp) v(abn) v(doneab) v(chop)
 tran 20p @STOP@ 0 @MAXSTEP@
 
 let source = v(vinp_board) - v(vinn_board)
-let top = v(xcore.topp) - v(xcore.topn)
-let output = v(xcore.abp) - v(xcore.abn)
+let top = v(topp) - v(topn)
+let output = v(abp) - v(abn)
 let half = v(vdda)[0]/2
 
 * Per conversion: the source and the top plates at the end of sampling, the
@@ -86,15 +103,15 @@ let half = v(vdda)[0]/2
 * its done rises. Stage B then only moves the common mode.
 let k = 0
 while k < @COUNT@
-  let t_sampled = k*100n + 7.5n
-  let t_start = k*100n + 62.5n
+  let t_sampled = k*@PERIOD@n + 7.5n
+  let t_start = k*@PERIOD@n + 17.5n
   let t_input = t_start - 0.1n
   unlet m_source m_tracked m_input m_chop m_done m_output
   meas tran m_source find source at=$&t_sampled
   meas tran m_tracked find top at=$&t_sampled
   meas tran m_input find top at=$&t_input
-  meas tran m_chop find v(xcore.chop) at=$&t_input
-  meas tran m_done when v(xcore.doneab)=$&half rise=1 td=$&t_start
+  meas tran m_chop find v(chop) at=$&t_input
+  meas tran m_done when v(doneab)=$&half rise=1 td=$&t_start
   let t_read = m_done + 0.3n
   meas tran m_output find output at=$&t_read
   let time_a = (m_done - t_start)*1e9

@@ -17,11 +17,11 @@ UNTRIMMED_CODE = 3
 CODES          = range(8)
 TRIM_VDD       = 1.20
 TRIM_TEMP      = 27.0
-LEVELS_MV      = (-9.0, -4.5, 0.0, 4.5, 9.0)
-SMALL_MV       = (-1.0, -0.5, 0.5, 1.0)
-MISMATCH_MV    = (-9.0, 0.0, 9.0)
+LEVELS_MV      = (-6.0, -2.0, 2.0, 6.0)
+SMALL_MV       = (-0.6, 0.6)
+MISMATCH_MV    = (-6.0, 6.0)
 COMMON_MODE    = 0.60
-PERIOD_NS      = 100
+PERIOD_NS      = 40
 CHANGE_NS      = 10
 CHAIN_NS       = 47.5
 MAX_STEP       = "0.1n"
@@ -179,6 +179,8 @@ def render_deck(header_path, netlist_path, code, levels_mv=LEVELS_MV, template=N
         "TRIM2": str(code >> 2 & 1), "TRIM1": str(code >> 1 & 1), "TRIM0": str(code & 1),
         "SOURCE_P": source_p, "SOURCE_N": source_n, "MAXSTEP": MAX_STEP,
         "COUNT": str(len(conversions)), "STOP": f"{len(conversions) * PERIOD_NS}n",
+        "PERIOD": f"{PERIOD_NS:g}", "START_WIDTH": f"{PERIOD_NS - 10.2:g}",
+        "CHOP_WIDTH": f"{PERIOD_NS - 0.1:g}", "CHOP_PERIOD": f"{2 * PERIOD_NS:g}",
     }
     for name, value in fields.items():
         text = text.replace(f"@{name}@", value)

@@ -223,13 +223,14 @@ def test_override_refuses_unexpected_header(header):
 
 
 def test_deck_sets_trim_bits_and_levels():
-    template = "@HEADER@ @NETLIST@ @TRIM2@@TRIM1@@TRIM0@ @COUNT@ @STOP@ @MAXSTEP@\n@SOURCE_P@\n@SOURCE_N@\n@ROOT@\n"
+    template = ("@HEADER@ @NETLIST@ @TRIM2@@TRIM1@@TRIM0@ @COUNT@ @STOP@ @MAXSTEP@ @PERIOD@ @START_WIDTH@"
+                " @CHOP_WIDTH@ @CHOP_PERIOD@\n@SOURCE_P@\n@SOURCE_N@\n@ROOT@\n")
     text = render_deck("h.spice", "c.spice", 6, (-9.0, 9.0), template=template)
-    assert text.startswith("h.spice c.spice 110 5 500n ")
+    assert text.startswith("h.spice c.spice 110 5 200n 0.1n 40 29.8 39.9 80\n")
     source_p, source_n = source_waveforms((-9.0, 9.0))
     assert source_p.split()[:2] == ["0n", "0.595500"] and source_n.split()[:2] == ["0n", "0.604500"]
     # each level holds from 10 ns before its conversion to 11 ns before the next
-    assert source_p.split()[4:8] == ["90n", "0.604500", "189n", "0.604500"]
+    assert source_p.split()[4:8] == ["30n", "0.604500", "69n", "0.604500"]
     with pytest.raises(ValueError):
         render_deck("h", "c", 8, template=template)
     with pytest.raises(SimulationError):
