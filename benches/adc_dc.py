@@ -436,15 +436,15 @@ def main():
     netlist = Path(environment("SIGNOFF_NETLIST"))
     vdd = float(environment("SIGNOFF_VDD"))
     vref = float(environment("SIGNOFF_VREF"))
-    temp = float(environment("SIGNOFF_TEMP"))
 
     began = time.monotonic()
-    result = trim.run_trim(header, netlist, workdir / "trim", vdd, temp)
-    print(f"trim_code = {result.code}")
-    print(f"gain_untrimmed = {result.gain_untrimmed:.5f}")
+    # The converter needs only the code, so the gain at the corner is left to vtv_trim.
+    untrimmed, code = trim.search_code(header, netlist, workdir / "trim")
+    print(f"trim_code = {code}")
+    print(f"gain_untrimmed = {untrimmed.gain:.5f}")
     trim_seconds = time.monotonic() - began
 
-    log, seconds = run_converter(workdir, header, netlist, result.code, vdd)
+    log, seconds = run_converter(workdir, header, netlist, code, vdd)
     for name, value in figures(workdir, log, vdd, vref).items():
         measure.finite(name, value)
         print(f"{name} = {value:.6g}")

@@ -301,10 +301,15 @@ def measure_gain(header_path, netlist_path, workdir, code, vdd, temp, label, ove
                            fit(small_points) if small_points else None)
 
 
-def run_trim(header_path, netlist_path, workdir, vdd, temp):
-    """Untrimmed gain at 27 C and 1.20 V for the header's process, the code, and the gain at the corner."""
+def search_code(header_path, netlist_path, workdir):
+    """Untrimmed gain at 27 C and 1.20 V for the header's process, and the code it picks."""
     untrimmed = measure_gain(header_path, netlist_path, workdir, UNTRIMMED_CODE, TRIM_VDD, TRIM_TEMP,
                              "untrimmed", override=True)
-    code = pick_code(untrimmed.gain)
+    return untrimmed, pick_code(untrimmed.gain)
+
+
+def run_trim(header_path, netlist_path, workdir, vdd, temp):
+    """Untrimmed gain at 27 C and 1.20 V for the header's process, the code, and the gain at the corner."""
+    untrimmed, code = search_code(header_path, netlist_path, workdir)
     trimmed = measure_gain(header_path, netlist_path, workdir, code, vdd, temp, "trimmed", small_mv=SMALL_MV)
     return TrimResult(untrimmed.gain, code, trimmed.gain, trimmed.stage_time_ns, trimmed.gain_small)

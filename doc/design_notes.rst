@@ -196,26 +196,32 @@ its fix. Runs are ``signoff sim`` runs of the named bench on the schematic.
        hour at one corner.
      - With any XSPICE device in the circuit ngspice lowers the truncation
        tolerance to 1 for the whole circuit, and every clock edge of every
-       driver forces small steps. The evaluation of about 730 PSP devices
-       dominates each step.
-     - Open. ``set xtrtol=7`` halved the steps but let ngspice reject steps
-       that Icarus had already simulated ('time reversal in Icarus Shim VPI'),
-       and the tt and fast runs then stopped with 'timestep too small'.
-       Looser tolerances (``reltol=2e-3``) stopped the same way. The bench
-       keeps the XSPICE default and takes the time. The six share and write
-       buffers and the 30 CDAC control buffers were removed from the assembly,
-       because the array and the bank take the logic through their own
-       kit-cell drivers.
+       driver forces small steps. The evaluation of the PSP devices dominates
+       each step.
+     - ``set xtrtol=7`` halved the steps but let ngspice reject steps that
+       Icarus had already simulated, and looser tolerances stopped with
+       'timestep too small'. The logic's clock and reset now come from a
+       ``d_source`` table, the power-up runs with 2 ns steps and the converter
+       restarts from ``.ic`` lines of every node, and KLU is on. The run
+       attempts and their times are in section 5.
+   * - With the clock from a ``d_source`` the first nine-conversion run stopped
+       on 'time reversal in Icarus' five times, each at a falling edge in the
+       middle of the chain.
+     - ngspice hands the logic each edge before the analog step that reaches it
+       is accepted, and Icarus cannot step back when that step is rejected.
+     - A zero-amplitude repeating source puts a breakpoint 5 ps before every
+       edge, which costs about 2 % and has left no reversal since.
    * - A 5 ns power-up ramp stopped the slow corner with 'timestep too small'
        at 3.3 ns.
      - The supplies rose faster than the ss devices at -40 °C could follow.
      - Every board source ramps over 20 ns.
    * - Stage A's ramp and detectors are untouched, but its input dips by 0.2 V
        for about 1 ns when I_DAC turns on.
-     - The I_DAC switch's internal nodes sit at 0 V while off, and their charge
-       is drawn through the input chopper.
-     - Open. The dip is common to both sides and ends before the detectors
-       are armed.
+     - The I_DAC switch's internal nodes sat at 0 V while off, and their charge
+       was drawn through the input chopper.
+     - The chopper and the I_DAC switch are gone. The legs are gated at their
+       cascode gates, and the mirror node's charge now dips the plates by
+       about 3 mV, common to both.
    * - The tt run stopped at 1.68 µs with 'timestep too small', cause
        unrecorded, and other settings stopped at other instants.
      - At the failing instant both detectors of stage C were switching
@@ -231,15 +237,61 @@ its fix. Runs are ``signoff sim`` runs of the named bench on the schematic.
      - The image is named relative to the run folder, and the bench fails when
        the log shows that the image did not load, that the port counts differ
        or that ngspice stepped back past the logic's time.
-   * - In the recorded tt run (``adc_dc``, schematic, outside CI) G1·K_EF is
-       0.093 against 0.87 to 1.04, the chain gain in place is 3.6 against 8,
-       and every one of the 68 codes is 168, 0.96 LSB above the ideal 167.04.
-     - Open. The chain is far below its gain in the converter while each stage
-       measured 2.0 alone, so the stages lose gain in place. The suspects are
-       stage A's input dip through the chopper at I_DAC turn-on, the bank load
-       on stage C, and residues of a few hundred microvolts at stage A. The
-       constant code points to a full-scale gain error from top-plate
-       parasitic, estimated from device sizes (not measured) at about 0.2 pF,
-       most of it the 20 µm chopper switches.
-     - Not mended in this landing. The next attempt probes each stage's gain in
-       place from the same run.
+   * - In the recorded tt run of the first converter (``adc_dc``, schematic,
+       outside CI) G1·K_EF read 0.093, the chain gain in place was 3.6 against
+       8, and every one of the 68 codes was 168.
+     - The series chopper starved stage A (gain 0.61 in place), the fit of
+       G1·K_EF had nearly collinear columns, the top-plate parasitic was about
+       0.26 pF (``top_parasitic``, 261 fF on that assembly), and the ideal code
+       was taken half an LSB high.
+     - Stage A chops inside itself, G1 and K_EF are fitted on the bank plates
+       with span and conditioning checks, the chopper's parasitic is gone, and
+       the ideal is 127.5 + v/LSB. The results are in the README.
+
+5. Converter run time
+=====================
+
+The attempts below ran the converter at tt with trim code 3 for nine
+conversions (2.05 µs from power-on), with four simulations sharing the 8 cores.
+Times are CPU seconds on the converter part after the power-up, scaled to one
+microsecond of simulated time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 38
+
+   * - Set-up
+     - s per µs
+     - Iterations per µs
+     - Result
+   * - First converter's deck, chopper assembly
+     - 570
+     - not logged
+     - Codes all 168.
+   * - Split stage, first converter's deck
+     - 949
+     - 94,000
+     - Codes 167 to 168; the split stage has about 150 more devices.
+   * - Split stage, ``d_source`` clock, coarse power-up and restart, KLU,
+       breakpoints before edges
+     - 657
+     - 67,400
+     - Clean; 1.40 times fewer iterations. The power-up falls from 257 s to
+       19 s.
+   * - As above without the breakpoints
+     - 646
+     - 65,800
+     - No reversal in this run, but five in an earlier one.
+   * - As above with Gear integration
+     - 838
+     - 83,700
+     - 24 % slower.
+
+The full bench therefore takes about 75 minutes at tt, against 40 minutes, and
+that figure stands open. Larger steps and looser tolerances were tried on the
+chain bench (``vtv_chain``, tt, six conversions, 0.6 µs): with a 0.5 ns maximum
+step most of the stages' done edges were missing, and with ``reltol=1e-3``
+stage A read 1.27 against 1.99, so neither is usable. The remaining lever is
+the device count: the split stage has 204 devices, of which the timing logic
+takes 138, and 30 of those (phase chain and plate selection) are the same in
+all three stages.
