@@ -61,8 +61,8 @@ vzdp    zdp   0     {vdd-0.3}
 vzdn    zdn   0     {vdd-0.3}
 vzck    zck   0     {vdd}
 xzt     ztail zck   0     0     sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=2.1u pd=2.1u
-xzp     zdn   zgp   ztail 0     sg13_lv_nmos w=12u l=0.5u ng=6 as=2.1p ad=1.8p ps=8.4u pd=7.2u
-xzn     zdp   zgn   ztail 0     sg13_lv_nmos w=12u l=0.5u ng=6 as=2.1p ad=1.8p ps=8.4u pd=7.2u
+xzp     zdn   zgp   ztail 0     sg13_lv_nmos w=10u l=0.5u ng=5 as=1.65p ad=1.65p ps=6.6u pd=6.6u
+xzn     zdp   zgn   ztail 0     sg13_lv_nmos w=10u l=0.5u ng=5 as=1.65p ad=1.65p ps=6.6u pd=6.6u
 hz      zout  0     poly(2) vzdn vzdp 0 1 -1
 .save v(zout) v(ztail) @n.xzp.nsg13_lv_nmos[vth] v(vdda) v(clk) v(inp) v(inn) v(outp) v(outn) v(xsa.dn) v(xsa.dp) i(vdda)
 

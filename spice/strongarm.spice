@@ -8,13 +8,15 @@
 * Tail and input pair
 * ------------------------------------------------------------------------------
 * Narrow tail limits the current, so the integration lasts about 0.1 ns and
-* the input-referred noise stays near 0.33 mV rms at tt.
+* the input-referred noise stays near 0.36 mV rms at tt (.noise estimate).
 xtail   tail  clk   vss   vss  sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=2.1u pd=2.1u
 * L = 0.5 um lowers the threshold to about 0.39 V at ss and -40 C, which keeps
-* 0.11 V of overdrive at 0.60 V and lets the pair work down to 0.45 V.  The
-* width sets gm/I near 10 for noise.
-xinp    dn    inp   tail  vss  sg13_lv_nmos w=12u  l=0.5u  ng=6 as=2.1p ad=1.8p ps=8.4u pd=7.2u
-xinn    dp    inn   tail  vss  sg13_lv_nmos w=12u  l=0.5u  ng=6 as=2.1p ad=1.8p ps=8.4u pd=7.2u
+* 0.11 V of overdrive at 0.60 V and lets the pair work down to 0.45 V.  Each
+* gate loads a top plate, and 10 um keeps that load near 12.5 fF in reset
+* with 0.36 mV rms of noise at tt and 0.44 mV at fast. 12 um gave 15 fF, and
+* 8 um reached 0.49 mV at fast.
+xinp    dn    inp   tail  vss  sg13_lv_nmos w=10u  l=0.5u  ng=5 as=1.65p ad=1.65p ps=6.6u pd=6.6u
+xinn    dp    inn   tail  vss  sg13_lv_nmos w=10u  l=0.5u  ng=5 as=1.65p ad=1.65p ps=6.6u pd=6.6u
 
 * ------------------------------------------------------------------------------
 * Cross-coupled latch
