@@ -30,15 +30,15 @@ xinv_chop_p   chop_b     chop       vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=
 xinv_idle_n   idle       out_enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xinv_idle_p   idle       out_enable vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ---- I_DAC, 440 uA per side ----------------------------------------------------
+* ---- I_DAC, 420 uA per side ----------------------------------------------------
 * Each leg has a cascode to either input and is steered by chop and gated by
 * dac_on through the cascode gates alone, so no switch sits between an input
 * and its current source. The gates swing only to vbc, and their small area
 * keeps the charge drawn from vbc near 0.1 pC a turn-on.
-* 224 fingers of 1 um give about 440 uA at tt and hold the leg near 0.4 %
+* 214 fingers of 1 um give about 420 uA at tt and hold the leg near 0.4 %
 * sigma at gm/Id near 15.
-xdac_mirror_p      dac_mirror_p vbn          vss          vss sg13_lv_nmos w=224u l=1u   ng=224 as=43p  ad=43p  ps=314u  pd=314u
-xdac_mirror_n      dac_mirror_n vbn          vss          vss sg13_lv_nmos w=224u l=1u   ng=224 as=43p  ad=43p  ps=314u  pd=314u
+xdac_mirror_p      dac_mirror_p vbn          vss          vss sg13_lv_nmos w=214u l=1u   ng=214 as=41p  ad=41p  ps=300u  pd=300u
+xdac_mirror_n      dac_mirror_n vbn          vss          vss sg13_lv_nmos w=214u l=1u   ng=214 as=41p  ad=41p  ps=300u  pd=300u
 * 24u/0.3u leaves 0.24 V across the mirror at tt and 0.31 V at slow
 xdac_cascode_pp    inp          dac_gate_pp  dac_mirror_p vss sg13_lv_nmos w=24u  l=0.3u ng=4   as=4.56p ad=4.56p ps=27u pd=27u
 xdac_cascode_pn    inn          dac_gate_pn  dac_mirror_p vss sg13_lv_nmos w=24u  l=0.3u ng=4   as=4.56p ad=4.56p ps=27u pd=27u
@@ -58,11 +58,12 @@ xgate_np  dac_gate_np  dac_off_n chop_b vbc_dac vss vtv_gate_nor
 xfilter_vbc        vbc          vbc_dac      vss          rhigh        w=0.5u l=1.8u
 
 * ---- I_OUT, 1.75*I_DAC*(0.93 + 0.02*code) per side -----------------------------
-* Mirrors are 1 um fingers of the bias replica: I_DAC 224, I_OUT base 326 and
+* Mirrors are 1 um fingers of the bias replica: I_DAC 214, I_OUT base 326 and
 * trim legs of 7, 14 and 28, so one code step is 2.0 % of the mid-code current.
-* The finger ratio at mid code, 1.565, is 11 % under 1.75, because the I_OUT
+* The finger ratio at mid code, 1.638, is 6 % under 1.75, because the I_OUT
 * mirrors sit at a larger drain voltage and the steered pulses deliver more
-* charge than the DC current, together about 12 % at tt.
+* charge than the DC current. It puts code 3 at 2.00 at tt (1.911 with 224
+* fingers, vtv_trim).
 * The leg runs from start to freeze and is steered either to its output or to
 * vdd, so its internal nodes do not move when the output pulse starts or ends.
 xout_mirror_p      out_mirror_p vbn          vss          vss sg13_lv_nmos w=326u l=1u   ng=326 as=62p  ad=62p  ps=456u  pd=456u
