@@ -18,13 +18,21 @@ picks the code from one gain measurement at 27 °C and 1.20 V for each process c
                              │       │                ▼
   cdac P/N (binary, split) ◄─┴───────┴─── residue_bank (C1, C2a, C2b floating)
                              │                         ▲
-                        [chopper]─► vtv A ─► vtv B ─► vtv C
-                                    (2.00)   (2.00)   (2.00)   G1 = 8, K_EF = 0.119
+                             └─► vtv A ─► vtv B ─► vtv C
+                                (2.00,    (2.00)   (2.00)      G1 = 8, K_EF = 0.119
+                                chopped)
 ```
 
-The error feedback realises NTF(z) = 1 − G1·K_EF·(2z⁻¹ − z⁻²) with G1·K_EF = 0.95. The
-design is described in `doc/design_notes.rst`, and the review of its plan in
-`doc/design_review.rst`.
+The error feedback realises NTF(z) = 1 − G1·K_EF·(2z⁻¹ − z⁻²) with G1·K_EF = 0.95.
+Each V-T-V stage is the matched core `vtv_core` (I_DAC and I_OUT legs with their cascodes,
+trim legs, steering and precharge) and its timing `vtv_timing` (detectors, trip latches and
+switch gates). Stage A senses the top plates directly and chops inside itself: each I_DAC
+leg has a cascode to either plate, chosen by `chop` through the cascode gates, and the
+detectors follow the plates through switches that carry no current. The bank's write
+polarity swaps with it, so the chain's offset moves to fs/2. The I_OUT legs start at the
+first trip and are steered to their output or to vdd, so each output pulse is a clean
+steering of a running current. The design is described in `doc/design_notes.rst`, and
+the review of its plan in `doc/design_review.rst`.
 
 ## 2. Results
 
