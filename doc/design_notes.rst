@@ -142,6 +142,21 @@ its fix. Runs are ``signoff sim`` runs of the named bench on the schematic.
        is of that order.
      - The trim bench and the converter bench use the same settings, and
        figures are compared only between runs with equal settings.
+   * - Stage A's untrimmed gain was 1.911 at code 3 (``vtv_trim``, tt), so the
+       trim picked code 5 and left two codes above it.
+     - The 224-finger I_DAC had been sized on the chain bench, whose stand-in
+       top plate and default truncation tolerance read 2 % higher than the
+       trim bench on the real input path with ``trtol=1``.
+     - 214 I_DAC fingers, which puts code 3 near 2.00 at tt.
+   * - The assembled top plate carries 195.7 fF beside C_S against 115 fF
+       (``top_parasitic``, tt).
+     - Measured one contributor at a time: the route estimates 55 fF, stage A's
+       cascode drains and plate switches about 56 fF, the share switches about
+       38 fF, the sampling switch 31 fF and the comparator pair 15 fF.
+     - The comparator pair is 10 µm (noise 362 µV at tt and 442 µV at fast by
+       the ``.noise`` estimate of ``comparator``), which gives 193.3 fF. A 48 µm
+       sampling switch saved 6 fF but left 0.405 LSB at slow in the front end,
+       so it was not kept. The row stays open.
 
 3. Residue bank and conversion control
 ======================================

@@ -7,8 +7,9 @@
 * ------------------------------------------------------------------------------
 * Sampling switch
 * ------------------------------------------------------------------------------
-* About 22 ohm at 1.1 V input with 1.0 V across gate and source, so the 100 ohm
-* source and the switch settle 9.5 pF to 0.1 LSB within the 9.5 ns of track.
+* About 22 ohm at 1.1 V input with 1.0 V across gate and source, so the 50 ohm
+* source and the switch settle 9.5 pF to 0.04 LSB within the 7.5 ns window at
+* tt. At slow they leave 0.32 LSB, and a wider switch adds top-plate load.
 * The shared-drain side faces the top plate to keep its junction small.
 xsw             out           gate          in            vss           sg13_lv_nmos w=60u l=0.13u ng=30 as=9.6p ad=9p ps=41.6u pd=39u
 
