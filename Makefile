@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all deps test unit signoff pending adc trim lock clean
+.PHONY: all deps test unit signoff pending adc trim chain lock clean
 
 all: test
 
@@ -43,6 +43,9 @@ adc: deps
 
 trim:
 	signoff sim signoff/casvet.toml vtv_trim --corner $(CORNER)
+
+chain:
+	signoff sim signoff/casvet.toml vtv_chain --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -73,16 +73,18 @@ planted faults are not built yet. They are listed, with every unmet row, in
 ## 3. Running it
 
 Two commands do all the set-up on a fresh machine with the tools of section 4. The
-first runs the whole converter at the typical corner (trim search, then 68 conversions
-of a +0.305 V differential DC input) and prints its codes and figures. The second runs
-the tests, then the sign-off, then prints the list of open items.
+first runs the whole converter at the typical corner (trim search, a coarse power-up,
+then 68 conversions of a +0.307 V differential DC input) and prints its codes and
+figures. The second runs the tests, then the sign-off, then prints the list of open
+items.
 
 ```
 make adc
 make test
 ```
 
-`make adc CORNER=slow` runs another corner. `make trim` runs the trim procedure alone.
+`make adc CORNER=slow` runs another corner. `make trim` runs the trim procedure alone,
+and `make chain` runs the three stages with stand-in nodes at the converter's timing.
 
 ## 4. Tools
 
