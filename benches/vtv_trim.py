@@ -8,7 +8,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from casvet.trim import MISMATCH_MV, UNTRIMMED_CODE, SimulationError, measure_gain, run_trim
+from casvet.trim import (MISMATCH_MV, MISMATCH_TEMPLATE, UNTRIMMED_CODE, SimulationError, measure_gain,
+                         run_trim)
 
 
 def main(arguments):
@@ -25,7 +26,7 @@ def main(arguments):
     if arguments == ["mismatch"]:
         try:
             result = measure_gain(header, netlist, workdir, UNTRIMMED_CODE, vdd, temp, "mismatch",
-                                  levels_mv=MISMATCH_MV)
+                                  levels_mv=MISMATCH_MV, template=MISMATCH_TEMPLATE.read_text())
         except (SimulationError, ValueError) as problem:
             print(f"vtv_mismatch failed: {problem}", file=sys.stderr)
             return 1

@@ -11,6 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 GAIN_TEMPLATE = ROOT / "benches" / "vtv_gain.sp"
+MISMATCH_TEMPLATE = ROOT / "benches" / "vtv_mismatch.sp"
 
 TARGET_GAIN    = 2.00
 UNTRIMMED_CODE = 3
@@ -266,7 +267,7 @@ def chop_signs(levels, supply):
 
 
 def measure_gain(header_path, netlist_path, workdir, code, vdd, temp, label, override=False,
-                 levels_mv=LEVELS_MV, small_mv=()):
+                 levels_mv=LEVELS_MV, small_mv=(), template=None):
     """Stage A gain at one trim code over levels_mv, and over small_mv alone when given.
     With override, the header's supply and temperature are replaced."""
     workdir = Path(workdir)
@@ -279,7 +280,7 @@ def measure_gain(header_path, netlist_path, workdir, code, vdd, temp, label, ove
     levels = list(levels_mv) + list(small_mv)
     conversions = conversion_levels(levels)
     deck = workdir / f"{label}.sp"
-    deck.write_text(render_deck(header_path, Path(netlist_path).resolve(), code, levels))
+    deck.write_text(render_deck(header_path, Path(netlist_path).resolve(), code, levels, template))
     log = run_ngspice(deck, workdir / f"{label}.log")
     (inputs, outputs, times, tracked, sources, chops), figures = parse_log(log, len(conversions))
 

@@ -1,0 +1,125 @@
+V-T-V stage A gain for mismatch runs
+* ==============================================================================
+* vtv_mismatch.sp       Stage A gain under the converter's phases, light load
+* ==============================================================================
+* casvet.trim fills in the fields between at signs
+
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/vtv.spice
+
+* The held top plates float in DC, so the operating point needs a path.
+* 10 Gohm moves a held plate by under 1 uV per conversion. trtol=1 matches the
+* converter run, where the co-simulated logic forces it, and the fitted gain
+* moved by 3 % between 0.1 ns and 20 ps steps with the default.
+.option method=gear reltol=1e-4 rshunt=1e10 trtol=1
+.nodeset v(vbn)=0.38 v(vbc)=0.8 v(vbp)=0.6 v(vbpc)=0.47
+
+* ------------------------------------------------------------------------------
+* Board
+* ------------------------------------------------------------------------------
+vvdda   vdda_board  0  {vdd}
+rvdda   vdda_board  vdda  0.5
+iibias  vdda  ibias  10u
+
+* simulator temperature as a node voltage, read back to prove the override
+bcelsius celsius 0 v=temper
+
+vtrim2  trim2  0  {@TRIM2@*vdd}
+vtrim1  trim1  0  {@TRIM1@*vdd}
+vtrim0  trim0  0  {@TRIM0@*vdd}
+
+* differential levels at 0.60 V common mode, 50 ohm per side
+vinp    vinp_board  0  pwl(@SOURCE_P@)
+vinn    vinn_board  0  pwl(@SOURCE_N@)
+rinp    vinp_board  vinp  50
+rinn    vinn_board  vinn  50
+
+* ------------------------------------------------------------------------------
+* Phases of the conversion logic
+* ------------------------------------------------------------------------------
+* Stage A sees the logic's edges with 100 ps slopes: 7.5 ns of sampling, pre
+* for 5 ns with chop set at its start, and start half a cycle after pre ends.
+* The eight SAR cycles between sampling and pre are left out, since the array
+* is held and nothing else acts on the top plates then, so a conversion here
+* lasts @PERIOD@ ns.
+vsmp     smp     0  pulse(0 {vdd} 0     100p 100p 7.4n  @PERIOD@n)
+vpre     pre     0  pulse(0 {vdd} 10n   100p 100p 4.9n  @PERIOD@n)
+vstart   start   0  pulse(0 {vdd} 17.5n 100p 100p @START_WIDTH@n @PERIOD@n)
+vchop    chop    0  pulse(0 {vdd} 10n   100p 100p @CHOP_WIDTH@n @CHOP_PERIOD@n)
+
+* ------------------------------------------------------------------------------
+* Stage A's input path
+* ------------------------------------------------------------------------------
+xsample_p vinp topp smp vdda 0 bootstrap_switch
+xsample_n vinn topn smp vdda 0 bootstrap_switch
+
+* C_S of 255 units held at reset (9.38 pF), the array's top-plate route and
+* the assembly's route to the comparator, stage A and the bank
+xarray_p  topp  0  cap_cmim w=79.02u l=79.02u
+xarray_n  topn  0  cap_cmim w=79.02u l=79.02u
+cwire_array_p topp 0 40f
+cwire_array_n topn 0 40f
+cwire_top_p   topp 0 15f
+cwire_top_n   topn 0 15f
+
+* The comparator, the bank switches and stage B are plain capacitors of their
+* input load, about 50 fF per top plate and 60 fF on stage A's outputs, so that
+* twenty seeds stay short. The gain's spread comes from stage A's own devices
+* and the capacitors, which are all here.
+cload_top_p  topp 0 50f
+cload_top_n  topn 0 50f
+
+* ------------------------------------------------------------------------------
+* Stage A
+* ------------------------------------------------------------------------------
+xbias ibias vbn vbc vbp vbpc vdda 0 vtv_bias
+
+xsta topp topn abp abn pre start doneab chop trim2 trim1 trim0 vbn vbc vbp vbpc vdda 0 vtv trip=0.417
+
+* the assembly's capacitor and route on stage A's outputs, and stage B's input
+xstage_ab_p  abp  0  cap_cmim w=75.17u l=75.17u
+xstage_ab_n  abn  0  cap_cmim w=75.17u l=75.17u
+cwire_ab_p   abp  0  22f
+cwire_ab_n   abn  0  22f
+cload_ab_p   abp  0  60f
+cload_ab_n   abn  0  60f
+
+.control
+save v(vdda) v(vdda_board) v(celsius) v(vinp_board) v(vinn_board) v(topp) v(topn)
++    v(abp) v(abn) v(doneab) v(chop)
+tran 20p @STOP@ 0 @MAXSTEP@
+
+let source = v(vinp_board) - v(vinn_board)
+let top = v(topp) - v(topn)
+let output = v(abp) - v(abn)
+let half = v(vdda)[0]/2
+
+* Per conversion: the source and the top plates at the end of sampling, the
+* top plates and chop just before start, and stage A's output 0.3 ns after
+* its done rises.
+let k = 0
+while k < @COUNT@
+  let t_sampled = k*@PERIOD@n + 7.5n
+  let t_start = k*@PERIOD@n + 17.5n
+  let t_input = t_start - 0.1n
+  unlet m_source m_tracked m_input m_chop m_done m_output
+  meas tran m_source find source at=$&t_sampled
+  meas tran m_tracked find top at=$&t_sampled
+  meas tran m_input find top at=$&t_input
+  meas tran m_chop find v(chop) at=$&t_input
+  meas tran m_done when v(doneab)=$&half rise=1 td=$&t_start
+  let t_read = m_done + 0.3n
+  meas tran m_output find output at=$&t_read
+  let time_a = (m_done - t_start)*1e9
+  echo "point_$&k = $&m_input $&m_output $&time_a $&m_tracked $&m_source $&m_chop"
+  let k = k + 1
+end
+
+let supply = v(vdda_board)[0]
+let degrees = v(celsius)[0]
+echo "sim_vdd = $&supply"
+echo "sim_temp = $&degrees"
+.endc
+
+.end
