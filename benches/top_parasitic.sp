@@ -31,8 +31,9 @@ vinn    vinn  0  pwl(0 0 20n 0.6)
 * The plates float in conversion, so each is held by a board probe behind
 * 10 ohm. Both pull the plates to 0.35 V while stage A runs, below its trip
 * level of 0.45 V at 1.08 V, topp 0.1 ns ahead, so that the chain trips and
-* freezes. Then topp rises by 10 mV from 1200 ns. Ramps of 10 ns keep the integration error on plain capacitors
-* near 0.01 fF, where 2 ns ramps left 2 fF.
+* freezes. Then topp rises by 10 mV from 1200 ns. Ramps of 10 ns keep the
+* integration error on plain capacitors near 0.01 fF, where 2 ns ramps left
+* 2 fF.
 vprobep probep_board  0  pwl(0 0 20n 0.6 1033n 0.6 1038n 0.35 1060n 0.35 1070n 0.6 1200n 0.6 1210n 0.61)
 rprobep probep_board  xcore.topp  10
 vproben proben_board  0  pwl(0 0 20n 0.6 1033.1n 0.6 1038.1n 0.35 1060n 0.35 1070n 0.6)
