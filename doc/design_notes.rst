@@ -157,6 +157,16 @@ its fix. Runs are ``signoff sim`` runs of the named bench on the schematic.
        the ``.noise`` estimate of ``comparator``), which gives 193.3 fF. A 48 µm
        sampling switch saved 6 fF but left 0.405 LSB at slow in the front end,
        so it was not kept. The row stays open.
+   * - After trim the stage read 2.003 at tt, 2.065 at slow and 2.296 at fast
+       (``vtv_trim``, CI run of this landing), while its untrimmed gain at
+       27 °C and 1.20 V was 1.991, 2.002 and 2.007 for the three processes.
+     - At fast the I_DAC mirror sits at 0.14 V (0.24 V at tt), at the edge of
+       saturation at 85 °C. The 24 µm by 0.3 µm cascode needs more gate drive
+       than the 40 µm by 0.5 µm one it replaced, and the filtered cascode line
+       dips by 22 mV while the legs turn on, so I_DAC falls and the gain rises
+       (waveforms of the fast trim deck).
+     - Open. The next attempt widens the I_DAC cascodes and drops the filter on
+       their gate line, and checks the mirror's drain voltage at every corner.
 
 3. Residue bank and conversion control
 ======================================
