@@ -312,8 +312,13 @@ microsecond of simulated time.
      - 83,700
      - 24 % slower.
 
-The full bench therefore takes about 75 minutes at tt, against 40 minutes, and
-that figure stands open. Larger steps and looser tolerances were tried on the
+The stage as landed has about 25 more devices than the one timed above (the
+per-side inverters and delay lines), and in the CI runs of this landing, with
+three corners and other benches side by side, the converter ran at about
+16 minutes for each simulated microsecond. The full bench therefore takes about
+two hours a corner, against 40 minutes, and that figure stands open. In CI the
+bench stops at its 60-minute limit, and its rows stay open with their recorded
+figures. Larger steps and looser tolerances were tried on the
 chain bench (``vtv_chain``, tt, six conversions, 0.6 µs): with a 0.5 ns maximum
 step most of the stages' done edges were missing, and with ``reltol=1e-3``
 stage A read 1.27 against 1.99, so neither is usable. The remaining lever is
