@@ -160,13 +160,16 @@ its fix. Runs are ``signoff sim`` runs of the named bench on the schematic.
    * - After trim the stage read 2.003 at tt, 2.065 at slow and 2.296 at fast
        (``vtv_trim``, CI run of this landing), while its untrimmed gain at
        27 °C and 1.20 V was 1.991, 2.002 and 2.007 for the three processes.
-     - At fast the I_DAC mirror sits at 0.14 V (0.24 V at tt), at the edge of
-       saturation at 85 °C. The 24 µm by 0.3 µm cascode needs more gate drive
-       than the 40 µm by 0.5 µm one it replaced, and the filtered cascode line
-       dips by 22 mV while the legs turn on, so I_DAC falls and the gain rises
-       (waveforms of the fast trim deck).
-     - Open. The next attempt widens the I_DAC cascodes and drops the filter on
-       their gate line, and checks the mirror's drain voltage at every corner.
+     - The untrimmed gain holds over process, so the drift is supply and
+       temperature. Stage A trips at 0.417·vdd, 0.55 V at 1.32 V, while its
+       plates start near 0.59 V, so the ramp is about 36 mV and ends while
+       I_DAC is still rising: the slope at the crossing is 42 mV/ns to
+       55 mV/ns against 55 mV/ns settled (waveforms of the fast trim deck). A
+       trial with 40 µm by 0.5 µm I_DAC cascodes and no filter on their gate
+       line read 2.345 at fast (code 6), so the mirror's 0.14 V at fast is not
+       the cause, and the trial was not kept.
+     - Open. Stage A's trip level must come from a supply-independent step, so
+       that it stays between 0.45 V and 0.50 V at every corner as planned.
 
 3. Residue bank and conversion control
 ======================================

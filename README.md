@@ -36,39 +36,36 @@ the review of its plan in `doc/design_review.rst`.
 
 ## 2. Results
 
-This is the first cut of the whole converter. Every analog block is hand-written
-SPICE on SG13G2 devices, simulated as a schematic with junction areas and estimated
-wire loads, and the conversion control runs in Icarus inside ngspice through
-`d_cosim`. Nothing is drawn yet. Every figure below was printed by the named
-bench on the schematic. The V-T-V and bank figures come from the sign-off run
-`signoff run signoff/casvet.toml` of this landing. The converter run does not fit
-the bench's time limit in CI, so its figures come from one recorded run outside CI,
-at the typical corner, with trim code 3.
+Every analog block is hand-written SPICE on SG13G2 devices, simulated as a schematic
+with junction areas and estimated wire loads, and the conversion control runs in Icarus
+inside ngspice through `d_cosim`. Nothing is drawn yet, so every figure below is from
+the schematic. The figures marked CI come from `signoff run signoff/casvet.toml` in the
+CI run of this landing on this 8-core machine. The converter run takes about two hours a
+corner, beyond its 60-minute limit in CI, so its figures come from one recorded run of
+the same bench outside CI (`signoff sim signoff/casvet.toml adc_dc --corner tt` with the
+limit raised), marked recorded.
 
-| Figure | Bench, corner | Value | Limit | State |
+The stage and front-end figures are given in the table below.
+
+| Figure | Bench, corner, run | Value | Limit | State |
 |---|---|---|---|---|
-| V-T-V gain after trim | `vtv_trim`, tt / slow / fast | 1.989 / 2.053 / 2.059 (codes 3, 3, 4) | 1.94 to 2.06 | met |
-| V-T-V gain before trim | `vtv_trim`, tt / slow / fast | 1.989 / 2.002 / 1.966 | 1.94 to 2.06 (stretch) | met |
-| V-T-V gain mismatch, sigma/mean | `vtv_mismatch`, tt, 20 seeds | 0.86 % | under 0.8 % | open |
-| Bank share settling | `bank_share`, tt / slow / fast | 2.50 / 26.8 / 0.79 ns | under 4 ns (own row) | open at slow |
-| Bank share ratios k1, k2 | `bank_share`, tt | +0.2390, -0.1206 | +0.2377, -0.1188 ideal | |
-| Converter mean code | `adc_dc`, tt, recorded run | 168.00 (ideal 167.04), error 0.96 LSB | within 1 LSB | met in the recorded run, open in CI |
-| G1·K_EF realised (`ef_product`) | `adc_dc`, tt, recorded run | 0.093 (first tap / 2 0.153, second tap 0.093) | 0.87 to 1.04 | missed in the recorded run, open in CI |
-| Residue chain gain G1 | `adc_dc`, tt, recorded run | 3.57 | 8 nominal | |
-| Analog power | `adc_dc`, tt, recorded run | 370 µW | under 500 µW | met in the recorded run, open in CI |
-| Late flags, order violations | `adc_dc`, tt, recorded run | 0, 0 | 0, 0 | |
-| Converter run time | `adc_dc`, tt | about 2 h on one core | 20 min | open |
+| V-T-V gain after trim | `vtv_trim`, tt / slow / fast, CI | 2.003 / 2.065 / 2.296 (code 3 at each) | 1.94 to 2.06 | met at tt, open at slow and fast |
+| V-T-V gain before trim, 27 °C and 1.20 V | `vtv_trim`, tt / ss / ff process, CI | 2.002 / 1.991 / 2.007 | 1.94 to 2.06 (stretch) | met |
+| V-T-V gain at ±0.6 mV after trim | `vtv_trim`, tt / slow / fast, CI | 2.008 / 2.150 / 2.334 | | |
+| V-T-V gain mismatch, sigma/mean | `vtv_mismatch`, tt, 20 seeds, CI | 0.54 % | under 0.8 % | met |
+| Stage gains A, B, C at code 3, stand-in nodes | `vtv_chain`, tt, `signoff sim` | 2.069, 2.050, 2.091 (A at ±0.3 mV: 2.23) | | |
+| Stage C common-mode fall, headroom | `vtv_chain`, tt, `signoff sim` | 0.237 V, 0.680 V | 0.6 V fall at slow (plan) | |
+| Top-plate parasitic beside C_S | `top_parasitic`, tt / slow / fast, CI | 193.3 / no figure / 198.7 fF | under 115 fF (own row) | open |
+| Front-end settling, 7.5 ns window | `frontend_settle`, tt / slow / fast, CI | 0.037 / 0.322 / 0.008 LSB | under 0.1 LSB (own row) | open at slow |
+| Bank share settling | `bank_share`, tt / slow / fast, CI | 2.51 / 26.8 / 0.80 ns | under 4 ns (own row) | open at slow |
 
-The recorded converter run is the `adc_dc` deck as the sign-off command wrote it at the
-typical corner with trim code 3, rerun by hand outside CI with the step held to 0.1 ns and
-the bias given 1.5 µs to settle before reset is released. The committed bench holds the
-same step but gives the bias 1.1 µs, and it has not yet run to the end. The recorded run
-took about 2 h on one core of this machine, with other runs beside it. In CI the same bench stops at its 50-minute limit, so
-the converter rows stay open there.
+The converter figures at the typical corner are given in the table below.
 
-The real-number model, the drawn V-T-V stage, the logic bench and flow, and the
-planted faults are not built yet. They are listed, with every unmet row, in
-`signoff/pending`.
+@CONVERTER_TABLE@
+
+The real-number model, the drawn V-T-V core, the logic bench and flow, and the planted
+faults are not built yet. They are listed, with every unmet row, in `signoff/pending`,
+which CI prints.
 
 ## 3. Running it
 
