@@ -35,11 +35,11 @@ xinv_idle_p   idle       out_enable vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=
 * dac_on through the cascode gates alone, so no switch sits between an input
 * and its current source. The gates swing only to vbc, and their small area
 * keeps the charge drawn from vbc near 0.1 pC a turn-on.
-* 214 fingers of 1 um give about 420 uA at tt and hold the leg near 0.4 %
-* sigma at gm/Id near 15.
+* 214 fingers of 1 um give about 420 uA at tt, and their area holds the gain's
+* sigma near 0.5 %.
 xdac_mirror_p      dac_mirror_p vbn          vss          vss sg13_lv_nmos w=214u l=1u   ng=214 as=41p  ad=41p  ps=300u  pd=300u
 xdac_mirror_n      dac_mirror_n vbn          vss          vss sg13_lv_nmos w=214u l=1u   ng=214 as=41p  ad=41p  ps=300u  pd=300u
-* 24u/0.3u leaves 0.24 V across the mirror at tt and 0.31 V at slow
+* 24u/0.3u leaves 0.24 V across the mirror at tt, 0.31 V at slow and 0.14 V at fast
 xdac_cascode_pp    inp          dac_gate_pp  dac_mirror_p vss sg13_lv_nmos w=24u  l=0.3u ng=4   as=4.56p ad=4.56p ps=27u pd=27u
 xdac_cascode_pn    inn          dac_gate_pn  dac_mirror_p vss sg13_lv_nmos w=24u  l=0.3u ng=4   as=4.56p ad=4.56p ps=27u pd=27u
 xdac_cascode_nn    inn          dac_gate_nn  dac_mirror_n vss sg13_lv_nmos w=24u  l=0.3u ng=4   as=4.56p ad=4.56p ps=27u pd=27u
@@ -62,10 +62,11 @@ xfilter_vbc        vbc          vbc_dac      vss          rhigh        w=0.5u l=
 * trim legs of 7, 14 and 28, so one code step is 2.0 % of the mid-code current.
 * The finger ratio at mid code, 1.638, is 6 % under 1.75, because the I_OUT
 * mirrors sit at a larger drain voltage and the steered pulses deliver more
-* charge than the DC current. It puts code 3 at 2.00 at tt (1.911 with 224
-* fingers, vtv_trim).
-* The leg runs from start to freeze and is steered either to its output or to
-* vdd, so its internal nodes do not move when the output pulse starts or ends.
+* charge than the DC current. It puts code 3 at 2.00 at tt, where 224 I_DAC
+* fingers gave 1.911.
+* The leg runs from the first trip to freeze and is steered either to its
+* output or to vdd, so its internal nodes do not move when the output pulse
+* starts or ends.
 xout_mirror_p      out_mirror_p vbn          vss          vss sg13_lv_nmos w=326u l=1u   ng=326 as=62p  ad=62p  ps=456u  pd=456u
 xout_cascode_p     out_steer_p  vbc          out_mirror_p vss sg13_lv_nmos w=65u  l=0.5u ng=6   as=12p  ad=12p  ps=67.4u pd=67.4u
 xout_mirror_n      out_mirror_n vbn          vss          vss sg13_lv_nmos w=326u l=1u   ng=326 as=62p  ad=62p  ps=456u  pd=456u
