@@ -39,11 +39,13 @@ the review of its plan in `doc/design_review.rst`.
 Every analog block is hand-written SPICE on SG13G2 devices, simulated as a schematic
 with junction areas and estimated wire loads, and the conversion control runs in Icarus
 inside ngspice through `d_cosim`. Nothing is drawn yet, so every figure below is from
-the schematic. The figures marked CI come from `signoff run signoff/casvet.toml` in the
-CI run of this landing on this 8-core machine. The converter run takes about two hours a
-corner, beyond its 60-minute limit in CI, so its figures come from one recorded run of
-the same bench outside CI (`signoff sim signoff/casvet.toml adc_dc --corner tt` with the
-limit raised), marked recorded.
+the schematic. The figures marked CI come from `signoff run signoff/casvet.toml` in one
+run of `.ci/run` on a clean clone of this landing's circuits and benches (commit 9a701d9)
+on this 8-core machine. The converter run takes about two hours a corner, beyond its
+60-minute limit in CI, so its figures come from runs of the same bench outside CI
+(`signoff sim signoff/casvet.toml adc_dc --corner tt` with the limit raised), marked
+recorded. One of them was cut to 24 measured conversions so that it ended within the
+session, and the mean code of the full run is taken over the conversions it had logged.
 
 The stage and front-end figures are given in the table below.
 
@@ -61,7 +63,17 @@ The stage and front-end figures are given in the table below.
 
 The converter figures at the typical corner are given in the table below.
 
-@CONVERTER_TABLE@
+| Figure | Bench, corner, run | Value | Limit | State |
+|---|---|---|---|---|
+| Mean code, 64 conversions of +0.307 V | `adc_dc`, tt, recorded, first 48 of the 64 measured conversions (the run had not ended when this was written) | 167.90 (ideal 166.80), error +1.10 LSB | within 1 LSB | open (CI gives no figure) |
+| Mean code, 24 conversions | `adc_dc`, tt, recorded, bench cut to 24 measured conversions | 167.92, error 1.12 LSB | within 1 LSB (for 64) | missed |
+| G1·K_EF realised (`ef_product`) | `adc_dc`, tt, recorded, 24 conversions | 1.038 (G1 8.58, k1 +0.2392, k2 -0.1210) | 0.87 to 1.04 | met in the recorded run, open in CI |
+| Stage gains in place A, B, C | `adc_dc`, tt, recorded, 24 conversions | 2.124, 2.027, 1.979 | within 3 % of `vtv_trim`'s 2.003 | A 6 % high, open |
+| Analog power | `adc_dc`, tt, recorded, 24 conversions | 504 µW | under 500 µW | missed, open |
+| Late flags, order violations | `adc_dc`, tt, recorded, 24 conversions | 0, 0 | 0, 0 |  |
+| Stage C common-mode fall, headroom at freeze | `adc_dc`, tt, recorded, 24 conversions | 0.214 V, 0.705 V | 0.6 V fall at slow (plan) |  |
+| Trim code, untrimmed gain | `adc_dc`, tt, recorded | 3, 2.0019 |  |  |
+| Run time on one core | `adc_dc`, tt, recorded, 24 conversions | trim search 9 min, power-up 0.4 min, converter 46 min | 40 min for 68 conversions (plan) | open |
 
 The real-number model, the drawn V-T-V core, the logic bench and flow, and the planted
 faults are not built yet. They are listed, with every unmet row, in `signoff/pending`,
