@@ -275,6 +275,16 @@ its fix. Runs are ``signoff sim`` runs of the named bench on the schematic.
      - Stage A chops inside itself, G1 and K_EF are fitted on the bank plates
        with span and conditioning checks, the chopper's parasitic is gone, and
        the ideal is 127.5 + v/LSB. The results are in the README.
+   * - In the recorded tt run of the split stage (``adc_dc``, schematic, cut to
+       24 conversions, outside CI) the mean code was 167.92 against 166.80
+       (1.12 LSB), analog power 504 µW, and stage A's gain in place 2.124
+       against 2.003 on the trim bench, while G1·K_EF was 1.038 with no late
+       flag or order violation.
+     - The 193 fF top-plate parasitic gives about 0.6 LSB of full-scale gain
+       error at this input by the plan's formula; the rest of the code error
+       and stage A's 6 % in place are not found yet. The power rose with the
+       I_OUT legs' common run and the larger I_DAC.
+     - Open, with the rows listed in ``signoff/pending``.
 
 5. Converter run time
 =====================
