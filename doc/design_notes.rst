@@ -282,8 +282,8 @@ its fix. Runs are ``signoff sim`` runs of the named bench on the schematic.
        flag or order violation.
      - The 193 fF top-plate parasitic gives about 0.6 LSB of full-scale gain
        error at this input by the plan's formula; the rest of the code error
-       and stage A's 6 % in place are not found yet. The power rose with the
-       I_OUT legs' common run and the larger I_DAC.
+       and stage A's 6 % in place are not found yet, and the power was not
+       broken down by block.
      - Open, with the rows listed in ``signoff/pending``.
 
 5. Converter run time
