@@ -62,7 +62,7 @@ xcdacp  topp  pa    pa    pa    pa    pa    pa    pa
 xcdacn  topn  na    na    na    na    na    na    na
 +             nb    nb    nb    nb    nb    nb    nb    nr    vref  vddd  0  cdac
 xsa     topp  topn  0     outp  outn  vdda  0     strongarm
-.save v(vdda) v(smp_l) v(topp) v(topn) v(srcp) v(srcn)
+.save v(vdda) v(smp_l) v(topp) v(topn) v(srcp) v(srcn) v(inp) v(inn) v(xswp.gate) v(xswn.gate)
 
 .control
 tran 10p 400n 0 50p
@@ -92,5 +92,13 @@ echo "settle_rise_lsb = $&settle_rise_lsb"
 echo "settle_fall_lsb = $&settle_fall_lsb"
 echo "settle_hold_lsb = $&settle_hold_lsb"
 echo "frontend_settle_lsb = $&frontend_settle_lsb"
+
+* Largest voltage across the boosted switch oxides, to source or to drain
+let stress_p = max(v(xswp.gate) - v(inp), v(xswp.gate) - v(topp))
+let stress_n = max(v(xswn.gate) - v(inn), v(xswn.gate) - v(topn))
+meas tran stress_p_max max stress_p
+meas tran stress_n_max max stress_n
+let gate_stress_v = max(stress_p_max, stress_n_max)
+echo "gate_stress_v = $&gate_stress_v"
 .endc
 .end

@@ -7,17 +7,18 @@
 * ------------------------------------------------------------------------------
 * Sampling switch
 * ------------------------------------------------------------------------------
-* About 22 ohm at 1.1 V input with 1.0 V across gate and source, so the 50 ohm
-* source and the switch settle 9.5 pF to 0.04 LSB within the 7.5 ns window at
-* tt. At slow they leave 0.32 LSB, and a wider switch adds top-plate load.
+* About 22 ohm at 1.1 V input with 1.0 V across gate and source. A wider switch
+* settles little faster against the 50 ohm source and adds top-plate load.
 * The shared-drain side faces the top plate to keep its junction small.
 xsw             out           gate          in            vss           sg13_lv_nmos w=60u l=0.13u ng=30 as=9.6p ad=9p ps=41.6u pd=39u
 
 * ------------------------------------------------------------------------------
 * Boost capacitor
 * ------------------------------------------------------------------------------
-* 0.6 pF against about 60 fF on the gate node keeps 1.0 V across the switch.
-xboost          boost_top     boost_bottom  cap_cmim w=20u l=20u
+* 1.2 pF against about 60 fF on the gate node keeps 0.99 V across the switch at
+* slow. At fast the gate reaches 1.28 V above the top plate for 0.5 ns at turn-on,
+* inside the 1.32 V rating, where 2 pF reached 1.33 V.
+xboost          boost_top     boost_bottom  cap_cmim w=28u l=28u
 
 * ------------------------------------------------------------------------------
 * Hold: recharge and gate off

@@ -37,30 +37,34 @@ cwire   top   vss    40f
 * at vref.  Each last stage sets a time constant near 0.2 ns
 * on its half (under 0.26 ns, which settles 1 V to 0.1 LSB in 2 ns), with the
 * PMOS four times the NMOS because it sees only 1.0 V of gate drive.
+* Bits 6 to 4 are twice that wide. The sampled charge flows through their
+* drivers as well as the sampling switch, and at the old width the largest
+* bottom plates dipped 0.29 V at the reset and held 0.13 mV of error at the
+* end of the 7.5 ns window at slow.
 
 * bit 6
-xia6    na6   ctl_a6 vdd   vss  sg13g2_inv_2
-xdna6   ba6   na6    vss   vss  sg13_lv_nmos w=8u    l=0.13u ng=4  as=1.8p ad=1.2p ps=7.8u pd=5.2u
-xdpa6   ba6   na6    vref  vref sg13_lv_pmos w=32u   l=0.13u ng=16 as=5.4p ad=4.8p ps=23.4u pd=20.8u
-xib6    nb6   ctl_b6 vdd   vss  sg13g2_inv_2
-xdnb6   bb6   nb6    vss   vss  sg13_lv_nmos w=8u    l=0.13u ng=4  as=1.8p ad=1.2p ps=7.8u pd=5.2u
-xdpb6   bb6   nb6    vref  vref sg13_lv_pmos w=32u   l=0.13u ng=16 as=5.4p ad=4.8p ps=23.4u pd=20.8u
+xia6    na6   ctl_a6 vdd   vss  sg13g2_inv_4
+xdna6   ba6   na6    vss   vss  sg13_lv_nmos w=16u   l=0.13u ng=8  as=3.3p ad=2.4p ps=14.6u pd=10.4u
+xdpa6   ba6   na6    vref  vref sg13_lv_pmos w=64u   l=0.13u ng=32 as=10.2p ad=9.6p ps=44.4u pd=41.6u
+xib6    nb6   ctl_b6 vdd   vss  sg13g2_inv_4
+xdnb6   bb6   nb6    vss   vss  sg13_lv_nmos w=16u   l=0.13u ng=8  as=3.3p ad=2.4p ps=14.6u pd=10.4u
+xdpb6   bb6   nb6    vref  vref sg13_lv_pmos w=64u   l=0.13u ng=32 as=10.2p ad=9.6p ps=44.4u pd=41.6u
 
 * bit 5
-xia5    na5   ctl_a5 vdd   vss  sg13g2_inv_2
-xdna5   ba5   na5    vss   vss  sg13_lv_nmos w=6u    l=0.13u ng=4  as=1.35p ad=0.9p ps=6.3u pd=4.2u
-xdpa5   ba5   na5    vref  vref sg13_lv_pmos w=20u   l=0.13u ng=10 as=3.6p ad=3p ps=15.6u pd=13u
-xib5    nb5   ctl_b5 vdd   vss  sg13g2_inv_2
-xdnb5   bb5   nb5    vss   vss  sg13_lv_nmos w=6u    l=0.13u ng=4  as=1.35p ad=0.9p ps=6.3u pd=4.2u
-xdpb5   bb5   nb5    vref  vref sg13_lv_pmos w=20u   l=0.13u ng=10 as=3.6p ad=3p ps=15.6u pd=13u
+xia5    na5   ctl_a5 vdd   vss  sg13g2_inv_4
+xdna5   ba5   na5    vss   vss  sg13_lv_nmos w=12u   l=0.13u ng=8  as=2.5p ad=1.8p ps=11.8u pd=8.4u
+xdpa5   ba5   na5    vref  vref sg13_lv_pmos w=40u   l=0.13u ng=20 as=6.6p ad=6p ps=28.6u pd=26u
+xib5    nb5   ctl_b5 vdd   vss  sg13g2_inv_4
+xdnb5   bb5   nb5    vss   vss  sg13_lv_nmos w=12u   l=0.13u ng=8  as=2.5p ad=1.8p ps=11.8u pd=8.4u
+xdpb5   bb5   nb5    vref  vref sg13_lv_pmos w=40u   l=0.13u ng=20 as=6.6p ad=6p ps=28.6u pd=26u
 
 * bit 4
-xia4    na4   ctl_a4 vdd   vss  sg13g2_inv_1
-xdna4   ba4   na4    vss   vss  sg13_lv_nmos w=3u    l=0.13u ng=1  as=0.9p ad=0.9p ps=3.6u pd=3.6u
-xdpa4   ba4   na4    vref  vref sg13_lv_pmos w=10u   l=0.13u ng=4  as=2.25p ad=1.5p ps=9.3u pd=6.2u
-xib4    nb4   ctl_b4 vdd   vss  sg13g2_inv_1
-xdnb4   bb4   nb4    vss   vss  sg13_lv_nmos w=3u    l=0.13u ng=1  as=0.9p ad=0.9p ps=3.6u pd=3.6u
-xdpb4   bb4   nb4    vref  vref sg13_lv_pmos w=10u   l=0.13u ng=4  as=2.25p ad=1.5p ps=9.3u pd=6.2u
+xia4    na4   ctl_a4 vdd   vss  sg13g2_inv_2
+xdna4   ba4   na4    vss   vss  sg13_lv_nmos w=6u    l=0.13u ng=2  as=1.35p ad=0.9p ps=6.3u pd=4.2u
+xdpa4   ba4   na4    vref  vref sg13_lv_pmos w=20u   l=0.13u ng=8  as=3.9p ad=3p ps=17.6u pd=12.4u
+xib4    nb4   ctl_b4 vdd   vss  sg13g2_inv_2
+xdnb4   bb4   nb4    vss   vss  sg13_lv_nmos w=6u    l=0.13u ng=2  as=1.35p ad=0.9p ps=6.3u pd=4.2u
+xdpb4   bb4   nb4    vref  vref sg13_lv_pmos w=20u   l=0.13u ng=8  as=3.9p ad=3p ps=17.6u pd=12.4u
 
 * bit 3
 xia3    na3   ctl_a3 vdd   vss  sg13g2_inv_1
