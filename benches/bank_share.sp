@@ -102,6 +102,8 @@ xron2   vcm r2t r2o vcm 0 ron_share 0 0 vdd 0 0 vdd 0 residue_bank
 .control
 save v(topp) v(topn) v(xbank.c1x) v(xbank.c1y) v(xbank.c2ax) v(xbank.c2ay)
 +    v(share1) v(vdd) i(vddbank) i(vr1t) i(vr2t) v(xron1.c1x) v(xron2.c2ax)
++    v(xbank.c2bx) v(xbank.c2by) v(xbank.share1_x_gate) v(xbank.share1_y_gate)
++    v(xbank.share2a_x_gate) v(xbank.share2a_y_gate) v(xbank.share2b_x_gate) v(xbank.share2b_y_gate)
 tran 0.1n 500n
 
 meas tran vsupply find v(vdd) at=1n > /dev/null
@@ -156,6 +158,22 @@ while phase < 5
   let phase = phase + 1
 end
 
+* largest voltage across a share switch's oxide, to source or to drain
+let stress = vector(12)
+let stress[0] = vecmax(v(xbank.share1_x_gate) - v(xbank.c1x))
+let stress[1] = vecmax(v(xbank.share1_x_gate) - v(topp))
+let stress[2] = vecmax(v(xbank.share1_y_gate) - v(xbank.c1y))
+let stress[3] = vecmax(v(xbank.share1_y_gate) - v(topn))
+let stress[4] = vecmax(v(xbank.share2a_x_gate) - v(xbank.c2ax))
+let stress[5] = vecmax(v(xbank.share2a_x_gate) - v(topn))
+let stress[6] = vecmax(v(xbank.share2a_y_gate) - v(xbank.c2ay))
+let stress[7] = vecmax(v(xbank.share2a_y_gate) - v(topp))
+let stress[8] = vecmax(v(xbank.share2b_x_gate) - v(xbank.c2bx))
+let stress[9] = vecmax(v(xbank.share2b_x_gate) - v(topn))
+let stress[10] = vecmax(v(xbank.share2b_y_gate) - v(xbank.c2by))
+let stress[11] = vecmax(v(xbank.share2b_y_gate) - v(topp))
+let gate_stress_v = vecmax(stress)
+
 * energy of one write and share over phase A, taken per conversion at 10 MS/s
 meas tran qbank integ i(vddbank) from=0 to=100n > /dev/null
 let bank_power_uw = abs(qbank)*vsupply*10e6*1e6
@@ -169,7 +187,7 @@ let settle_input_ns = settle_all[4]*1e9
 let offset_mv = vecmax(abs(offset_all[0,3]))*1e3
 let offset_input_mv = offset_all[4]*1e3
 print k1 k2 k1_chop k2_chop settle_ns settle_input_ns offset_mv offset_input_mv
-print ron_share1 ron_share2 ron_write1 ron_write2 bank_power_uw
+print ron_share1 ron_share2 ron_write1 ron_write2 bank_power_uw gate_stress_v
 .endc
 
 .end
