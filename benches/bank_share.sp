@@ -102,7 +102,7 @@ xron2   vcm r2t r2o vcm 0 ron_share 0 0 vdd 0 0 vdd 0 residue_bank
 .control
 save v(topp) v(topn) v(xbank.c1x) v(xbank.c1y) v(xbank.c2ax) v(xbank.c2ay)
 +    v(share1) v(vdd) i(vddbank) i(vr1t) i(vr2t) v(xron1.c1x) v(xron2.c2ax)
-+    v(xbank.c2bx) v(xbank.c2by) v(xbank.share1_x_gate) v(xbank.share1_y_gate)
++    v(outp) v(outn) v(xbank.c2bx) v(xbank.c2by) v(xbank.share1_x_gate) v(xbank.share1_y_gate)
 +    v(xbank.share2a_x_gate) v(xbank.share2a_y_gate) v(xbank.share2b_x_gate) v(xbank.share2b_y_gate)
 tran 0.1n 500n
 
@@ -126,6 +126,7 @@ let vtop = v(topp) - v(topn)
 let k_all = vector(5)
 let settle_all = vector(5)
 let offset_all = vector(5)
+let write_all = vector(5)
 let phase = 0
 while phase < 5
   let t0 = phase*100e-9
@@ -148,6 +149,18 @@ while phase < 5
     let written = vw3 - vw4
   end
   let k_all[phase] = (vt1 - vt0)/written
+  * written plates against stage C's output just before the write opens
+  let twe = t0 + 27.9e-9
+  meas tran vo1 find v(outp) at=$&twe > /dev/null
+  meas tran vo2 find v(outn) at=$&twe > /dev/null
+  if phase = 0 or phase = 2 or phase = 4
+    meas tran ve1 find v(xbank.c1x) at=$&twe > /dev/null
+    meas tran ve2 find v(xbank.c1y) at=$&twe > /dev/null
+  else
+    meas tran ve1 find v(xbank.c2ax) at=$&twe > /dev/null
+    meas tran ve2 find v(xbank.c2ay) at=$&twe > /dev/null
+  end
+  let write_all[phase] = (abs(ve1 - ve2) - abs(vo1 - vo2))/abs(vo1 - vo2)
   let err = abs(vtop - vt1)
   meas tran tlast when err=0.8m fall=last from=$&ton to=$&tend > /dev/null
   let settle_all[phase] = tlast - ton
@@ -186,8 +199,9 @@ let settle_ns = vecmax(settle_all[0,3])*1e9
 let settle_input_ns = settle_all[4]*1e9
 let offset_mv = vecmax(abs(offset_all[0,3]))*1e3
 let offset_input_mv = offset_all[4]*1e3
+let write_settle_pct = vecmax(abs(write_all[0,3]))*100
 print k1 k2 k1_chop k2_chop settle_ns settle_input_ns offset_mv offset_input_mv
-print ron_share1 ron_share2 ron_write1 ron_write2 bank_power_uw gate_stress_v
+print ron_share1 ron_share2 ron_write1 ron_write2 bank_power_uw gate_stress_v write_settle_pct
 .endc
 
 .end
