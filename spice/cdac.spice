@@ -43,10 +43,10 @@ cwire   top   vss    40f
 * end of the 7.5 ns window at slow.
 
 * bit 6
-xia6    na6   ctl_a6 vdd   vss  sg13g2_inv_4
+xia6    na6   ctl_a6 vdd   vss  sg13g2_inv_2
 xdna6   ba6   na6    vss   vss  sg13_lv_nmos w=16u   l=0.13u ng=8  as=3.3p ad=2.4p ps=14.6u pd=10.4u
 xdpa6   ba6   na6    vref  vref sg13_lv_pmos w=64u   l=0.13u ng=32 as=10.2p ad=9.6p ps=44.4u pd=41.6u
-xib6    nb6   ctl_b6 vdd   vss  sg13g2_inv_4
+xib6    nb6   ctl_b6 vdd   vss  sg13g2_inv_2
 xdnb6   bb6   nb6    vss   vss  sg13_lv_nmos w=16u   l=0.13u ng=8  as=3.3p ad=2.4p ps=14.6u pd=10.4u
 xdpb6   bb6   nb6    vref  vref sg13_lv_pmos w=64u   l=0.13u ng=32 as=10.2p ad=9.6p ps=44.4u pd=41.6u
 
