@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all deps test unit signoff pending adc trim chain lock clean
+.PHONY: all deps test unit signoff pending adc trim chain crossings lock clean
 
 all: test
 
@@ -46,6 +46,14 @@ trim:
 
 chain:
 	signoff sim signoff/casvet.toml vtv_chain --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Crossing runs outside CI
+# ------------------------------------------------------------------------------
+# About an hour with two simulations at a time. Figures and logs go to
+# build/crossings.
+crossings:
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build
