@@ -51,9 +51,9 @@ chain:
 # Crossing runs outside CI
 # ------------------------------------------------------------------------------
 # About an hour with two simulations at a time. Figures and logs go to
-# build/crossings.
+# build/crossings. BENCHES="frontend_settle bank_share" reruns some benches.
 crossings:
-	$(PYTHON) benches/crossings.py
+	$(PYTHON) benches/crossings.py $(BENCHES)
 
 clean:
 	rm -rf build

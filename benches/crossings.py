@@ -165,7 +165,7 @@ def write_figures(done):
                                     judgement.row.limit_text() if judgement else "", judgement.result if judgement else ""])
 
 
-def main():
+def main(chosen):
     try:
         configuration = load_configuration(CONFIGURATION, ROOT)
         cross_text = crossing_config(configuration)
@@ -173,6 +173,14 @@ def main():
     except CrossingError as problem:
         print(f"crossings: {problem}", file=sys.stderr)
         return 2
+
+    # a rerun of some benches after a change to their blocks
+    if chosen:
+        unknown = sorted(set(chosen) - {case.bench for case in every_case})
+        if unknown:
+            print(f"crossings: no crossing case runs {', '.join(unknown)}", file=sys.stderr)
+            return 2
+        every_case = [case for case in every_case if case.bench in chosen]
 
     if (ROOT / OUTPUT).exists():
         shutil.rmtree(ROOT / OUTPUT)
@@ -201,4 +209,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
