@@ -37,26 +37,26 @@ cwire   top   vss    40f
 * at vref.  Each last stage sets a time constant near 0.2 ns
 * on its half (under 0.26 ns, which settles 1 V to 0.1 LSB in 2 ns), with the
 * PMOS four times the NMOS because it sees only 1.0 V of gate drive.
-* Bits 6 to 4 are twice that wide. The sampled charge flows through their
-* drivers as well as the sampling switch, and at the old width the largest
-* bottom plates dipped 0.29 V at the reset and held 0.13 mV of error at the
-* end of the 7.5 ns window at slow.
+* Bits 6 and 5 are three times that wide and bit 4 twice. The sampled charge
+* flows through their drivers as well as the sampling switch, and at the old
+* width the largest bottom plates dipped 0.29 V at the reset and held 0.13 mV
+* of error at the end of the 7.5 ns window at slow.
 
 * bit 6
 xia6    na6   ctl_a6 vdd   vss  sg13g2_inv_2
-xdna6   ba6   na6    vss   vss  sg13_lv_nmos w=16u   l=0.13u ng=8  as=3.3p ad=2.4p ps=14.6u pd=10.4u
-xdpa6   ba6   na6    vref  vref sg13_lv_pmos w=64u   l=0.13u ng=32 as=10.2p ad=9.6p ps=44.4u pd=41.6u
+xdna6   ba6   na6    vss   vss  sg13_lv_nmos w=24u   l=0.13u ng=12 as=4.8p ad=3.6p ps=21.4u pd=15.6u
+xdpa6   ba6   na6    vref  vref sg13_lv_pmos w=96u   l=0.13u ng=48 as=15p ad=14.4p ps=65.2u pd=62.4u
 xib6    nb6   ctl_b6 vdd   vss  sg13g2_inv_2
-xdnb6   bb6   nb6    vss   vss  sg13_lv_nmos w=16u   l=0.13u ng=8  as=3.3p ad=2.4p ps=14.6u pd=10.4u
-xdpb6   bb6   nb6    vref  vref sg13_lv_pmos w=64u   l=0.13u ng=32 as=10.2p ad=9.6p ps=44.4u pd=41.6u
+xdnb6   bb6   nb6    vss   vss  sg13_lv_nmos w=24u   l=0.13u ng=12 as=4.8p ad=3.6p ps=21.4u pd=15.6u
+xdpb6   bb6   nb6    vref  vref sg13_lv_pmos w=96u   l=0.13u ng=48 as=15p ad=14.4p ps=65.2u pd=62.4u
 
 * bit 5
 xia5    na5   ctl_a5 vdd   vss  sg13g2_inv_4
-xdna5   ba5   na5    vss   vss  sg13_lv_nmos w=12u   l=0.13u ng=8  as=2.5p ad=1.8p ps=11.8u pd=8.4u
-xdpa5   ba5   na5    vref  vref sg13_lv_pmos w=40u   l=0.13u ng=20 as=6.6p ad=6p ps=28.6u pd=26u
+xdna5   ba5   na5    vss   vss  sg13_lv_nmos w=18u   l=0.13u ng=12 as=3.6p ad=2.7p ps=17.4u pd=12.6u
+xdpa5   ba5   na5    vref  vref sg13_lv_pmos w=60u   l=0.13u ng=30 as=9.6p ad=9p ps=41.6u pd=39u
 xib5    nb5   ctl_b5 vdd   vss  sg13g2_inv_4
-xdnb5   bb5   nb5    vss   vss  sg13_lv_nmos w=12u   l=0.13u ng=8  as=2.5p ad=1.8p ps=11.8u pd=8.4u
-xdpb5   bb5   nb5    vref  vref sg13_lv_pmos w=40u   l=0.13u ng=20 as=6.6p ad=6p ps=28.6u pd=26u
+xdnb5   bb5   nb5    vss   vss  sg13_lv_nmos w=18u   l=0.13u ng=12 as=3.6p ad=2.7p ps=17.4u pd=12.6u
+xdpb5   bb5   nb5    vref  vref sg13_lv_pmos w=60u   l=0.13u ng=30 as=9.6p ad=9p ps=41.6u pd=39u
 
 * bit 4
 xia4    na4   ctl_a4 vdd   vss  sg13g2_inv_2
