@@ -44,6 +44,36 @@ its fix. Runs are ``signoff sim`` runs of the named bench on the schematic.
    * - The operating point of the front-end benches did not converge.
      - The held top plates float.
      - ``rshunt=1e10`` in both benches, which leaks under 0.1 pA per mV.
+   * - The top plates settled to 0.339 LSB at the end of the 7.5 ns window at
+       slow (``frontend_settle``), against 0.1 LSB.
+     - The settling time constant was 1.04 ns. The boosted gate held only
+       0.92 V across the switch at 1.08 V, and the sampled charge also flows
+       through the bottom-plate drivers, whose largest plates dipped 0.29 V at
+       the reset and still held 0.13 mV of error at the end of the window.
+       Widening the switch to 72 µm alone gave 0.30 LSB and adds top-plate load.
+     - A 1.2 pF boost capacitor (0.99 V across the switch at slow) and wider
+       drivers on bits 6 to 4: 0.087 LSB at slow. A 2 pF capacitor gave
+       0.067 LSB but put 1.33 V across the gate oxide at fast, so
+       ``frontend_settle`` now prints that voltage as ``gate_stress_v``.
+   * - With those drivers the top plates settled to 0.111 LSB at ss, 1.08 V
+       and 85 °C (crossing run).
+     - The switch is slower when hot, and the bit 6 and 5 drivers still
+       carried a share of the error.
+     - Bits 6 and 5 at three times their first width: 0.089 LSB there and
+       0.073 LSB at slow. A 68 µm switch gave 0.093 LSB but adds top-plate load.
+   * - ``top_parasitic`` read 177 fF instead of 166 fF at tt when only bit 6's
+       predriver was an inv_4.
+     - Not found. No coupling path joins that node to the top plate, and with
+       the smaller cascodes below the same change made no difference, so the
+       bench's charge difference carries numerical error of about 10 fF.
+     - The predriver stays an inv_2. The bench's accuracy is an open item.
+   * - Stage A's I_DAC cascodes at 12 µm and 0.13 µm (from 24 µm and 0.3 µm)
+       cut ``top_parasitic`` to 151.7 fF at tt, but the untrimmed gain rose to
+       2.31 at tt and 2.20 for the ss process.
+     - Less plate capacitance and a changed I_DAC move the gain beyond the
+       trim's ±7 %.
+     - Not landed. It needs the I_OUT legs re-ratioed by about 13 % and the
+       drawn core redrawn with them.
 
 2. V-T-V stage and bias
 =======================
