@@ -50,7 +50,8 @@ its fix. Runs are ``signoff sim`` runs of the named bench on the schematic.
        0.92 V across the switch at 1.08 V, and the sampled charge also flows
        through the bottom-plate drivers, whose largest plates dipped 0.29 V at
        the reset and still held 0.13 mV of error at the end of the window.
-       Widening the switch to 72 µm alone gave 0.30 LSB and adds top-plate load.
+       With a 1.2 pF boost capacitor alone it read 0.188 LSB, and a 72 µm or
+       80 µm switch beside it gave 0.156 and 0.142 LSB and adds top-plate load.
      - A 1.2 pF boost capacitor (0.99 V across the switch at slow) and wider
        drivers on bits 6 to 4: 0.087 LSB at slow. A 2 pF capacitor gave
        0.067 LSB but put 1.33 V across the gate oxide at fast, so
