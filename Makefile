@@ -21,11 +21,27 @@ test: deps unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, the drawn core's on three eighths of the
+# cores and the converter's on the rest, since each would leave most cores idle
+# while its longest bench runs.
+CORES      := $(shell nproc)
+VTV_CORES  := $(shell echo $$(( $(CORES) * 3 / 8 > 0 ? $(CORES) * 3 / 8 : 1 )))
+MAIN_CORES := $(shell echo $$(( $(CORES) - $(VTV_CORES) > 0 ? $(CORES) - $(VTV_CORES) : 1 )))
+
 signoff:
+	@mkdir -p build/logs && rm -f build/logs/*.status
 	@for config in $(CONFIGS); do \
-	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	    name=$$(basename $$config .toml); \
+	    cores=$(MAIN_CORES); [ $$name = vtv ] && cores=$(VTV_CORES); \
+	    echo "signoff run -j $$cores $$config"; \
+	    ( signoff run -j $$cores $$config > build/logs/$$name.log 2>&1; \
+	      echo $$? > build/logs/$$name.status ) & \
+	done; wait
+	@failed=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    cat build/logs/$$name.log; \
+	    [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || failed=1; \
+	done; exit $$failed
 
 pending:
 	@echo "Open items (signoff/pending):"
