@@ -1,5 +1,5 @@
 # ==============================================================================
-# vtv_trim.py           Trim and mismatch benches for the V-T-V stage
+# vtv_trim.py           Trim, fixed-code and mismatch benches for the V-T-V stage
 # ==============================================================================
 
 import os
@@ -8,8 +8,19 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from casvet.trim import (MISMATCH_MV, MISMATCH_TEMPLATE, UNTRIMMED_CODE, SimulationError, measure_gain,
+from casvet.trim import (CODES, MISMATCH_MV, MISMATCH_TEMPLATE, UNTRIMMED_CODE, SimulationError, measure_gain,
                          run_trim)
+
+# the trim's span is measured at the typical corner alone, to hold its run time
+SWEEP_CORNER = "tt"
+
+
+def fixed_code(arguments):
+    """The code of 'code N', or None for any other arguments."""
+    if len(arguments) != 2 or arguments[0] != "code" or not arguments[1].isdigit():
+        return None
+    code = int(arguments[1])
+    return code if code in CODES else None
 
 
 def main(arguments):
@@ -18,9 +29,21 @@ def main(arguments):
     workdir = Path(os.environ["SIGNOFF_DIR"]) / "trim"
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    if arguments not in ([], ["mismatch"]):
+    code = fixed_code(arguments)
+    if arguments not in ([], ["mismatch"]) and code is None:
         print(f"vtv_trim: unknown arguments {arguments}", file=sys.stderr)
         return 2
+
+    # one code at the header's own corner
+    if code is not None:
+        try:
+            result = measure_gain(header, netlist, workdir, code, vdd, temp, f"code_{code}")
+        except (SimulationError, ValueError) as problem:
+            print(f"vtv_trim failed at code {code}: {problem}", file=sys.stderr)
+            return 1
+        print(f"gain = {result.gain:.5f}")
+        print(f"stage_a_time_ns = {result.stage_time_ns:.3f}")
+        return 0
 
     # one seed at code 3, the header's own corner
     if arguments == ["mismatch"]:
@@ -35,7 +58,7 @@ def main(arguments):
         return 0
 
     try:
-        result = run_trim(header, netlist, workdir, vdd, temp)
+        result = run_trim(header, netlist, workdir, vdd, temp, sweep=os.environ.get("SIGNOFF_CORNER") == SWEEP_CORNER)
     except (SimulationError, ValueError) as problem:
         print(f"vtv_trim failed: {problem}", file=sys.stderr)
         return 1
@@ -45,6 +68,13 @@ def main(arguments):
     print(f"gain = {result.gain:.5f}")
     print(f"gain_small = {result.gain_small:.5f}")
     print(f"stage_a_time_ns = {result.stage_time_ns:.3f}")
+    print(f"drift_pct = {result.drift_pct:.4f}")
+    if result.span:
+        for sweep_code, gain in sorted(result.sweep.items()):
+            print(f"gain_at_code_{sweep_code} = {gain:.5f}")
+        print(f"trim_span_low_pct = {result.span.low_pct:.4f}")
+        print(f"trim_span_high_pct = {result.span.high_pct:.4f}")
+        print(f"trim_step_pct = {result.span.step_pct:.4f}")
     return 0
 
 

@@ -6,7 +6,9 @@ import math
 import os
 import re
 import subprocess
-from dataclasses import dataclass
+from collections import deque
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,6 +31,12 @@ MAX_STEP       = "0.1n"
 TRACKING       = 0.01
 TRACKING_MV    = 1.0
 
+# The trim sweep runs its codes at +/-6 mV alone, five conversions against nine,
+# to hold the typical corner near 22 minutes. At code 3 (tt) that read 1.9901
+# against 1.9929 over all four levels.
+SWEEP_MV       = (-6.0, 6.0)
+SIMULATORS     = 2
+
 
 class SimulationError(RuntimeError):
     pass
@@ -45,12 +53,22 @@ class GainMeasurement:
 
 
 @dataclass
+class TrimSpan:
+    low_pct: float
+    high_pct: float
+    step_pct: float
+
+
+@dataclass
 class TrimResult:
     gain_untrimmed: float
     code: int
     gain: float
     stage_time_ns: float
     gain_small: float = None
+    drift_pct: float = None
+    sweep: dict = field(default_factory=dict)
+    span: TrimSpan = None
 
 
 # ------------------------------------------------------------------------------
@@ -72,6 +90,36 @@ def pick_code(gain_untrimmed):
         raise ValueError(f"untrimmed gain {gain_untrimmed!r} is not a positive number")
     errors = [(round(abs(predicted_gain(gain_untrimmed, code) - TARGET_GAIN), 12), code) for code in CODES]
     return min(errors)[1]
+
+
+def _positive(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} {value!r} is not a positive number")
+    return float(value)
+
+
+def trim_span(gains):
+    """Span and step of the trim from the gain at every code, in percent of the mid-range gain.
+
+    The mid-range gain is the mean of codes 3 and 4. Low is how far code 0 sits
+    below it and high how far code 7 sits above it, so a trim that works
+    backwards gives negative spans. Step is the largest difference between
+    adjacent codes in either direction."""
+    if sorted(gains) != list(CODES):
+        raise ValueError(f"a span needs the gain at codes 0..7, got codes {sorted(gains)}")
+    values = [_positive(gains[code], f"gain at code {code}") for code in CODES]
+    middle = (values[3] + values[4]) / 2
+    steps = [abs(upper - lower) for lower, upper in zip(values, values[1:])]
+    return TrimSpan(low_pct=100 * (middle - values[0]) / middle,
+                    high_pct=100 * (values[-1] - middle) / middle,
+                    step_pct=100 * max(steps) / middle)
+
+
+def drift_percent(gain, reference):
+    """Gain at the corner against the gain at 27 C and 1.20 V, minus one, in percent."""
+    if isinstance(gain, bool) or not isinstance(gain, (int, float)) or not math.isfinite(gain):
+        raise ValueError(f"gain {gain!r} is not a finite number")
+    return 100 * (gain / _positive(reference, "reference gain") - 1)
 
 
 def fit_gain(inputs, outputs):
@@ -229,6 +277,51 @@ def parse_log(text, count):
     return [list(column) for column in zip(*ordered)], figures
 
 
+CHAIN_STAGES = ("a", "b", "c")
+
+
+def _single_figure(text, name):
+    found = re.findall(rf"^{name} = (.*?)\s*$", text, re.M)
+    if not found:
+        return None
+    if len(found) > 1 or not re.fullmatch(_NUMBER, found[0]):
+        raise SimulationError(f"{name} printed {len(found)} times or garbled: {found!r}")
+    return float(found[0])
+
+
+def chain_drift(text):
+    """Each stage's drift in percent from the chain's log: its gain at the corner
+    against its gain in the reference run at 27 C and 1.20 V. Where the corner
+    already sits at 27 C and 1.20 V the deck runs once, and that run is its own
+    reference."""
+    failure = _FAILURE.search(text)
+    if failure:
+        line = text[text.rfind("\n", 0, failure.start()) + 1:text.find("\n", failure.start())]
+        raise SimulationError(f"ngspice reported: {line.strip()}")
+    gains = [f"gain_{stage}" for stage in CHAIN_STAGES]
+    own = {name: _single_figure(text, name) for name in gains + ["sim_vdd", "sim_temp"]}
+    reference = {name: _single_figure(text, f"reference_{name}") for name in gains + ["vdd", "temp"]}
+    missing = [name for name, value in own.items() if value is None]
+    if missing:
+        raise SimulationError(f"the chain log lacks {missing}")
+    at_trim = abs(own["sim_vdd"] - TRIM_VDD) < 1e-6 and abs(own["sim_temp"] - TRIM_TEMP) < 1e-3
+    if all(value is None for value in reference.values()):
+        if not at_trim:
+            raise SimulationError(f"the chain ran at {own['sim_vdd']} V and {own['sim_temp']} C "
+                                  "and printed no reference run")
+        reference = {name: own[name] for name in gains} | {"vdd": own["sim_vdd"], "temp": own["sim_temp"]}
+    if any(value is None for value in reference.values()):
+        raise SimulationError(f"the reference run printed only part of its figures: {reference}")
+    if abs(reference["vdd"] - TRIM_VDD) > 1e-6 or abs(reference["temp"] - TRIM_TEMP) > 1e-3:
+        raise SimulationError(f"the reference run ran at {reference['vdd']} V and {reference['temp']} C, "
+                              f"expected {TRIM_VDD} V and {TRIM_TEMP} C")
+    try:
+        return {f"drift_{stage}_pct": drift_percent(own[f"gain_{stage}"], reference[f"gain_{stage}"])
+                for stage in CHAIN_STAGES}
+    except ValueError as problem:
+        raise SimulationError(f"the chain's gains give no drift: {problem}") from None
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -309,8 +402,66 @@ def search_code(header_path, netlist_path, workdir):
     return untrimmed, pick_code(untrimmed.gain)
 
 
-def run_trim(header_path, netlist_path, workdir, vdd, temp):
-    """Untrimmed gain at 27 C and 1.20 V for the header's process, the code, and the gain at the corner."""
-    untrimmed, code = search_code(header_path, netlist_path, workdir)
-    trimmed = measure_gain(header_path, netlist_path, workdir, code, vdd, temp, "trimmed", small_mv=SMALL_MV)
-    return TrimResult(untrimmed.gain, code, trimmed.gain, trimmed.stage_time_ns, trimmed.gain_small)
+def run_jobs(urgent, spare, simulators=SIMULATORS, follow=None):
+    """Results of named simulations, at most `simulators` at once and never more
+    than the machine's cores. Every urgent job starts before any spare one, and
+    follow(name, result) may add urgent jobs when one finishes."""
+    simulators = max(1, min(simulators, os.cpu_count() or 1))
+    urgent, spare, running, results = deque(urgent), deque(spare), {}, {}
+    with ThreadPoolExecutor(simulators) as pool:
+        while urgent or spare or running:
+            while len(running) < simulators and (urgent or spare):
+                name, job = (urgent or spare).popleft()
+                running[pool.submit(job)] = name
+            finished, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in finished:
+                name = running.pop(future)
+                results[name] = future.result()
+                if follow:
+                    urgent.extend(follow(name, results[name]))
+    return results
+
+
+def run_trim(header_path, netlist_path, workdir, vdd, temp, sweep=False, simulators=SIMULATORS):
+    """Untrimmed gain at 27 C and 1.20 V for the header's process, the code, the
+    gain at the corner and its drift. With sweep, also the gain at every code at
+    27 C and 1.20 V and the trim's span."""
+    def at_corner(code, label, **options):
+        return lambda: measure_gain(header_path, netlist_path, workdir, code, vdd, temp, label, **options)
+
+    def at_trim(code, label, **options):
+        return lambda: measure_gain(header_path, netlist_path, workdir, code, TRIM_VDD, TRIM_TEMP, label,
+                                    override=True, **options)
+
+    # Where the corner is at 27 C and 1.20 V, the trimmed run is its own reference.
+    corner_at_trim = abs(vdd - TRIM_VDD) < 1e-6 and abs(temp - TRIM_TEMP) < 1e-3
+
+    def follow(name, result):
+        if name != "untrimmed":
+            return []
+        code = pick_code(result.gain)
+        jobs = [("trimmed", at_corner(code, "trimmed", small_mv=SMALL_MV))]
+        if code != UNTRIMMED_CODE and not corner_at_trim:
+            jobs.append(("reference", at_trim(code, "reference")))
+        return jobs
+
+    # The sweep reuses the untrimmed run for code 3.
+    spare = [(f"code_{other}", at_trim(other, f"code_{other}", levels_mv=SWEEP_MV))
+             for other in CODES if sweep and other != UNTRIMMED_CODE]
+    results = run_jobs([("untrimmed", at_trim(UNTRIMMED_CODE, "untrimmed"))], spare, simulators, follow)
+
+    untrimmed, trimmed = results["untrimmed"], results["trimmed"]
+    code = pick_code(untrimmed.gain)
+    if corner_at_trim:
+        reference = trimmed.gain
+    elif code == UNTRIMMED_CODE:
+        reference = untrimmed.gain
+    else:
+        reference = results["reference"].gain
+    gains, span = {}, None
+    if sweep:
+        gains = {other: results[f"code_{other}"].gain for other in CODES if other != UNTRIMMED_CODE}
+        gains[UNTRIMMED_CODE] = untrimmed.gain
+        span = trim_span(gains)
+    return TrimResult(untrimmed.gain, code, trimmed.gain, trimmed.stage_time_ns, trimmed.gain_small,
+                      drift_percent(trimmed.gain, reference), gains, span)

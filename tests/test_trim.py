@@ -3,13 +3,22 @@
 # ==============================================================================
 
 import math
+import sys
+import threading
+import time
+from pathlib import Path
 
 import pytest
 
-from casvet.trim import (SimulationError, check_tracking, chop_signs, conversion_levels, fit_chopped_gain,
-                         fitted_conversions,
-                         fit_gain, override_header, parse_log, pick_code, predicted_gain, render_deck,
-                         source_waveforms)
+from casvet import trim
+from casvet.trim import (SWEEP_MV, GainMeasurement, SimulationError, chain_drift, check_tracking, chop_signs,
+                         conversion_levels, drift_percent, fit_chopped_gain, fitted_conversions, fit_gain,
+                         override_header, parse_log, pick_code, predicted_gain, render_deck, run_jobs, run_trim,
+                         source_waveforms, trim_span)
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import vtv_trim  # noqa: E402
 
 HEADER = """* tt
 .lib /models/cornerMOSlv.lib mos_tt
@@ -150,7 +159,7 @@ def test_a_source_off_its_level_fails():
 
 
 def test_each_level_meets_both_chop_states():
-    for levels in ([-9.0, -4.5, 0.0, 4.5, 9.0], [-1.0, -0.5, 0.5, 1.0]):
+    for levels in ([-9.0, -4.5, 0.0, 4.5, 9.0], [-1.0, -0.5, 0.5, 1.0], list(SWEEP_MV)):
         conversions = conversion_levels(levels)
         assert conversions[0] == 0.0 and len(conversions) == 2 * len(levels) + 1
         for level in levels:
@@ -265,3 +274,273 @@ def test_log_gives_points_in_order():
 def test_log_missing_or_garbled_raises(log):
     with pytest.raises(SimulationError):
         parse_log(log, 3)
+
+
+# ------------------------------------------------------------------------------
+# Trim span and step
+# ------------------------------------------------------------------------------
+def even_gains(step, centre=2.0):
+    return {code: centre * (1 + step * (code - 3.5)) for code in range(8)}
+
+
+def test_span_and_step_of_an_even_trim():
+    span = trim_span(even_gains(0.02))
+    assert span.low_pct == pytest.approx(7.0) and span.high_pct == pytest.approx(7.0)
+    assert span.step_pct == pytest.approx(2.0)
+    span = trim_span(even_gains(0.04))
+    assert (span.low_pct, span.high_pct, span.step_pct) == pytest.approx((14.0, 14.0, 4.0))
+
+
+def test_span_sides_are_measured_apart():
+    gains = even_gains(0.02)
+    gains[0] = 2.0 * 0.95
+    gains[7] = 2.0 * 1.08
+    span = trim_span(gains)
+    assert span.low_pct == pytest.approx(5.0) and span.high_pct == pytest.approx(8.0)
+
+
+def test_a_trim_that_works_backwards_gives_negative_spans():
+    gains = {code: gain for code, gain in zip(range(8), reversed(list(even_gains(0.02).values())))}
+    span = trim_span(gains)
+    assert span.low_pct == pytest.approx(-7.0) and span.high_pct == pytest.approx(-7.0)
+    assert span.step_pct == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("large", [0, 6])
+def test_step_is_the_largest_wherever_it_sits(large):
+    gains = {0: 2.0}
+    for code in range(1, 8):
+        gains[code] = gains[code - 1] + (0.06 if code - 1 == large else 0.04)
+    middle = (gains[3] + gains[4]) / 2
+    assert trim_span(gains).step_pct == pytest.approx(100 * 0.06 / middle)
+
+
+def test_a_step_backwards_counts_by_its_size():
+    gains = even_gains(0.02)
+    gains[5] = gains[4] - 2.0 * 0.03
+    assert trim_span(gains).step_pct == pytest.approx(100 * (gains[6] - gains[5]) / 2.0)
+
+
+@pytest.mark.parametrize("change", [
+    lambda gains: gains.pop(5),
+    lambda gains: gains.update({8: 2.1}),
+    lambda gains: gains.update({2: math.nan}),
+    lambda gains: gains.update({7: -2.1}),
+    lambda gains: gains.update({0: "1.86"}),
+    lambda gains: gains.update({4: None}),
+])
+def test_span_rejects_missing_or_garbled_gains(change):
+    gains = even_gains(0.02)
+    change(gains)
+    with pytest.raises(ValueError):
+        trim_span(gains)
+
+
+# ------------------------------------------------------------------------------
+# Drift
+# ------------------------------------------------------------------------------
+def test_drift_in_percent_with_its_sign():
+    assert drift_percent(2.02, 2.0) == pytest.approx(1.0)
+    assert drift_percent(1.98, 2.0) == pytest.approx(-1.0)
+    assert drift_percent(2.0, 2.02) == pytest.approx(-0.990099, rel=1e-5)
+    assert drift_percent(4.0, 2.0) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("gain, reference", [(2.0, 0.0), (2.0, -2.0), (2.0, math.nan), (math.inf, 2.0),
+                                             (None, 2.0), (2.0, "2.0"), (2.0, True)])
+def test_drift_rejects_nonsense(gain, reference):
+    with pytest.raises(ValueError):
+        drift_percent(gain, reference)
+
+
+def chain_log(own=(2.02, 1.97, 2.05), reference=(2.0, 2.0, 2.0), vdd="1.08", temp="-40",
+              reference_vdd="1.2", reference_temp="27"):
+    lines = ["Circuit: V-T-V chain of three stages with stand-in nodes", "No. of Data Rows : 10179"]
+    lines += [f"gain_{stage} = {gain}" for stage, gain in zip("abc", own)]
+    lines += ["gain_a_small = 2.2", "chain_time_ns = 21.7", "stage_c_cm_fall_v = 0.24", "stage_c_headroom_v = 0.68",
+              f"sim_vdd = {vdd}", f"sim_temp = {temp}"]
+    if reference:
+        lines += ["No. of Data Rows : 10181"]
+        lines += [f"reference_gain_{stage} = {gain}" for stage, gain in zip("abc", reference)]
+        lines += [f"reference_vdd = {reference_vdd}", f"reference_temp = {reference_temp}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_chain_drift_per_stage():
+    drifts = chain_drift(chain_log())
+    assert drifts == pytest.approx({"drift_a_pct": 1.0, "drift_b_pct": -1.5, "drift_c_pct": 2.5})
+    drifts = chain_drift(chain_log(own=(2.0, 2.0, 2.0), reference=(2.02, 1.97, 2.05)))
+    assert drifts["drift_a_pct"] < 0 < drifts["drift_b_pct"] and drifts["drift_c_pct"] < 0
+
+
+def test_chain_at_27_c_and_1v2_is_its_own_reference():
+    drifts = chain_drift(chain_log(reference=None, vdd="1.2", temp="27"))
+    assert drifts == {"drift_a_pct": 0.0, "drift_b_pct": 0.0, "drift_c_pct": 0.0}
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    chain_log(reference=None),
+    chain_log(reference=None, vdd="1.2", temp="85"),
+    chain_log(reference_temp="-40"),
+    chain_log(reference_vdd="1.08"),
+    chain_log(reference=(2.0, 0.0, 2.0)),
+    chain_log(reference=(2.0, "nan", 2.0)),
+    chain_log(own=(2.02, "$&gain_b", 2.05)),
+    chain_log().replace("reference_gain_c = 2.0\n", ""),
+    chain_log().replace("gain_b = 1.97\n", ""),
+    chain_log() + "gain_a = 2.02\n",
+    chain_log() + "Error: measure  m_dc  when(WHEN) : out of interval\n",
+    chain_log() + "doAnalyses: TRAN:  Timestep too small; time = 2e-08\n",
+])
+def test_chain_drift_missing_or_garbled_raises(log):
+    with pytest.raises(SimulationError):
+        chain_drift(log)
+
+
+# ------------------------------------------------------------------------------
+# Simulation order
+# ------------------------------------------------------------------------------
+def recording_job(name, order, active, lock, peak):
+    def job():
+        with lock:
+            order.append(name)
+            active.append(name)
+            peak.append(len(active))
+        time.sleep(0.02)
+        with lock:
+            active.remove(name)
+        return name.upper()
+    return job
+
+
+def run_recorded(simulators, spare_count=4):
+    order, active, lock, peak = [], [], threading.Lock(), []
+
+    def job(name):
+        return (name, recording_job(name, order, active, lock, peak))
+
+    def follow(name, result):
+        assert result == name.upper()
+        return [job("trimmed"), job("reference")] if name == "untrimmed" else []
+
+    spare = [job(f"code_{code}") for code in range(spare_count)]
+    results = run_jobs([job("untrimmed")], spare, simulators, follow)
+    return order, max(peak), results
+
+
+def test_one_simulator_runs_urgent_jobs_first():
+    order, peak, results = run_recorded(1)
+    assert order == ["untrimmed", "trimmed", "reference", "code_0", "code_1", "code_2", "code_3"]
+    assert peak == 1 and results["reference"] == "REFERENCE" and len(results) == 7
+
+
+def test_two_simulators_never_run_three():
+    order, peak, results = run_recorded(2, spare_count=7)
+    assert peak == 2 and len(results) == 10
+    assert order.index("trimmed") < order.index("code_6")
+
+
+def test_simulators_never_exceed_the_cores(monkeypatch):
+    monkeypatch.setattr(trim.os, "cpu_count", lambda: 1)
+    assert run_recorded(4)[1] == 1
+
+
+def test_a_failed_simulation_stops_the_run():
+    def broken():
+        raise SimulationError("timestep too small")
+    with pytest.raises(SimulationError):
+        run_jobs([("untrimmed", broken)], [("code_0", lambda: 1.0)], 2)
+
+
+# ------------------------------------------------------------------------------
+# Trim run with stand-in simulations
+# ------------------------------------------------------------------------------
+def fake_measurements(monkeypatch, gain_at):
+    """measure_gain replaced by gain_at(code, vdd, temp); the calls are recorded."""
+    calls = []
+    lock = threading.Lock()
+
+    def measure(header, netlist, workdir, code, vdd, temp, label, override=False, levels_mv=trim.LEVELS_MV,
+                small_mv=(), template=None):
+        with lock:
+            calls.append((label, code, vdd, temp, override, tuple(levels_mv)))
+        gain = gain_at(code, vdd, temp)
+        return GainMeasurement(gain, [], [], 7.0, None, gain * 1.01 if small_mv else None)
+
+    monkeypatch.setattr(trim, "measure_gain", measure)
+    return calls
+
+
+def by_fingers(code, trim0=7, trim1=14):
+    """Stage A gain in proportion to the I_OUT fingers that a code switches on."""
+    fingers = 326 + trim0 * (code & 1) + trim1 * (code >> 1 & 1) + 28 * (code >> 2 & 1)
+    return 2.0 * fingers / 350.5
+
+
+def test_sweep_at_the_typical_corner_reuses_code_3(monkeypatch):
+    calls = fake_measurements(monkeypatch, lambda code, vdd, temp: by_fingers(code))
+    result = run_trim("h", "n", "w", 1.2, 27.0, sweep=True)
+    labels = sorted(call[0] for call in calls)
+    assert labels == sorted(["untrimmed", "trimmed"] + [f"code_{code}" for code in (0, 1, 2, 4, 5, 6, 7)])
+    assert all(call[5] == SWEEP_MV and call[4] for call in calls if call[0].startswith("code_"))
+    assert result.code == 3 and result.drift_pct == 0.0
+    assert sorted(result.sweep) == list(range(8)) and result.sweep[3] == result.gain_untrimmed
+    assert result.span.low_pct == pytest.approx(100 * 24.5 / 350.5)
+    assert result.span.step_pct == pytest.approx(100 * 7 / 350.5)
+
+
+def test_drift_at_code_3_is_against_the_untrimmed_run(monkeypatch):
+    calls = fake_measurements(monkeypatch, lambda code, vdd, temp: by_fingers(code) * (1.02 if temp > 27 else 1.0))
+    result = run_trim("h", "n", "w", 1.32, 85.0)
+    assert sorted(call[0] for call in calls) == ["trimmed", "untrimmed"]
+    assert result.code == 3 and result.span is None and result.sweep == {}
+    assert result.drift_pct == pytest.approx(2.0)
+
+
+def test_drift_at_another_code_has_its_own_reference(monkeypatch):
+    def gain_at(code, vdd, temp):
+        return by_fingers(code) * 1.06 * (0.97 if temp < 27 else 1.0)
+    calls = fake_measurements(monkeypatch, gain_at)
+    result = run_trim("h", "n", "w", 1.08, -40.0)
+    assert result.code == 1
+    reference = [call for call in calls if call[0] == "reference"]
+    assert reference == [("reference", 1, trim.TRIM_VDD, trim.TRIM_TEMP, True, trim.LEVELS_MV)]
+    assert result.drift_pct == pytest.approx(-3.0)
+
+
+# ------------------------------------------------------------------------------
+# A trim leg of the wrong weight
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("trim1", [42, 47.6, 56])
+def test_a_heavy_trim1_leg_is_not_hidden_by_the_search(trim1):
+    # Under the drawn trim1 cascode and switch, the planted fault's 56-finger
+    # mirror carries the current of 47.6 base fingers (tt operating point,
+    # steering node at 0.6 V). Code 3 reads high, the search falls to code 0,
+    # and code 0 switches no trim leg, so the base alone is left.
+    gain = by_fingers(3, trim1=trim1)
+    assert gain > 2.12 and pick_code(gain) == 0
+    assert by_fingers(0, trim1=trim1) < 1.94
+
+
+@pytest.mark.parametrize("trim0, trim1", [(14, 14), (7, 21), (3, 14)])
+def test_a_small_weight_error_is_hidden_by_the_search(trim0, trim1):
+    code = pick_code(by_fingers(3, trim0, trim1))
+    assert 1.94 < by_fingers(code, trim0, trim1) < 2.06
+
+
+# ------------------------------------------------------------------------------
+# Fixed-code mode
+# ------------------------------------------------------------------------------
+def test_fixed_code_arguments():
+    assert vtv_trim.fixed_code(["code", "0"]) == 0
+    assert vtv_trim.fixed_code(["code", "7"]) == 7
+    for arguments in ([], ["code"], ["code", "8"], ["code", "-1"], ["code", "x"], ["code", "3", "4"], ["mismatch"]):
+        assert vtv_trim.fixed_code(arguments) is None
+
+
+def test_unknown_arguments_fail(monkeypatch, tmp_path):
+    for name, value in (("HEADER", "h"), ("NETLIST", "n"), ("DIR", str(tmp_path)), ("VDD", "1.2"), ("TEMP", "27")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    assert vtv_trim.main(["code", "9"]) == 2
+    assert vtv_trim.main(["codes"]) == 2
