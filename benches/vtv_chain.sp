@@ -4,6 +4,9 @@ V-T-V chain of three stages with stand-in nodes
 * ==============================================================================
 
 .include $ROOT/spice/vtv.spice
+* The stage benches' trapezoidal setting (KLU, trtol=1) read stage A 7 % low
+* here at tt (1.941 against 2.097, with a transmission gate at the input) and
+* ran 13 % longer, so the chain keeps Gear.
 .option method=gear reltol=1e-4 rshunt=1e12
 * bias hint for the operating point
 .nodeset v(ibias)=0.4 v(vbn)=0.38 v(vbc)=0.8 v(vbp)=0.6 v(vbpc)=0.47
@@ -24,7 +27,7 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 {vdd}
 vtrim0 trim0 0 {vdd}
 
-* ---- input through a 50 ohm source and a switch, one level a conversion -------
+* ---- input through 50 ohm and the sampling switch, one level a conversion ----
 * -3, +1, -0.3, +0.3, -1 and +3 mV differential at 0.6 V common mode
 vsource_p src_p 0 pwl(0n 0.59850 99.8n 0.59850 100n 0.60050 199.8n 0.60050 200n 0.59985
 + 299.8n 0.59985 300n 0.60015 399.8n 0.60015 400n 0.59950 499.8n 0.59950 500n 0.60150
@@ -34,12 +37,12 @@ vsource_n src_n 0 pwl(0n 0.60150 99.8n 0.60150 100n 0.59950 199.8n 0.59950 200n 
 + 599.8n 0.59850)
 rsource_p src_p sw_p 50
 rsource_n src_n sw_n 50
+* Stage A leaves its plates near its trip level, and the switch must restore
+* them within the window. A 20 um transmission gate fell short at slow, where
+* stage A then read 3.69 against 2.03 with the bootstrapped switch.
 vsample   sample   0 pulse(0 {vdd} 0 100p 100p 7.4n 100n)
-vsample_b sample_b 0 pulse({vdd} 0 0 100p 100p 7.4n 100n)
-xswitch_pn top_p sample   sw_p vss sg13_lv_nmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=22u pd=22u
-xswitch_pp top_p sample_b sw_p vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=22u pd=22u
-xswitch_nn top_n sample   sw_n vss sg13_lv_nmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=22u pd=22u
-xswitch_np top_n sample_b sw_n vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=22u pd=22u
+xsample_p sw_p top_p sample vdd vss bootstrap_switch
+xsample_n sw_n top_n sample vdd vss bootstrap_switch
 
 * ---- phases at the logic's times ---------------------------------------------
 * pre in cycle 11, start from the middle of cycle 12, chop set at cycle 11
@@ -195,7 +198,7 @@ while pass < passes
   let pass = pass + 1
 end
 
-* ---- figures of the reference run ----------------------------------------------
+* ---- figures of the reference run --------------------------------------------
 if passes = 2
   let reference_a = gains_a[1]
   let reference_b = gains_b[1]

@@ -317,8 +317,10 @@ def test_step_is_the_largest_wherever_it_sits(large):
 
 def test_a_step_backwards_counts_by_its_size():
     gains = even_gains(0.02)
-    gains[5] = gains[4] - 2.0 * 0.03
-    assert trim_span(gains).step_pct == pytest.approx(100 * (gains[6] - gains[5]) / 2.0)
+    for code in (5, 6, 7):
+        gains[code] -= 0.10
+    assert gains[5] < gains[4]
+    assert trim_span(gains).step_pct == pytest.approx(3.0)
 
 
 @pytest.mark.parametrize("change", [
