@@ -13,9 +13,13 @@ Each analog block's shortest bench was run once at four conditions that lie
 between the sign-off corners, where a block can fail although it passes at tt,
 slow and fast. The runs are made by ``make crossings``, which calls
 ``benches/crossings.py`` and leaves its report, figures and logs in
-``build/crossings``. The run recorded here was made on commit 96c73ad, on the
-schematics with estimated wire loads, and took 43 minutes with two simulations at
-a time. No circuit was changed for it.
+``build/crossings``. The whole run recorded here was made on commit 96c73ad, on
+the schematics with estimated wire loads, and took 43 minutes with two
+simulations at a time. The front end was then mended for ``slow_hot`` and rerun
+on commit 8b6f71a (``make crossings BENCHES=frontend_settle``), and the residue
+bank with its new figures and stage A at trim codes 0 and 7 ran on commit
+c55401b (``make crossings BENCHES="vtv_code0 vtv_code7 bank_share"``). Each
+table names the run that made its figures.
 
 The cases and the way each is reached are given in the table below.
 
@@ -73,7 +77,10 @@ limit. A figure with no row is recorded without a verdict.
 =====================
 
 The figures of ``frontend_settle`` and ``top_parasitic`` are given in the table
-below.
+below. The settling and gate-stress figures are from the rerun on commit 8b6f71a,
+after the boost capacitor and the bottom-plate drivers were enlarged. The first
+run, on commit 96c73ad, had read 0.380, 0.029, 0.004 and 0.042 LSB. The
+parasitic figures are from the first run.
 
 .. list-table::
    :header-rows: 1
@@ -86,19 +93,23 @@ below.
    * - ``slow_hot``
      - Top plates settled in the 7.5 ns window (``frontend_settle_lsb``)
      - under 0.1 LSB (own row)
-     - 0.380 LSB, missed
+     - 0.089 LSB, met
    * - ``fast_low_supply``
      - ``frontend_settle_lsb``
      - under 0.1 LSB (own row)
-     - 0.029 LSB, met
+     - 0.005 LSB, met
    * - ``fast_cold``
      - ``frontend_settle_lsb``
      - under 0.1 LSB (own row)
-     - 0.004 LSB, met
+     - 0.001 LSB, met
    * - ``fast_wcs_passives``
      - ``frontend_settle_lsb``
      - under 0.1 LSB (own row)
-     - 0.042 LSB, met
+     - 0.012 LSB, met
+   * - all four
+     - Largest gate-oxide voltage of the sampling switches (``gate_stress_v``)
+     - under 1.32 V (own row)
+     - 1.142, 1.090, 1.278, 1.314 V, met
    * - ``slow_hot``
      - Top-plate parasitic beside C_S (``top_parasitic_ff``)
      - under 115 fF (own row)
@@ -121,7 +132,8 @@ below.
      - 10.32, 8.45, 8.45, 10.32 pF
 
 The settling error at ``slow_hot`` is the same on the rising and the falling
-full-scale step (-0.380 and +0.380 LSB) and 0.0003 LSB on the held level.
+full-scale step, and the gate stress is highest with wcs passives against ff
+devices, where it comes within 6 mV of the rating.
 
 3. Comparator
 =============
@@ -182,7 +194,9 @@ point, because ngspice has no periodic noise analysis.
 ===============
 
 The figures of ``bank_share`` are given in the table below, each cell listing
-the four cases in the order of section 3 where no case is named.
+the four cases in the order of section 3 where no case is named. The rerun on
+commit c55401b gave the same settling and share ratios and adds the share
+switches' gate stress and the write settling.
 
 .. list-table::
    :header-rows: 1
@@ -228,6 +242,15 @@ the four cases in the order of section 3 where no case is named.
      - Share switch resistance (``ron_share2``)
      - no row
      - 495, 412, 231, 246 Ω
+   * - all four
+     - Largest gate-oxide voltage of the share switches (``gate_stress_v``)
+     - under 1.32 V (own row)
+     - 1.054, 1.028, 1.246, 1.292 V, met
+   * - all four
+     - Written plates against stage C's output at the end of the write
+       (``write_settle_pct``)
+     - under 1 % (own row)
+     - 0.287, 0.047, 0.040, 0.083 %, met
 
 The chopped phases give the same ratios as the plain ones to within 0.0001.
 
@@ -277,19 +300,46 @@ The figures of ``vtv_trim`` are given in the table below. The code was chosen at
 6. Trim codes 0 and 7
 =====================
 
-Stage A at codes 0 and 7 at the slow and the fast corner was not run. The
-configuration of commit 96c73ad has no ``vtv_code0`` or ``vtv_code7`` bench, so
-the script recorded these four cases as not run. It runs them as soon as both
-benches are in ``signoff/casvet.toml``.
+Stage A's gain at the trim's end codes at the slow and the fast corner is given
+in the table below, from ``vtv_code0`` and ``vtv_code7`` on commit c55401b. No
+row reads these benches. Every point tracked its input, and the longest stage A
+time stays far inside the 47.5 ns chain window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 20 24
+
+   * - Case
+     - Figure
+     - Limit
+     - Result
+   * - slow, code 0
+     - Gain (``gain``), longest stage A time (``stage_a_time_ns``)
+     - no row
+     - 1.875, 11.09 ns
+   * - slow, code 7
+     - ``gain``, ``stage_a_time_ns``
+     - no row
+     - 2.174, 11.10 ns
+   * - fast, code 0
+     - ``gain``, ``stage_a_time_ns``
+     - no row
+     - 1.920, 6.80 ns
+   * - fast, code 7
+     - ``gain``, ``stage_a_time_ns``
+     - no row
+     - 2.243, 6.80 ns
 
 7. Failures
 ===========
 
-Six cases missed a row and none crashed. Every one is on a row that is already
-open at a sign-off corner.
+Six cases of the first run missed a row and none crashed. The front-end case was
+mended, and the other five stand on rows that are already open at a sign-off
+corner.
 
 * ``frontend_settle`` at ``slow_hot`` left 0.380 LSB at the end of the sampling
-  window against 0.1 LSB, the rising and falling full-scale steps alike.
+  window against 0.1 LSB in the first run. A larger boost capacitor and wider
+  bottom-plate drivers bring it to 0.089 LSB.
 * ``top_parasitic`` read 165.1 fF to 173.5 fF in all four cases against 115 fF.
   The highest is ``fast_wcs_passives`` at 173.5 fF.
 * ``vtv_trim`` at ``fast_low_supply`` gave a gain of 2.067 after trim at code 3
