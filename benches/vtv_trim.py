@@ -9,10 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from casvet.trim import (CODES, MISMATCH_MV, MISMATCH_TEMPLATE, UNTRIMMED_CODE, SimulationError, measure_gain,
-                         run_trim)
-
-# the trim's span is measured at the typical corner alone, to hold its run time
-SWEEP_CORNER = "tt"
+                         run_span, run_trim)
 
 
 def fixed_code(arguments):
@@ -30,7 +27,7 @@ def main(arguments):
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     code = fixed_code(arguments)
-    if arguments not in ([], ["mismatch"]) and code is None:
+    if arguments not in ([], ["mismatch"], ["span"]) and code is None:
         print(f"vtv_trim: unknown arguments {arguments}", file=sys.stderr)
         return 2
 
@@ -57,8 +54,22 @@ def main(arguments):
         print(f"stage_a_time_ns = {result.stage_time_ns:.3f}")
         return 0
 
+    # every code at 27 C and 1.20 V for the header's process
+    if arguments == ["span"]:
+        try:
+            gains, span = run_span(header, netlist, workdir)
+        except (SimulationError, ValueError) as problem:
+            print(f"vtv_trim_span failed: {problem}", file=sys.stderr)
+            return 1
+        for sweep_code, gain in sorted(gains.items()):
+            print(f"gain_at_code_{sweep_code} = {gain:.5f}")
+        print(f"trim_span_low_pct = {span.low_pct:.4f}")
+        print(f"trim_span_high_pct = {span.high_pct:.4f}")
+        print(f"trim_step_pct = {span.step_pct:.4f}")
+        return 0
+
     try:
-        result = run_trim(header, netlist, workdir, vdd, temp, sweep=os.environ.get("SIGNOFF_CORNER") == SWEEP_CORNER)
+        result = run_trim(header, netlist, workdir, vdd, temp)
     except (SimulationError, ValueError) as problem:
         print(f"vtv_trim failed: {problem}", file=sys.stderr)
         return 1
@@ -69,12 +80,6 @@ def main(arguments):
     print(f"gain_small = {result.gain_small:.5f}")
     print(f"stage_a_time_ns = {result.stage_time_ns:.3f}")
     print(f"drift_pct = {result.drift_pct:.4f}")
-    if result.span:
-        for sweep_code, gain in sorted(result.sweep.items()):
-            print(f"gain_at_code_{sweep_code} = {gain:.5f}")
-        print(f"trim_span_low_pct = {result.span.low_pct:.4f}")
-        print(f"trim_span_high_pct = {result.span.high_pct:.4f}")
-        print(f"trim_step_pct = {result.span.step_pct:.4f}")
     return 0
 
 

@@ -8,7 +8,7 @@ import re
 import subprocess
 from collections import deque
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -31,9 +31,9 @@ MAX_STEP       = "0.1n"
 TRACKING       = 0.01
 TRACKING_MV    = 1.0
 
-# The trim sweep runs its codes at +/-6 mV alone, five conversions against nine,
-# to hold the typical corner near 22 minutes. At code 3 (tt) that read 1.9901
-# against 1.9929 over all four levels.
+# The span runs every code at +/-6 mV alone, five conversions against nine, to
+# hold its run time. At code 3 (tt) that read 1.9901 against 1.9929 over all four
+# levels, so every code is measured on the same levels.
 SWEEP_MV       = (-6.0, 6.0)
 SIMULATORS     = 2
 
@@ -67,8 +67,6 @@ class TrimResult:
     stage_time_ns: float
     gain_small: float = None
     drift_pct: float = None
-    sweep: dict = field(default_factory=dict)
-    span: TrimSpan = None
 
 
 # ------------------------------------------------------------------------------
@@ -422,10 +420,9 @@ def run_jobs(urgent, spare, simulators=SIMULATORS, follow=None):
     return results
 
 
-def run_trim(header_path, netlist_path, workdir, vdd, temp, sweep=False, simulators=SIMULATORS):
+def run_trim(header_path, netlist_path, workdir, vdd, temp, simulators=SIMULATORS):
     """Untrimmed gain at 27 C and 1.20 V for the header's process, the code, the
-    gain at the corner and its drift. With sweep, also the gain at every code at
-    27 C and 1.20 V and the trim's span."""
+    gain at the corner and its drift."""
     def at_corner(code, label, **options):
         return lambda: measure_gain(header_path, netlist_path, workdir, code, vdd, temp, label, **options)
 
@@ -445,10 +442,7 @@ def run_trim(header_path, netlist_path, workdir, vdd, temp, sweep=False, simulat
             jobs.append(("reference", at_trim(code, "reference")))
         return jobs
 
-    # The sweep reuses the untrimmed run for code 3.
-    spare = [(f"code_{other}", at_trim(other, f"code_{other}", levels_mv=SWEEP_MV))
-             for other in CODES if sweep and other != UNTRIMMED_CODE]
-    results = run_jobs([("untrimmed", at_trim(UNTRIMMED_CODE, "untrimmed"))], spare, simulators, follow)
+    results = run_jobs([("untrimmed", at_trim(UNTRIMMED_CODE, "untrimmed"))], [], simulators, follow)
 
     untrimmed, trimmed = results["untrimmed"], results["trimmed"]
     code = pick_code(untrimmed.gain)
@@ -458,10 +452,17 @@ def run_trim(header_path, netlist_path, workdir, vdd, temp, sweep=False, simulat
         reference = untrimmed.gain
     else:
         reference = results["reference"].gain
-    gains, span = {}, None
-    if sweep:
-        gains = {other: results[f"code_{other}"].gain for other in CODES if other != UNTRIMMED_CODE}
-        gains[UNTRIMMED_CODE] = untrimmed.gain
-        span = trim_span(gains)
     return TrimResult(untrimmed.gain, code, trimmed.gain, trimmed.stage_time_ns, trimmed.gain_small,
-                      drift_percent(trimmed.gain, reference), gains, span)
+                      drift_percent(trimmed.gain, reference))
+
+
+def run_span(header_path, netlist_path, workdir, simulators=SIMULATORS):
+    """Gain at every code at 27 C and 1.20 V for the header's process, all on the
+    same levels, and the trim's span and step."""
+    def at_trim(code):
+        return lambda: measure_gain(header_path, netlist_path, workdir, code, TRIM_VDD, TRIM_TEMP, f"code_{code}",
+                                    override=True, levels_mv=SWEEP_MV)
+
+    results = run_jobs([(f"code_{code}", at_trim(code)) for code in CODES], [], simulators)
+    gains = {code: results[f"code_{code}"].gain for code in CODES}
+    return gains, trim_span(gains)

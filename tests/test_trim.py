@@ -13,7 +13,7 @@ import pytest
 from casvet import trim
 from casvet.trim import (SWEEP_MV, GainMeasurement, SimulationError, chain_drift, check_tracking, chop_signs,
                          conversion_levels, drift_percent, fit_chopped_gain, fitted_conversions, fit_gain,
-                         override_header, parse_log, pick_code, predicted_gain, render_deck, run_jobs, run_trim,
+                         override_header, parse_log, pick_code, predicted_gain, render_deck, run_jobs, run_span, run_trim,
                          source_waveforms, trim_span)
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -480,23 +480,31 @@ def by_fingers(code, trim0=7, trim1=14):
     return 2.0 * fingers / 350.5
 
 
-def test_sweep_at_the_typical_corner_reuses_code_3(monkeypatch):
+def test_span_runs_every_code_on_the_same_levels(monkeypatch):
     calls = fake_measurements(monkeypatch, lambda code, vdd, temp: by_fingers(code))
-    result = run_trim("h", "n", "w", 1.2, 27.0, sweep=True)
-    labels = sorted(call[0] for call in calls)
-    assert labels == sorted(["untrimmed", "trimmed"] + [f"code_{code}" for code in (0, 1, 2, 4, 5, 6, 7)])
-    assert all(call[5] == SWEEP_MV and call[4] for call in calls if call[0].startswith("code_"))
-    assert result.code == 3 and result.drift_pct == 0.0
-    assert sorted(result.sweep) == list(range(8)) and result.sweep[3] == result.gain_untrimmed
-    assert result.span.low_pct == pytest.approx(100 * 24.5 / 350.5)
-    assert result.span.step_pct == pytest.approx(100 * 7 / 350.5)
+    gains, span = run_span("h", "n", "w")
+    assert sorted(call[0] for call in calls) == [f"code_{code}" for code in range(8)]
+    assert all(call[5] == SWEEP_MV and call[4] and call[2] == 1.2 and call[3] == 27.0 for call in calls)
+    assert sorted(gains) == list(range(8))
+    assert span.low_pct == pytest.approx(100 * 24.5 / 350.5)
+    assert span.step_pct == pytest.approx(100 * 7 / 350.5)
+
+
+def test_span_fails_when_one_code_fails(monkeypatch):
+    def gain_at(code, vdd, temp):
+        if code == 5:
+            raise SimulationError("timestep too small")
+        return by_fingers(code)
+    fake_measurements(monkeypatch, gain_at)
+    with pytest.raises(SimulationError):
+        run_span("h", "n", "w")
 
 
 def test_drift_at_code_3_is_against_the_untrimmed_run(monkeypatch):
     calls = fake_measurements(monkeypatch, lambda code, vdd, temp: by_fingers(code) * (1.02 if temp > 27 else 1.0))
     result = run_trim("h", "n", "w", 1.32, 85.0)
     assert sorted(call[0] for call in calls) == ["trimmed", "untrimmed"]
-    assert result.code == 3 and result.span is None and result.sweep == {}
+    assert result.code == 3
     assert result.drift_pct == pytest.approx(2.0)
 
 
