@@ -6,7 +6,11 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all deps test unit signoff pending adc trim chain lock clean
+# KLayout's Python and the kit's PCells
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_RUN    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON)
+
+.PHONY: all deps test unit signoff pending layout layout-png adc trim chain lock clean
 
 all: test
 
@@ -21,7 +25,7 @@ test: deps unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -33,6 +37,15 @@ pending:
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+layout:
+	$(KLAYOUT_RUN) layout/vtv_core.py
+
+layout-png: layout
+	$(KLAYOUT_RUN) layout/plot_vtv_core.py
 
 # ------------------------------------------------------------------------------
 # Designer runs at one corner

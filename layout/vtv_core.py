@@ -1,0 +1,527 @@
+# ==============================================================================
+# vtv_core.py           KLayout drawing of the V-T-V stage core
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# the kit's PCells register as library SG13_dev on import
+KIT_PYTHON = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python")]
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+OUTPUT = Path(__file__).resolve().parents[1] / "build/gds/vtv_core.gds"
+
+# ------------------------------------------------------------------------------
+# Layers and sizes (um)
+# ------------------------------------------------------------------------------
+GATPOLY    = (5, 0)
+CONT       = (6, 0)
+NWELL      = (31, 0)
+MIM_TOP    = (126, 0)
+METAL      = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+VIA        = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+TOP_VIA    = (125, 0)
+LABEL      = 25
+
+CUT        = 0.19
+PAD        = {1: 0.29, 2: 0.4, 3: 0.4, 4: 0.4}
+WIRE       = 0.3
+STRAP      = 0.4
+SUPPLY     = 1.0
+GAP        = 0.5
+
+# ------------------------------------------------------------------------------
+# Mirror array
+# ------------------------------------------------------------------------------
+# Pair units (two 1 um fingers around one drain) of each side in the lower
+# half. The upper half is the lower half turned about the centre with the
+# sides exchanged. Trim leg 0 has seven fingers a side, so each side adds one
+# single finger at an end of a centre row.
+PAIRS_OUTER  = {"dac_mirror_p": 50, "dac_mirror_n": 49, "out_mirror_p": 77, "out_mirror_n": 76}
+PAIRS_ENDS   = {"dac_mirror_p": 4, "dac_mirror_n": 4, "out_mirror_p": 5, "out_mirror_n": 5}
+PAIRS_TRIM   = {"trim2_mirror_p": 7, "trim2_mirror_n": 7, "trim1_mirror_p": 4, "trim1_mirror_n": 3,
+                "trim0_mirror_p": 2, "trim0_mirror_n": 1}
+SLOTS        = 42
+OUTER_ROWS   = 6
+FINGER_PITCH = 1.38
+ARRAY_LEFT   = -59.49
+ROW_NETS     = ["dac_mirror_p", "dac_mirror_n", "out_mirror_p", "out_mirror_n", "trim2_mirror_p",
+                "trim2_mirror_n", "trim1_mirror_p", "trim1_mirror_n", "trim0_mirror_p", "trim0_mirror_n"]
+
+# ------------------------------------------------------------------------------
+# Rows above the array, from the centre line out, drawn for side p
+# ------------------------------------------------------------------------------
+# (kind, W, L, fingers, gate, drain on odd columns, source on even columns)
+LOWER_CENTRE = [("nmos", 0.5, 0.13, 1, "chop", "chop_b", "vss"),
+                ("rhigh", "vbc", "vbc_dac"),
+                ("nmos", 0.5, 0.13, 1, "out_enable", "idle", "vss")]
+LOWER = [("strap", "vss"), ("strap", "vbn"),
+         ("nmos", 24, 0.13, 4, "dump_p", "vdd", "out_steer_p"),
+         ("nmos", 24, 0.13, 4, "out_on_p", "outp", "out_steer_p"),
+         ("nmos", 0.5, 0.13, 1, "trim0", "out_steer_p", "trim0_drain_p"),
+         ("nmos", 1.4, 0.5, 1, "vbc", "trim0_drain_p", "trim0_mirror_p"),
+         ("strap", "trim0_mirror_p"),
+         ("nmos", 1, 0.13, 1, "trim1", "out_steer_p", "trim1_drain_p"),
+         ("nmos", 2.8, 0.5, 1, "vbc", "trim1_drain_p", "trim1_mirror_p"),
+         ("strap", "trim1_mirror_p"),
+         ("nmos", 2, 0.13, 1, "trim2", "out_steer_p", "trim2_drain_p"),
+         ("nmos", 5.6, 0.5, 1, "vbc", "trim2_drain_p", "trim2_mirror_p"),
+         ("strap", "trim2_mirror_p"),
+         ("nmos", 65, 0.5, 10, "vbc", "out_steer_p", "out_mirror_p"),
+         ("strap", "out_mirror_p"),
+         ("nmos", 24, 0.3, 4, "dac_gate_pn", "inn", "dac_mirror_p"),
+         ("nmos", 24, 0.3, 4, "dac_gate_pp", "inp", "dac_mirror_p"),
+         ("strap", "dac_mirror_p"), ("strap", "vss")]
+
+# Upper row groups: (well, tap net, devices). The first group continues across
+# the centre line.
+UPPER_CENTRE = [("pmos", 1, 0.13, 1, "chop", "chop_b", "vdd"),
+                ("pmos", 1, 0.13, 1, "out_enable", "idle", "vdd")]
+UPPER = [("ntap1", "vdd", [("pmos", 1, 0.13, 1, "dac_on_p", "dac_off_p", "vdd"),
+                           ("pmos", 4, 0.13, 2, "out_on_p", "dump_p", "dump_mid_p"),
+                           ("pmos", 4, 0.13, 2, "idle", "dump_mid_p", "vdd"),
+                           ("pmos", 40, 0.13, 8, "precharge_b", "outp", "vdd")]),
+         ("ntap1", "vbc_dac", [("pmos", 4, 0.13, 2, "dac_off_p", "gate_mid_pp", "vbc_dac"),
+                               ("pmos", 4, 0.13, 2, "chop", "dac_gate_pp", "gate_mid_pp"),
+                               ("pmos", 4, 0.13, 2, "dac_off_p", "gate_mid_pn", "vbc_dac"),
+                               ("pmos", 4, 0.13, 2, "chop_b", "dac_gate_pn", "gate_mid_pn")]),
+         ("ptap1", "vss", [("nmos", 0.5, 0.13, 1, "dac_on_p", "dac_off_p", "vss"),
+                           ("nmos", 1, 0.13, 1, "idle", "dump_p", "vss"),
+                           ("nmos", 1, 0.13, 1, "out_on_p", "dump_p", "vss"),
+                           ("nmos", 1, 0.13, 1, "dac_off_p", "dac_gate_pp", "vss"),
+                           ("nmos", 1, 0.13, 1, "chop", "dac_gate_pp", "vss"),
+                           ("nmos", 1, 0.13, 1, "dac_off_p", "dac_gate_pn", "vss"),
+                           ("nmos", 1, 0.13, 1, "chop_b", "dac_gate_pn", "vss")])]
+WELL_GAP = 3.0
+
+# ------------------------------------------------------------------------------
+# Channel tracks, bottom to top, named for side p
+# ------------------------------------------------------------------------------
+# The lower row reaches only the lower tracks and the upper row only the upper
+# ones, so their Metal3 wires never meet. A net on both joins its two tracks
+# beyond the outer edge of the rows.
+LOWER_TRACKS = ["dac_mirror_p", "out_mirror_p", "trim2_mirror_p", "trim1_mirror_p", "trim0_mirror_p",
+                "out_steer_p", "trim2_drain_p", "trim1_drain_p", "trim0_drain_p", "vbn", "inp", "inn",
+                "vbc", "vss", "trim2", "trim1", "trim0", "vbc_dac", "outp", "vdd", "dump_p", "out_on_p",
+                "dac_gate_pp", "dac_gate_pn", "chop", "chop_b", "out_enable", "idle"]
+UPPER_TRACKS = ["chop", "chop_b", "out_enable", "idle", "dac_gate_pp", "dac_gate_pn", "out_on_p", "dump_p",
+                "vdd", "vbc_dac", "outp", "vss", "dac_off_p", "dac_on_p", "precharge_b", "dump_mid_p",
+                "gate_mid_pp", "gate_mid_pn"]
+WIDE = {"vss", "vdd"}
+
+PORTS = ["inp", "inn", "outp", "outn", "dac_on_p", "dac_on_n", "out_on_p", "out_on_n", "out_enable",
+         "precharge_b", "chop", "trim2", "trim1", "trim0", "vbn", "vbc", "vdd", "vss"]
+
+# ------------------------------------------------------------------------------
+# Decoupling
+# ------------------------------------------------------------------------------
+MIM_SIZE = 50.0
+MIM_NETS = ["vbn", "vbc", "vbc_dac"]
+MIM_STEP = 54.0
+
+
+def other_side(net):
+    """The net that the mirrored half carries in place of net."""
+    if net in ("inp", "inn", "outp", "outn"):
+        return net[:-1] + {"p": "n", "n": "p"}[net[-1]]
+    stem, _, suffix = net.rpartition("_")
+    if stem and suffix and set(suffix) <= {"p", "n"}:
+        return stem + "_" + suffix.translate(str.maketrans("pn", "np"))
+    return net
+
+
+def spread(counts, length):
+    """Labels in an order that keeps each one evenly spaced along the sequence."""
+    placed, order = dict.fromkeys(counts, 0), []
+    for _ in range(length):
+        label = min((key for key in counts if placed[key] < counts[key]),
+                    key=lambda key: ((placed[key] + 0.5) / counts[key], list(counts).index(key)))
+        placed[label] += 1
+        order.append(label)
+    return order
+
+
+def array_rows():
+    """(drain net of each pair slot, single finger at the left end, at the right end) for each row."""
+    outer = spread(PAIRS_OUTER, OUTER_ROWS * SLOTS)
+    rows = []
+    for r in range(OUTER_ROWS):
+        part = outer[r * SLOTS:(r + 1) * SLOTS]
+        rows.append((part[::-1] if r % 2 else part, None, None))
+    ends = spread(PAIRS_ENDS, SLOTS - sum(PAIRS_TRIM.values()))
+    half = len(ends) // 2
+    rows.append((ends[:half] + spread(PAIRS_TRIM, sum(PAIRS_TRIM.values())) + ends[half:], None, "trim0_mirror_p"))
+    for slots, left, right in reversed(list(rows)):
+        rows.append(([other_side(net) for net in reversed(slots)], right and other_side(right), left and other_side(left)))
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+class Frame:
+    """A device's own coordinates, mirrored in x by sx and in y by sy."""
+
+    def __init__(self, x, y, sx=1, sy=1):
+        self.x, self.y, self.sx, self.sy = x, y, sx, sy
+
+    def point(self, x, y):
+        return self.x + self.sx * x, self.y + self.sy * y
+
+    def mirrored(self):
+        return Frame(-self.x, self.y, -self.sx, self.sy)
+
+    def trans(self):
+        code = {(1, 1): db.DTrans.R0, (-1, 1): db.DTrans.M90, (1, -1): db.DTrans.M0, (-1, -1): db.DTrans.R180}
+        return db.DTrans(code[self.sx, self.sy], db.DVector(self.x, self.y))
+
+
+PLAIN = Frame(0, 0)
+
+
+class Drawing:
+
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("vtv_core")
+        self.pins = []
+        self.straps = []
+
+    def box(self, layer, x1, y1, x2, y2, frame=PLAIN):
+        (x1, y1), (x2, y2) = frame.point(x1, y1), frame.point(x2, y2)
+        box = db.DBox(round(min(x1, x2), 3), round(min(y1, y2), 3), round(max(x1, x2), 3), round(max(y1, y2), 3))
+        self.top.shapes(self.layout.layer(*layer)).insert(box)
+
+    def square(self, layer, x, y, size, frame=PLAIN):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, frame)
+
+    def stack(self, x, y, low, high, frame=PLAIN):
+        for level in range(low, high):
+            self.square(VIA[level], x, y, CUT, frame)
+            self.square(METAL[level], x, y, PAD[level], frame)
+
+    def pcell(self, name, params, frame):
+        cell = self.layout.create_cell(name, "SG13_dev", params)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), frame.trans()))
+
+    def pin(self, net, x, y, level, frame=PLAIN):
+        """Where a Metal3 wire leaves for the net's channel track."""
+        gx, gy = frame.point(x, y)
+        self.stack(gx, gy, level, 3)
+        self.pins.append((net, round(gx, 3), round(gy, 3)))
+
+    def label(self, net, level, x, y):
+        self.top.shapes(self.layout.layer(METAL[level][0], LABEL)).insert(db.DText(net, db.DTrans(x, y)))
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+def mos_width(fingers, length):
+    return fingers * (length + 0.38) + 0.3
+
+
+def transistor(drawing, frame, kind, width, length, fingers, gate, drain, source):
+    """Gate bar below the active, drain and source straps above it."""
+    height, pitch = width / fingers, length + 0.38
+    drawing.pcell(kind, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": str(fingers)}, frame)
+    columns = [0.15 + i * pitch for i in range(fingers + 1)]
+    last_gate = 0.34 + (fingers - 1) * pitch + length
+
+    # gate bar
+    drawing.box(GATPOLY, 0.24, -0.56, last_gate + 0.1, -0.18, frame)
+    for i in range(fingers):
+        drawing.square(CONT, 0.34 + i * pitch + length / 2, -0.41, 0.16, frame)
+    drawing.box(METAL[1], -0.7, -0.54, last_gate + 0.1, -0.28, frame)
+    drawing.pin(gate, -0.55, -0.41, 1, frame)
+
+    # drain and source straps
+    for parity, net, level in ((1, drain, height + 0.55), (0, source, height + 1.25)):
+        chosen = columns[parity::2]
+        for x in chosen:
+            drawing.box(METAL[1], x - 0.08, height, x + 0.08, level + 0.15, frame)
+            drawing.stack(x, level, 1, 2, frame)
+        drawing.box(METAL[2], chosen[0] - 0.2, level - 0.15, chosen[-1] + 0.2, level + 0.15, frame)
+    drawing.pin(drain, columns[1], height + 0.55, 2, frame)
+    drawing.pin(source, columns[fingers if fingers % 2 == 0 else 0], height + 1.25, 2, frame)
+
+
+def resistor(drawing, frame, low, high):
+    drawing.pcell("rhigh", {"w": "0.5u", "l": "1.8u"}, frame)
+    drawing.box(METAL[1], -0.7, -0.41, 0.48, -0.15, frame)
+    drawing.box(METAL[1], 0.02, 1.95, 1.2, 2.21, frame)
+    drawing.pin(low, -0.55, -0.28, 1, frame)
+    drawing.pin(high, 1.05, 2.08, 1, frame)
+
+
+def extent(entry):
+    """Right edge of an entry from its origin. Every entry reaches 0.7 left of its origin."""
+    if entry[0] == "rhigh":
+        return 1.2
+    return mos_width(entry[3], entry[2])
+
+
+def place(drawing, entry, frame, mirror, height_of=None):
+    """Draw entry in frame, and its twin on the other side when mirror is set."""
+    if drawing is None:
+        return
+    frames = [(frame, lambda net: net)] + ([(frame.mirrored(), other_side)] if mirror else [])
+    for each, name in frames:
+        if height_of:
+            each = Frame(each.x, height_of(entry), each.sx, each.sy)
+        if entry[0] == "rhigh":
+            resistor(drawing, each, name(entry[1]), name(entry[2]))
+        else:
+            kind, width, length, fingers, *nets = entry
+            transistor(drawing, each, kind, width, length, fingers, *map(name, nets))
+
+
+def row(drawing, entries, start, base, mirror, height_of=None):
+    """Entries from start leftwards for side p. Returns the left edge and the straps' places."""
+    edge, straps = start, []
+    for entry in entries:
+        if entry[0] in ("strap", "tap"):
+            x = edge - GAP - STRAP / 2
+            straps.append((entry[1], round(x, 3)))
+            edge = x - STRAP / 2
+            continue
+        origin = edge - GAP - extent(entry)
+        place(drawing, entry, Frame(origin, base, 1, 1 if height_of is None else -1), mirror, height_of)
+        edge = origin - 0.7
+    return edge, straps
+
+
+def centre(drawing, entries, base, height_of=None):
+    """Shared devices left to right about the centre line. Returns their half width."""
+    total = sum(0.7 + extent(entry) for entry in entries) + GAP * (len(entries) - 1)
+    edge = -total / 2
+    for entry in entries:
+        origin = round(edge + 0.7, 3)
+        place(drawing, entry, Frame(origin, base, 1, 1 if height_of is None else -1), False, height_of)
+        edge = origin + extent(entry) + GAP
+    return total / 2
+
+
+# ------------------------------------------------------------------------------
+# Mirror array
+# ------------------------------------------------------------------------------
+def row_nets(slots, left, right):
+    """Nets of the diffusion regions and of the gates along one row."""
+    regions, gates = ([left, left] if left else ["vss"]), ([left, "vbn"] if left else ["vss"])
+    regions.append("vss")
+    for net in slots:
+        gates += ["vbn", "vbn"]
+        regions += [net, "vss"]
+    gates += ["vbn", right] if right else ["vss"]
+    regions += [right, right] if right else ["vss"]
+    return regions, gates
+
+
+def draw_array(drawing, straps):
+    """The rows, their tracks and the Metal3 straps that rise to the channel. Returns the top."""
+    rows, base, places = array_rows(), 2.0, []
+    for r, (slots, left, right) in enumerate(rows):
+        regions, gates = row_nets(slots, left, right)
+        order = ROW_NETS if r < len(rows) // 2 else [other_side(net) for net in ROW_NETS]
+        nets = [net for net in order if net in regions]
+        pitch = 5.4 if len(nets) <= 4 else 9.0
+        places.append((base, pitch, slots, left, right, regions, gates, nets))
+        base += pitch
+    top = base
+
+    for base, pitch, slots, left, right, regions, gates, nets in places:
+        x0 = ARRAY_LEFT - (FINGER_PITCH if left else 0)
+        count = len(gates)
+        width = count * FINGER_PITCH + 0.3
+        drawing.pcell("ptap1", {"w": f"{width:g}u", "l": "0.78u"}, Frame(x0, base - 1.6))
+        drawing.pcell("nmos", {"w": f"{count:g}u", "l": "1u", "ng": str(count)}, Frame(x0, base))
+        tracks = {net: base + 1.55 + 0.6 * k for k, net in enumerate(nets)}
+        for y in tracks.values():
+            drawing.box(METAL[2], x0, y - WIRE / 2, x0 + width, y + WIRE / 2)
+
+        # gates
+        for i, net in enumerate(gates):
+            gx = x0 + 0.34 + i * FINGER_PITCH
+            drawing.box(GATPOLY, gx, base - 0.56, gx + 1.0, base - 0.18)
+            drawing.square(CONT, gx + 0.5, base - 0.41, 0.16)
+            if net != "vbn":
+                outer = x0 + 0.15 + (0 if i == 0 else count * FINGER_PITCH)
+                drawing.box(METAL[1], outer - 0.08, base - 0.54, outer + 0.08, base)
+                drawing.box(METAL[1], min(outer - 0.08, gx + 0.37), base - 0.54, max(outer + 0.08, gx + 0.63), base - 0.28)
+        first, last = gates.index("vbn"), len(gates) - 1 - gates[::-1].index("vbn")
+        drawing.box(METAL[1], x0 + 0.54 + first * FINGER_PITCH, base - 0.54, x0 + 1.14 + last * FINGER_PITCH, base - 0.28)
+
+        # diffusion regions
+        for k, net in enumerate(regions):
+            cx = x0 + 0.15 + k * FINGER_PITCH
+            if net == "vss":
+                drawing.box(METAL[1], cx - 0.08, base + 1.0, cx + 0.08, base + pitch - 1.2)
+            else:
+                drawing.box(METAL[1], cx - 0.08, base + 1.0, cx + 0.08, tracks[net])
+                drawing.stack(cx, tracks[net], 1, 2)
+
+        # strap taps in this row
+        for net, x in straps:
+            if net == "vss":
+                drawing.stack(x, base - 1.21, 1, 3)
+            elif net == "vbn":
+                drawing.stack(x, base - 0.41, 1, 3)
+            elif net in tracks:
+                drawing.square(VIA[2], x, tracks[net], CUT)
+
+    # top tap row
+    drawing.pcell("ptap1", {"w": f"{2 * -ARRAY_LEFT + FINGER_PITCH:g}u", "l": "0.78u"},
+                  Frame(ARRAY_LEFT - FINGER_PITCH / 2, top - 1.6))
+    for net, x in straps:
+        if net == "vss":
+            drawing.stack(x, top - 1.21, 1, 3)
+    lowest = {net: min(base + 1.55 + 0.6 * nets.index(net) for base, *_, nets in places if net in nets)
+              for net in ROW_NETS}
+    for net, x in straps:
+        bottom = {"vss": places[0][0] - 1.21, "vbn": places[0][0] - 0.41}.get(net) or lowest[net]
+        drawing.straps.append((net, x, round(bottom, 3)))
+    return top
+
+
+# ------------------------------------------------------------------------------
+# Decoupling and channel
+# ------------------------------------------------------------------------------
+def draw_decoupling(drawing, x0):
+    """Three MIMs in a column with their bottom plates on a shared vss spine."""
+    height = (len(MIM_NETS) - 1) * MIM_STEP + MIM_SIZE
+    for plate in (3, 4, 5):
+        drawing.box(METAL[plate], x0 - 3.0, 0, x0 - 0.5 if plate == 5 else x0 - 1.0, height)
+    for y in [1.0 + 2 * k for k in range(int(height / 2) - 1)]:
+        drawing.square(VIA[3], x0 - 2.0, y, CUT)
+        drawing.square(VIA[4], x0 - 2.0, y, CUT)
+    drawing.straps.append(("vss", round(x0 - 2.0, 3), 0.0, 2.0))
+
+    for k, net in enumerate(MIM_NETS):
+        y0 = k * MIM_STEP
+        drawing.pcell("cmim", {"w": f"{MIM_SIZE:g}u", "l": f"{MIM_SIZE:g}u"}, Frame(x0, y0))
+        x, y = x0 - 5.0 - k, y0 + MIM_SIZE / 2
+        drawing.box(MIM_TOP, x - 0.82, y - 0.82, x0 + 1.0, y + 0.82)
+        drawing.square(TOP_VIA, x, y, 0.42)
+        drawing.square(METAL[5], x, y, 1.0)
+        drawing.stack(x, y, 3, 5)
+        drawing.pins.append((net, round(x, 3), round(y, 3)))
+
+
+def channel_tracks(bottom):
+    """Centre line of each (net, row) track, from bottom up, and the top."""
+    places, y = {}, bottom
+    for level, names in (("lower", LOWER_TRACKS), ("upper", UPPER_TRACKS)):
+        for net in names:
+            width = SUPPLY if net in WIDE else WIRE
+            places[net, level] = round(y + width / 2, 3)
+            y += width + 0.3
+    return places, y
+
+
+def draw_channel(drawing, tracks, middle, join_edge):
+    """Tracks under the pins of their net and a Metal3 wire from each pin or strap."""
+    def track_of(net, level):
+        return tracks[(net if (net, level) in tracks else other_side(net)), level]
+
+    # (net, row of the track it ends on, x, other end, width, whether the other end is a track too)
+    wires = []
+    for net, x, y in drawing.pins:
+        wires.append((net, "upper" if y > middle else "lower", x, y, WIRE, False))
+    for net, x, bottom, *wide in drawing.straps:
+        wires.append((net, "lower", x, bottom, wide[0] if wide else STRAP, False))
+    both = [net for net in LOWER_TRACKS if net in UPPER_TRACKS]
+    for k, net in enumerate(both):
+        x = round(join_edge - 1.0 - 0.6 * k, 3)
+        for name, side in ((net, x), (other_side(net), -x)):
+            wires.append((name, "upper", side, track_of(name, "lower"), WIRE, True))
+
+    # the decoupling column is on one side, so its tracks reach as far on the other
+    spans = {(net, "lower"): (-x, x) for net, x, _ in drawing.pins if net in MIM_NETS}
+    spans[("vss", "lower")] = (-drawing.straps[-1][1], drawing.straps[-1][1])
+    for net, level, x, y, width, joined in wires:
+        end = track_of(net, level)
+        low, high = sorted((y, end))
+        drawing.box(METAL[3], x - width / 2, low - 0.15, x + width / 2, high + 0.15)
+        for key, at in [((net, level), end)] + [((net, "lower"), y)] * joined:
+            drawing.square(VIA[2], x, at, CUT)
+            lo, hi = spans.get(key, (x, x))
+            spans[key] = (min(lo, x), max(hi, x))
+    for (net, level), (lo, hi) in spans.items():
+        half, y = (SUPPLY if net in WIDE else WIRE) / 2, track_of(net, level)
+        drawing.box(METAL[2], lo - 0.3, y - half, hi + 0.3, y + half)
+        if net in PORTS and (level == "lower" or (net, "lower") not in spans):
+            drawing.label(net, 2, lo, y)
+
+    # different nets never share a Metal3 column or a stretch of track
+    for i, (net, level, x, y, width, _) in enumerate(wires):
+        for other, olevel, ox, oy, owidth, _ in wires[i + 1:]:
+            ends, others = sorted((y, track_of(net, level))), sorted((oy, track_of(other, olevel)))
+            near = abs(x - ox) < (width + owidth) / 2 + 0.21 - 1e-6
+            if net != other and near and min(ends[1], others[1]) + 0.4 > max(ends[0], others[0]):
+                raise SystemExit(f"Metal3 of {net} at x={x} meets {other} at x={ox}")
+    for (net, level), (lo, hi) in spans.items():
+        for (other, olevel), (olo, ohi) in spans.items():
+            if net < other and track_of(net, level) == track_of(other, olevel) and lo < ohi + 1.2 and olo < hi + 1.2:
+                raise SystemExit(f"tracks of {net} and {other} overlap")
+
+
+# ------------------------------------------------------------------------------
+# Assembly
+# ------------------------------------------------------------------------------
+def main():
+    drawing = Drawing()
+
+    # lower row over the array
+    half = centre(None, LOWER_CENTRE, 0)
+    straps = row(None, LOWER, -half, 0, True)[1]
+    straps += [(other_side(net), -x) for net, x in straps]
+    top = draw_array(drawing, straps)
+    lower_base = top + 0.2
+    centre(drawing, LOWER_CENTRE, lower_base)
+    lower_edge = row(drawing, LOWER, -half, lower_base, True)[0]
+    lower_top = lower_base + max(entry[1] / entry[3] for entry in LOWER + LOWER_CENTRE if entry[0] == "nmos") + 1.4
+
+    # channel
+    tracks, channel_top = channel_tracks(lower_top + 0.6)
+    upper_base = channel_top + 1.6
+
+    # upper row, strap side down
+    def flipped_base(entry):
+        return upper_base + entry[1] / entry[3]
+
+    tallest = max(entry[1] / entry[3] for group in UPPER for entry in group[2])
+    tap_base = upper_base + tallest + 1.0
+    half = centre(drawing, UPPER_CENTRE, upper_base, flipped_base)
+    edge = -half
+    for kind, net, entries in UPPER:
+        start = edge - (0 if net == "vdd" else WELL_GAP)
+        edge, slots = row(drawing, [("tap", net)] + entries, start, upper_base, True, flipped_base)
+        height = 1.0 if kind == "ntap1" else 0.78
+        sides = [(edge, -edge)] if net == "vdd" else [(edge, start), (-start, -edge)]
+        for x1, x2 in sides:
+            drawing.pcell(kind, {"w": f"{x2 - x1 - 1.0:g}u", "l": f"{height:g}u"}, Frame(x1 + 0.5, tap_base))
+            if kind == "ntap1":
+                drawing.box(NWELL, x1 - 0.6, upper_base - 0.6, x2 + 0.6, tap_base + height + 0.6)
+        for _, x in slots:
+            for side in (1, -1):
+                drawing.pin(net, side * x, tap_base + height / 2, 1)
+    upper_edge = edge
+
+    # joins beyond the rows, then the decoupling column
+    outer = min(lower_edge, upper_edge, ARRAY_LEFT - FINGER_PITCH)
+    joins = len([net for net in LOWER_TRACKS if net in UPPER_TRACKS])
+    draw_decoupling(drawing, round(-outer + 1.0 + 0.6 * joins + 9.0, 3))
+    draw_channel(drawing, tracks, (lower_top + upper_base) / 2, outer)
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    drawing.layout.write(str(OUTPUT))
+    box = drawing.top.dbbox()
+    print(f"wrote {OUTPUT}: {box.width():.1f} um x {box.height():.1f} um")
+
+
+if __name__ == "__main__":
+    main()
