@@ -94,6 +94,13 @@ xtrim2_mirror_n    trim2_mirror_n  vbn   vss             vss sg13_lv_nmos w=28u 
 xtrim2_cascode_n   trim2_drain_n   vbc   trim2_mirror_n  vss sg13_lv_nmos w=5.6u l=0.5u  ng=1  as=1.9p  ad=1.9p  ps=12u   pd=12u
 xtrim2_switch_n    out_steer_n     trim2 trim2_drain_n   vss sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* ---- row-end dummies -----------------------------------------------------------
+* Every row of the drawn mirror array ends in a shorted dummy finger. The two
+* beside trim leg 0's odd seventh finger sit on that leg's drain.
+xdummy_mirror      vss            vss            vss            vss sg13_lv_nmos w=26u l=1u ng=26 as=4.94p ad=8.84p ps=35.88u pd=69.68u
+xdummy_trim0_p     trim0_mirror_p trim0_mirror_p trim0_mirror_p vss sg13_lv_nmos w=1u  l=1u ng=1  as=0.19p ad=0.34p ps=1.38u  pd=2.68u
+xdummy_trim0_n     trim0_mirror_n trim0_mirror_n trim0_mirror_n vss sg13_lv_nmos w=1u  l=1u ng=1  as=0.19p ad=0.34p ps=1.38u  pd=2.68u
+
 * ---- steering ------------------------------------------------------------------
 * Output and dump switches are equal, so the steering node sits one Vgs below
 * vdd either way. The dump gate is low while the leg is idle.
