@@ -49,16 +49,18 @@ SLOTS        = 42
 OUTER_ROWS   = 6
 FINGER_PITCH = 1.38
 ARRAY_LEFT   = -59.49
-ROW_NETS     = ["dac_mirror_p", "dac_mirror_n", "out_mirror_p", "out_mirror_n", "trim2_mirror_p",
-                "trim2_mirror_n", "trim1_mirror_p", "trim1_mirror_n", "trim0_mirror_p", "trim0_mirror_n"]
+# A vss track parts each row's side p drain tracks from side n's, since the
+# coupling between the sides' mirror nodes lowers the stage gain.
+ROW_NETS     = ["dac_mirror_p", "out_mirror_p", "trim2_mirror_p", "trim1_mirror_p", "trim0_mirror_p", "vss",
+                "dac_mirror_n", "out_mirror_n", "trim2_mirror_n", "trim1_mirror_n", "trim0_mirror_n"]
 
 # ------------------------------------------------------------------------------
 # Rows above the array, from the centre line out, drawn for side p
 # ------------------------------------------------------------------------------
-# (kind, W, L, fingers, gate, drain on odd columns, source on even columns)
-LOWER_CENTRE = [("nmos", 0.5, 0.13, 1, "chop", "chop_b", "vss"),
-                ("rhigh", "vbc", "vbc_dac"),
-                ("nmos", 0.5, 0.13, 1, "out_enable", "idle", "vss")]
+# (kind, W, L, fingers, gate, drain on odd columns, source on even columns).
+# A pair holds a shared device for side p and another of the same size in its
+# mirrored place.
+LOWER_CENTRE = [("rhigh", "vbc", "vbc_dac")]
 LOWER = [("strap", "vss"), ("strap", "vbn"),
          ("nmos", 24, 0.13, 4, "dump_p", "vdd", "out_steer_p"),
          ("nmos", 24, 0.13, 4, "out_on_p", "outp", "out_steer_p"),
@@ -77,25 +79,28 @@ LOWER = [("strap", "vss"), ("strap", "vbn"),
          ("nmos", 24, 0.3, 4, "dac_gate_pp", "inp", "dac_mirror_p"),
          ("strap", "dac_mirror_p"), ("strap", "vss")]
 
-# Upper row groups: (well, tap net, devices). The first group continues across
-# the centre line.
-UPPER_CENTRE = [("pmos", 1, 0.13, 1, "chop", "chop_b", "vdd"),
-                ("pmos", 1, 0.13, 1, "out_enable", "idle", "vdd")]
-UPPER = [("ntap1", "vdd", [("pmos", 1, 0.13, 1, "dac_on_p", "dac_off_p", "vdd"),
-                           ("pmos", 4, 0.13, 2, "out_on_p", "dump_p", "dump_mid_p"),
-                           ("pmos", 4, 0.13, 2, "idle", "dump_mid_p", "vdd"),
-                           ("pmos", 40, 0.13, 8, "precharge_b", "outp", "vdd")]),
-         ("ntap1", "vbc_dac", [("pmos", 4, 0.13, 2, "dac_off_p", "gate_mid_pp", "vbc_dac"),
-                               ("pmos", 4, 0.13, 2, "chop", "dac_gate_pp", "gate_mid_pp"),
-                               ("pmos", 4, 0.13, 2, "dac_off_p", "gate_mid_pn", "vbc_dac"),
-                               ("pmos", 4, 0.13, 2, "chop_b", "dac_gate_pn", "gate_mid_pn")]),
-         ("ptap1", "vss", [("nmos", 0.5, 0.13, 1, "dac_on_p", "dac_off_p", "vss"),
+# Upper row groups: (tap, its net, devices). The first group continues across
+# the centre line. The leg enable (idle) and chop inverters sit next to their
+# loads, because wiring on idle delays the I_OUT legs and lowered the gain.
+UPPER = [("ptap1", "vss", [("pair", ("nmos", 0.5, 0.13, 1, "chop", "chop_b", "vss"),
+                                    ("nmos", 0.5, 0.13, 1, "out_enable", "idle", "vss")),
+                           ("nmos", 0.5, 0.13, 1, "dac_on_p", "dac_off_p", "vss"),
                            ("nmos", 1, 0.13, 1, "idle", "dump_p", "vss"),
                            ("nmos", 1, 0.13, 1, "out_on_p", "dump_p", "vss"),
                            ("nmos", 1, 0.13, 1, "dac_off_p", "dac_gate_pp", "vss"),
                            ("nmos", 1, 0.13, 1, "chop", "dac_gate_pp", "vss"),
                            ("nmos", 1, 0.13, 1, "dac_off_p", "dac_gate_pn", "vss"),
-                           ("nmos", 1, 0.13, 1, "chop_b", "dac_gate_pn", "vss")])]
+                           ("nmos", 1, 0.13, 1, "chop_b", "dac_gate_pn", "vss")]),
+         ("ntap1", "vdd", [("pair", ("pmos", 1, 0.13, 1, "chop", "chop_b", "vdd"),
+                                    ("pmos", 1, 0.13, 1, "out_enable", "idle", "vdd")),
+                           ("pmos", 1, 0.13, 1, "dac_on_p", "dac_off_p", "vdd"),
+                           ("pmos", 4, 0.13, 2, "idle", "dump_mid_p", "vdd"),
+                           ("pmos", 4, 0.13, 2, "out_on_p", "dump_p", "dump_mid_p"),
+                           ("pmos", 40, 0.13, 8, "precharge_b", "outp", "vdd")]),
+         ("ntap1", "vbc_dac", [("pmos", 4, 0.13, 2, "dac_off_p", "gate_mid_pp", "vbc_dac"),
+                               ("pmos", 4, 0.13, 2, "chop", "dac_gate_pp", "gate_mid_pp"),
+                               ("pmos", 4, 0.13, 2, "dac_off_p", "gate_mid_pn", "vbc_dac"),
+                               ("pmos", 4, 0.13, 2, "chop_b", "dac_gate_pn", "gate_mid_pn")])]
 WELL_GAP = 3.0
 
 # ------------------------------------------------------------------------------
@@ -107,7 +112,7 @@ WELL_GAP = 3.0
 LOWER_TRACKS = ["dac_mirror_p", "out_mirror_p", "trim2_mirror_p", "trim1_mirror_p", "trim0_mirror_p",
                 "out_steer_p", "trim2_drain_p", "trim1_drain_p", "trim0_drain_p", "vbn", "inp", "inn",
                 "vbc", "vss", "trim2", "trim1", "trim0", "vbc_dac", "outp", "vdd", "dump_p", "out_on_p",
-                "dac_gate_pp", "dac_gate_pn", "chop", "chop_b", "out_enable", "idle"]
+                "dac_gate_pp", "dac_gate_pn"]
 UPPER_TRACKS = ["chop", "chop_b", "out_enable", "idle", "dac_gate_pp", "dac_gate_pn", "out_on_p", "dump_p",
                 "vdd", "vbc_dac", "outp", "vss", "dac_off_p", "dac_on_p", "precharge_b", "dump_mid_p",
                 "gate_mid_pp", "gate_mid_pn"]
@@ -261,6 +266,8 @@ def resistor(drawing, frame, low, high):
 
 def extent(entry):
     """Right edge of an entry from its origin. Every entry reaches 0.7 left of its origin."""
+    if entry[0] == "pair":
+        return extent(entry[1])
     if entry[0] == "rhigh":
         return 1.2
     return mos_width(entry[3], entry[2])
@@ -270,8 +277,10 @@ def place(drawing, entry, frame, mirror, height_of=None):
     """Draw entry in frame, and its twin on the other side when mirror is set."""
     if drawing is None:
         return
-    frames = [(frame, lambda net: net)] + ([(frame.mirrored(), other_side)] if mirror else [])
-    for each, name in frames:
+    frames = [(frame, lambda net: net, entry)] + ([(frame.mirrored(), other_side, entry)] if mirror else [])
+    if entry[0] == "pair":
+        frames = [(frame, str, entry[1]), (frame.mirrored(), str, entry[2])]
+    for each, name, entry in frames:
         if height_of:
             each = Frame(each.x, height_of(entry), each.sx, each.sy)
         if entry[0] == "rhigh":
@@ -329,7 +338,7 @@ def draw_array(drawing, straps):
         regions, gates = row_nets(slots, left, right)
         order = ROW_NETS if r < len(rows) // 2 else [other_side(net) for net in ROW_NETS]
         nets = [net for net in order if net in regions]
-        pitch = 5.4 if len(nets) <= 4 else 9.0
+        pitch = 3.6 + 0.6 * (len(nets) - 1)
         places.append((base, pitch, slots, left, right, regions, gates, nets))
         base += pitch
     top = base
@@ -359,11 +368,9 @@ def draw_array(drawing, straps):
         # diffusion regions
         for k, net in enumerate(regions):
             cx = x0 + 0.15 + k * FINGER_PITCH
-            if net == "vss":
-                drawing.box(METAL[1], cx - 0.08, base + 1.0, cx + 0.08, base + pitch - 1.2)
-            else:
-                drawing.box(METAL[1], cx - 0.08, base + 1.0, cx + 0.08, tracks[net])
-                drawing.stack(cx, tracks[net], 1, 2)
+            top_end = base + pitch - 1.2 if net == "vss" else tracks[net]
+            drawing.box(METAL[1], cx - 0.08, base + 1.0, cx + 0.08, top_end)
+            drawing.stack(cx, tracks[net], 1, 2)
 
         # strap taps in this row
         for net, x in straps:
@@ -494,15 +501,14 @@ def main():
     def flipped_base(entry):
         return upper_base + entry[1] / entry[3]
 
-    tallest = max(entry[1] / entry[3] for group in UPPER for entry in group[2])
+    tallest = max(entry[1] / entry[3] for group in UPPER for entry in group[2] if entry[0] != "pair")
     tap_base = upper_base + tallest + 1.0
-    half = centre(drawing, UPPER_CENTRE, upper_base, flipped_base)
-    edge = -half
+    edge = 0
     for kind, net, entries in UPPER:
-        start = edge - (0 if net == "vdd" else WELL_GAP)
+        start = edge - (0 if edge == 0 else WELL_GAP)
         edge, slots = row(drawing, [("tap", net)] + entries, start, upper_base, True, flipped_base)
         height = 1.0 if kind == "ntap1" else 0.78
-        sides = [(edge, -edge)] if net == "vdd" else [(edge, start), (-start, -edge)]
+        sides = [(edge, -edge)] if start == 0 else [(edge, start), (-start, -edge)]
         for x1, x2 in sides:
             drawing.pcell(kind, {"w": f"{x2 - x1 - 1.0:g}u", "l": f"{height:g}u"}, Frame(x1 + 0.5, tap_base))
             if kind == "ntap1":
