@@ -6,7 +6,11 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all deps test unit signoff pending adc trim chain crossings lock clean
+# KLayout's Python and the kit's PCells
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_RUN    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON)
+
+.PHONY: all deps test unit signoff pending layout layout-png adc trim chain crossings lock clean
 
 all: test
 
@@ -28,7 +32,7 @@ CORES      := $(shell nproc)
 VTV_CORES  := $(shell echo $$(( $(CORES) * 3 / 8 > 0 ? $(CORES) * 3 / 8 : 1 )))
 MAIN_CORES := $(shell echo $$(( $(CORES) - $(VTV_CORES) > 0 ? $(CORES) - $(VTV_CORES) : 1 )))
 
-signoff:
+signoff: layout
 	@mkdir -p build/logs && rm -f build/logs/*.status
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
@@ -49,6 +53,15 @@ pending:
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+layout:
+	$(KLAYOUT_RUN) layout/vtv_core.py
+
+layout-png: layout
+	$(KLAYOUT_RUN) layout/plot_vtv_core.py
 
 # ------------------------------------------------------------------------------
 # Designer runs at one corner
