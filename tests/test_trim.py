@@ -474,9 +474,9 @@ def fake_measurements(monkeypatch, gain_at):
     return calls
 
 
-def by_fingers(code, trim0=7, trim1=14):
+def by_fingers(code, trim0=7, trim1=14, trim2=28, base=326):
     """Stage A gain in proportion to the I_OUT fingers that a code switches on."""
-    fingers = 326 + trim0 * (code & 1) + trim1 * (code >> 1 & 1) + 28 * (code >> 2 & 1)
+    fingers = base + trim0 * (code & 1) + trim1 * (code >> 1 & 1) + trim2 * (code >> 2 & 1)
     return 2.0 * fingers / 350.5
 
 
@@ -522,15 +522,15 @@ def test_drift_at_another_code_has_its_own_reference(monkeypatch):
 # ------------------------------------------------------------------------------
 # A trim leg of the wrong weight
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("trim1", [42, 47.6, 56])
-def test_a_heavy_trim1_leg_is_not_hidden_by_the_search(trim1):
-    # Under the drawn trim1 cascode and switch, the planted fault's 56-finger
-    # mirror carries the current of 47.6 base fingers (tt operating point,
-    # steering node at 0.6 V). Code 3 reads high, the search falls to code 0,
-    # and code 0 switches no trim leg, so the base alone is left.
-    gain = by_fingers(3, trim1=trim1)
-    assert gain > 2.12 and pick_code(gain) == 0
-    assert by_fingers(0, trim1=trim1) < 1.94
+@pytest.mark.parametrize("slope", [1.0, 1.15])
+def test_a_heavy_trim2_leg_is_not_hidden_by_the_search(slope):
+    # The planted fault draws 40 base fingers as trim2's. Code 3 leaves trim2
+    # off and reads low, the search goes to code 7, and code 7 switches the heavy
+    # leg on. The gain moves about 1.15 times as much as I_OUT on transistors.
+    def gain(code):
+        return 2.0 * (by_fingers(code, trim2=68, base=286) / 2.0) ** slope
+    assert gain(3) < 1.8 and pick_code(gain(3)) == 7
+    assert gain(7) > 2.1
 
 
 @pytest.mark.parametrize("trim0, trim1", [(14, 14), (7, 21), (3, 14)])
