@@ -203,10 +203,16 @@ are listed in the table below.
        share settled in 26.8 ns and the trim bench's input covered 22 % of its
        step.
      - serious
-     - Open for the share and write switches (next step: boosted gates). The
-       trim bench samples through the bootstrapped switch and fails a point that
-       did not track within 1 %.
-     - ``bank_settle`` (open at slow); the trim bench's tracking check
+     - The share switches are bootstrapped NMOS. The write switches stay
+       transmission gates, whose written plates reach stage C's output within
+       0.33 % at slow by the end of the write. The sampling switch's boost
+       capacitor is 1.2 pF and the largest bottom-plate drivers are wider, so
+       the top plates settle at slow. Every boosted gate stays within 1.32 V.
+       The trim bench samples through the bootstrapped switch and fails a point
+       that did not track within 1 %.
+     - the project's own rows ``bank_settle``, ``write_settle``,
+       ``frontend_settle``, ``sampling_gate_stress`` and ``share_gate_stress``;
+       the trim bench's tracking check
    * - 15
      - Stage C's output has no common-mode capacitance, so its common mode fell
        from 1.216 V to 0.675 V at tt and stage C lost 5 % to 8 % of gain.
@@ -221,16 +227,20 @@ are listed in the table below.
        trim.
      - serious
      - The base is 326 fingers, so the legs give 2.0 % steps and ±7.0 % about
-       the middle of the range by finger count. The measured span, step and
-       drift are open.
-     - ``vtv_gain`` at every corner; span and step rows are open
+       the middle of the range by finger count. On transistors the gain moves
+       about 1.15 times as much as I_OUT, so the span is met and the largest
+       step is not. The drift after trim is printed for every stage.
+     - ``vtv_gain`` at every corner; the project's own rows ``trim_span_low``,
+       ``trim_span_high`` and ``trim_step`` (open) and the stretch rows
+       ``vtv_drift_a`` to ``vtv_drift_c``
    * - 17
      - The front-end benches used a 9.4 ns sampling window, and none ran at
        slow or fast.
      - moderate
      - The front-end bench uses the logic's 7.5 ns window and the DAC reset
        step.
-     - the project's own front-end settling row at every corner
+     - the project's own row ``frontend_settle`` at every corner and in the
+       crossing runs
    * - 18
      - The bank's wires were left to extraction, and the top-plate wire was a
        MIM capacitor with the MIM's corners and mismatch.
@@ -250,7 +260,8 @@ are listed in the table below.
      - serious
      - The window's term is cut as in case 15. The chain's offset at the top
        plates must stay under about 15 mV at 3σ.
-     - ``adc_dc.stage_c_cm_fall_v`` at every corner (slow open)
+     - the project's own row ``stage_c_cm_fall`` on the chain bench at every
+       corner, and ``adc_dc.stage_c_cm_fall_v``
    * - 21
      - The ideal mean code is 127.5 + v/LSB, not 128 + v/LSB, so the first
        bench hid half an LSB.
