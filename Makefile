@@ -10,7 +10,7 @@ CORNER  ?= tt
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_RUN    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON)
 
-.PHONY: all deps test unit signoff pending layout layout-png adc trim chain crossings lock clean
+.PHONY: all deps test unit signoff pending layout extract layout-png adc trim chain crossings lock clean
 
 all: test
 
@@ -32,7 +32,7 @@ CORES      := $(shell nproc)
 VTV_CORES  := $(shell echo $$(( $(CORES) * 3 / 8 > 0 ? $(CORES) * 3 / 8 : 1 )))
 MAIN_CORES := $(shell echo $$(( $(CORES) - $(VTV_CORES) > 0 ? $(CORES) - $(VTV_CORES) : 1 )))
 
-signoff: layout
+signoff: extract
 	@mkdir -p build/logs && rm -f build/logs/*.status
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
@@ -59,6 +59,12 @@ lock:
 # ------------------------------------------------------------------------------
 layout:
 	$(KLAYOUT_RUN) layout/vtv_core.py
+
+# Magic's netlist has one device a finger, and the simulator's cost follows the
+# device count, so the benches read it with parallel fingers merged.
+extract: layout
+	signoff extract layout/extract.toml vtv_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/vtv_core.spice build/extracted/vtv_core_merged.spice
 
 layout-png: layout
 	$(KLAYOUT_RUN) layout/plot_vtv_core.py
