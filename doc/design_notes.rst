@@ -254,6 +254,33 @@ its fix. Runs are ``signoff sim`` runs of the named bench on the schematic.
        ``vbn`` rises by 5.8 mV when I_DAC starts; which of the two sets the
        ratio was not measured.
      - Open. Both lie in the core's I_DAC cascode and the bias lines.
+   * - The trim's largest step between adjacent codes read 2.38 % against
+       2.0 %, with steps of 2.16 % to 2.38 % and a span of 7.90 % below and
+       7.85 % above the mid-range gain (``vtv_trim`` at every code, tt, code 3
+       on four levels and the others on two).
+     - By an operating point the legs carry 6.82, 13.71 and 27.61 base
+       fingers of current, a step of 1.95 %, so the legs are not the cause.
+       The gain moves about 1.15 times as much as I_OUT, for a reason not
+       found yet. With three bits, spans of 7 % each way and steps of at most
+       2.0 % need steps of exactly 2.0 %.
+     - Open. The span now runs in its own bench, ``vtv_trim_span``, with every
+       code on the same two levels, since code 3 on four levels read 0.14 %
+       higher and sat on the largest step.
+   * - The chain bench read stage A at 3.69 at slow, with a small-signal gain
+       of 5.40 (``vtv_chain``).
+     - Its input was a 20 µm transmission gate, which at slow cannot restore
+       the plates after stage A has discharged them.
+     - The chain samples through the bootstrapped switch: 2.03 at slow.
+   * - After trim, stage B's gain moved +1.62 % and stage C's -1.55 % from
+       27 °C and 1.20 V to slow, and stage C's -2.03 % to fast (``vtv_chain``,
+       Gear, code 3), against the plan's ±1 %.
+     - Not found yet. Stages B and C trip near 0.82 of vdd, so their trip
+       level follows the supply, unlike stage A's.
+     - Open. The drifts are printed as stretch rows.
+   * - The chain bench with trapezoidal integration and KLU read stage A 7 %
+       below Gear (1.941 against 2.097 at tt).
+     - The chain's stand-in nodes and longer run need the Gear setting.
+     - The chain bench stays on Gear at ``reltol=1e-4``.
 
 3. Residue bank and conversion control
 ======================================
@@ -757,3 +784,37 @@ therefore leaves the stage mirrors less drain voltage in operation, which has
 not been run at the fast corner, where the I_DAC mirror has the least. The
 stage's untrimmed gain on the trim bench at tt (code 3) moved from 2.00188 to
 1.99916 with the 10 µA line, so the trim code stays at 3.
+
+7. Drawn stage core
+===================
+
+The stage core ``vtv_core`` is drawn by ``layout/vtv_core.py`` from the kit's
+PCells (200.2 µm by 159.2 µm, 31,878 µm² by the sign-off's count). The mirror
+legs of both sides sit in one common-centroid array of 1 µm fingers in pairs
+around a shared drain, with a shorted dummy at each row end. The failures met
+while it was drawn are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The extracted core read an untrimmed gain of 1.50 at tt (``vtv_trim``
+       on the drawn core, fingers merged), against 1.99 on the schematic, and
+       1.52 with Magic's netlist as it is.
+     - The drain tracks of both sides' mirror legs ran side by side over every
+       row, so the two sides' mirror nodes coupled.
+     - A ``vss`` track parts each row's side p tracks from side n's, and the
+       enable and chop inverters moved next to their loads: 1.985 untrimmed
+       and 1.990 after trim at tt (fingers merged).
+   * - With Magic's netlist, one device a finger, the trim bench's untrimmed
+       run took 29 minutes at tt, about four times the schematic's.
+     - The simulator's cost follows the device count, and the core has about
+       1,800 devices as extracted against 69 after merging.
+     - ``layout/merge_fingers.py`` merges the parallel fingers of each leg,
+       adding their junctions on the side each belongs to, and both
+       configurations read that netlist. It holds every capacitance of
+       Magic's netlist.
+
