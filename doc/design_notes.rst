@@ -274,12 +274,13 @@ its fix. Runs are ``signoff sim`` runs of the named bench on the schematic.
    * - After trim, stage B's gain moved +1.62 % and stage C's -1.55 % from
        27 °C and 1.20 V to slow, and stage C's -2.03 % to fast (``vtv_chain``,
        Gear, code 3), against the plan's ±1 %.
-     - Not found yet. Stages B and C trip near 0.82 of vdd, so their trip
-       level follows the supply, unlike stage A's.
+     - Not found yet. Stages B and C take their detector step from vdd, so
+       their trip level follows the supply, unlike stage A's; whether that
+       sets the drift was not run.
      - Open. The drifts are printed as stretch rows.
    * - The chain bench with trapezoidal integration and KLU read stage A 7 %
        below Gear (1.941 against 2.097 at tt).
-     - The chain's stand-in nodes and longer run need the Gear setting.
+     - Not found. On the trim bench the two settings agree within 1 %.
      - The chain bench stays on Gear at ``reltol=1e-4``.
 
 3. Residue bank and conversion control
