@@ -96,29 +96,35 @@ which CI prints.
 Two commands do all the set-up on a fresh machine with the tools of section 4. The
 first runs the whole converter at the typical corner (trim search, a coarse power-up,
 then 68 conversions of a +0.307 V differential DC input) and prints its codes and
-figures. The second runs the tests, then the sign-off, then prints the list of open
-items.
+figures. The second runs the tests, draws and extracts the stage core, runs both
+sign-off configurations side by side, then prints the list of open items.
 
 ```
 make adc
 make test
 ```
 
-`make adc CORNER=slow` runs another corner. The converter bench stops at its 40-minute
+`make adc CORNER=slow` runs another corner. The converter bench stops at its 10-minute
 limit in `signoff/casvet.toml`, so a run to the end needs that limit raised for about
 three and a half hours. `make trim` runs the trim procedure alone, and `make chain` runs
-the three stages with stand-in nodes at the converter's timing.
+the three stages with stand-in nodes at the converter's timing. `make layout` draws the
+stage core into `build/gds/vtv_core.gds`, `make extract` extracts it and merges its
+parallel fingers, and `make layout-png` renders `doc/vtv_core_layout.png`. `make
+crossings` runs each block's shortest bench at the crossing conditions of
+`doc/crossings.rst` (about an hour), and `BENCHES="..."` limits it to some benches.
 
 ## 4. Tools
 
 The project needs these tools, all on the `chip` machine image: ngspice 45 with
 XSPICE `d_cosim` and its Icarus shim (`ivlng`), Icarus Verilog 13, the IHP SG13G2 kit
-under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`.
+under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, KLayout's Python
+module in `$PYTHON_EXE` (with Magic and netgen, which `signoff` calls), and `signoff`.
 
 `signoff` is the project's sign-off command. It runs the benches of each configuration
 in `signoff/` at the typical, slow and fast corners, with fixed-seed mismatch where a row
 asks for it, and holds each figure to the specification's limits, which are locked in
-`signoff/casvet.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is
+`signoff/casvet.limits.toml` and, for the drawn stage core, `signoff/vtv.limits.toml`.
+The drawn core also passes the kit's DRC, LVS against its schematic and extraction. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open
 items, `signoff/pending`, which CI prints.
 
@@ -127,9 +133,10 @@ items, `signoff/pending`, which CI prints.
 | Folder | Contents |
 |---|---|
 | `spice/` | One hand-written subcircuit a block, and the assembly `casvet_core` |
+| `layout/` | KLayout script of the stage core, its extraction and the finger merge |
 | `rtl/` | Conversion control in SystemVerilog |
 | `benches/` | ngspice decks and bench scripts |
-| `casvet/` | Python measurements and the trim procedure |
-| `signoff/` | Sign-off configuration, the locked limits and the open items |
+| `casvet/` | Python measurements, the trim procedure and the crossing runs |
+| `signoff/` | Sign-off configurations of the converter and the drawn core, the locked limits and the open items |
 | `tests/` | pytest tests of the measurement code, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | Design review and design notes |
+| `doc/` | Design review, design notes, crossing runs and the drawn core's plot |
