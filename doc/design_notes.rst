@@ -807,9 +807,14 @@ while it was drawn are listed below.
        1.52 with Magic's netlist as it is.
      - The drain tracks of both sides' mirror legs ran side by side over every
        row, so the two sides' mirror nodes coupled.
-     - A ``vss`` track parts each row's side p tracks from side n's, and the
-       enable and chop inverters moved next to their loads: 1.985 untrimmed
-       and 1.990 after trim at tt (fingers merged).
+     - A ``vss`` track parts each row's side p tracks from side n's, which
+       removes about 250 fF of coupling a pair of tracks (1.50 to 1.69 with
+       those couplings deleted from the netlist). The enable and chop
+       inverters moved next to their loads, which cut ``idle`` from 101 fF to
+       27 fF and ``out_enable`` from 96 fF to 11 fF (1.71 to 1.97 with that
+       wiring deleted). The result is 1.985 untrimmed and 1.990 after trim at
+       tt with fingers merged. The leg-enable inverter (0.5 µm and 1 µm) is
+       that sensitive to its load, and has not been resized.
    * - With Magic's netlist, one device a finger, the trim bench's untrimmed
        run took 29 minutes at tt, about four times the schematic's.
      - The simulator's cost follows the device count, and the core has about
@@ -817,5 +822,9 @@ while it was drawn are listed below.
      - ``layout/merge_fingers.py`` merges the parallel fingers of each leg,
        adding their junctions on the side each belongs to, and both
        configurations read that netlist. It holds every capacitance of
-       Magic's netlist.
+       Magic's netlist. On the same layout, Magic's own netlist read 2.032
+       untrimmed (code 2, 1.995 after trim, 76 minutes) against 1.985 merged
+       (code 3). Halving the maximum step moved the merged figure by 0.2 %, so
+       the 2.4 % lies in how the model treats single-finger instances against
+       multi-finger devices, and its cause is open.
 
