@@ -792,7 +792,9 @@ stage's untrimmed gain on the trim bench at tt (code 3) moved from 2.00188 to
 The stage core ``vtv_core`` is drawn by ``layout/vtv_core.py`` from the kit's
 PCells (200.2 µm by 159.2 µm, 31,878 µm² by the sign-off's count). The mirror
 legs of both sides sit in one common-centroid array of 1 µm fingers in pairs
-around a shared drain, with a shorted dummy at each row end. The failures met
+around a shared drain, with a shorted dummy at each row end. The array's top
+and bottom edges have no dummy rows, and trim leg 0's odd seventh finger sits at
+a row end, so that leg's centroid is off the array's centre. The failures met
 while it was drawn are listed below.
 
 .. list-table::
