@@ -832,13 +832,16 @@ while it was drawn are listed below.
    * - In CI the drawn core read 2.732 after trim at slow (code 3) and 2.132
        at fast (code 4) in the converter's configuration, and 2.791 and 2.138
        in the core's own, against 2.009 and 2.076 on the schematic. The chain
-       bench on the drawn core read stage B and C drifts of -24 % and -26 % at
-       slow.
+       bench on the drawn core read stages A, B and C at 2.052, 2.281 and 2.403
+       at tt (2.061, 2.006 and 2.079 on the schematic), and B and C drifts of
+       -24 % and -26 % at slow.
      - Not found. The untrimmed gain at 27 °C and 1.20 V holds for every
        process (1.966 to 2.047), so the error comes with the slow corner's
        supply and temperature, and the tt figures agree with the schematic.
        Enable and chop inverters four times wider read 2.623 at slow
        (``signoff sim``), so their wiring is not the main cause.
      - Open. The core's timing paths at slow (the I_DAC gate drivers, the
-       dump gates and the steering) are the next place to look.
+       dump gates and the steering) are the next place to look, and for the
+       chain the wiring that the drawn core adds to the stage nodes, whose
+       capacitors were sized on the schematic; neither has been run.
 

@@ -36,34 +36,60 @@ the review of its plan in `doc/design_review.rst`.
 
 ## 2. Results
 
-Every analog block is hand-written SPICE on SG13G2 devices, simulated as a schematic
-with junction areas and estimated wire loads, and the conversion control runs in Icarus
-inside ngspice through `d_cosim`. Nothing is drawn yet, so every figure below is from
-the schematic. The figures marked CI come from `signoff run signoff/casvet.toml` in one
-run of `.ci/run` on a clean clone of this landing (commit 3e27451, after which only
-documents changed) on this 8-core machine. Figures marked
-`signoff sim` come from that command at one corner.
+Every analog block is hand-written SPICE on SG13G2 devices, simulated with junction
+areas and estimated wire loads, and the conversion control runs in Icarus inside ngspice
+through `d_cosim`. The V-T-V stage core `vtv_core` is drawn (section 2.1), and every
+bench of both sign-off configurations simulates its extracted netlist with parallel
+fingers merged. Figures marked CI come from one run of `.ci/run` on a clean clone of
+commit 8176376 on this 8-core machine (`signoff run` of `signoff/casvet.toml` and
+`signoff/vtv.toml` side by side, 53 minutes in all, both ending SIGNOFF OPEN). Figures
+marked schematic come from the CI run of the previous landing (commit 3e27451), before
+the core was drawn, and figures marked `signoff sim` from that command at one corner.
 
 The stage's gain rests on trip-time differences of picoseconds, so the stage and
 converter benches run at `reltol=1e-4`. At that tolerance the converter bench needs about
-three and a half hours a corner, so CI stops it at 40 minutes and its rows stay open. Its
-figures come from runs of the same bench outside CI (`signoff sim signoff/casvet.toml
+three and a half hours a corner, so CI stops it after 10 minutes and its rows stay open.
+Its figures come from runs of the same bench outside CI (`signoff sim signoff/casvet.toml
 adc_dc --corner tt` with the limit raised and the bench cut to 24 measured conversions),
-marked recorded, and each names the circuits it ran on.
+marked recorded, and each names the circuits it ran on. Those runs predate the drawn
+core.
 
 The stage and front-end figures are given in the table below.
 
 | Figure | Bench, corner, run | Value | Limit | State |
 |---|---|---|---|---|
-| V-T-V gain after trim | `vtv_trim`, tt / slow / fast, CI | 1.993 / 2.009 / 2.076 (code 3 at each) | 1.94 to 2.06 | met at tt and slow, open at fast |
-| V-T-V gain before trim, 27 °C and 1.20 V | `vtv_trim`, tt / ss / ff process, CI | 1.993 / 1.996 / 1.996 | 1.94 to 2.06 (stretch) | met |
-| V-T-V gain at ±0.6 mV after trim | `vtv_trim`, tt / slow / fast, CI | 2.042 / 1.991 / 2.089 | | |
-| V-T-V gain mismatch, sigma/mean | `vtv_mismatch`, tt, 20 seeds, CI | 0.28 % | under 0.8 % | met |
-| Stage gains A, B, C at code 3, stand-in nodes | `vtv_chain`, tt, `signoff sim` (Gear, before the tolerance change) | 2.083, 2.022, 2.062 (A at ±0.3 mV: 2.31) | | |
-| Stage C common-mode fall, headroom | `vtv_chain`, tt, `signoff sim` (as above) | 0.236 V, 0.681 V | 0.6 V fall at slow (plan) | |
-| Top-plate parasitic beside C_S | `top_parasitic`, tt / slow / fast, CI | 166.1 / 165.8 / 171.9 fF | under 115 fF (own row) | open |
-| Front-end settling, 7.5 ns window | `frontend_settle`, tt / slow / fast, `signoff sim` after the CI run, with the sampling driver matched to the assembly's buf_1 (CI with the earlier buf_4: 0.037 / 0.322 / 0.008) | 0.038 / 0.339 / 0.008 LSB | under 0.1 LSB (own row) | open at slow |
+| V-T-V gain after trim, drawn core | `vtv_trim`, tt / slow / fast, CI (converter's configuration) | 2.014 / 2.732 / 2.132 (codes 4, 3, 4) | 1.94 to 2.06 | met at tt, open at slow and fast |
+| | `vtv_trim`, tt / slow / fast, CI (core's configuration) | 1.989 / 2.791 / 2.138 (codes 3, 2, 4) | 1.94 to 2.06 | met at tt, open at slow and fast |
+| | `vtv_trim`, tt / slow / fast, schematic | 1.993 / 2.009 / 2.076 (code 3 at each) | 1.94 to 2.06 | |
+| V-T-V gain before trim, 27 °C and 1.20 V, drawn core | `vtv_trim`, tt / ss / ff process, CI | 1.970 / 2.016 / 1.966 | 1.94 to 2.06 (stretch) | met |
+| Stage A drift after trim from 27 °C and 1.20 V | `vtv_trim`, slow / fast, CI | +35.5 % / +6.2 % | ±1 % (stretch) | missed |
+| V-T-V gain mismatch, sigma/mean, drawn core | `vtv_mismatch`, tt, 20 seeds, CI | 0.63 % | under 0.8 % | met |
+| Trim span below and above the mid-range gain | `vtv_trim_span`, tt, CI | 8.15 % / 7.55 % | at least 7 % (own rows) | met |
+| Largest trim step | `vtv_trim_span`, tt, CI | 2.95 % | at most 2.0 % (own row) | open |
+| Stage gains A, B, C at code 3, stand-in nodes | `vtv_chain`, tt / slow / fast, CI | 2.052, 2.281, 2.403 / 3.007, 1.673, 1.767 / 2.084, 2.269, 2.228 | | |
+| Stage C common-mode fall | `vtv_chain`, tt / slow / fast, CI | 0.097 / 0.040 / 0.192 V | under 0.6 V (own row) | met |
+| Top-plate parasitic beside C_S | `top_parasitic`, tt / slow / fast, CI | no figure (timestep too small) / 194.1 / 200.2 fF | under 115 fF (own row) | open |
+| Front-end settling, 7.5 ns window | `frontend_settle`, tt / slow / fast, CI | 0.008 / 0.073 / 0.002 LSB | under 0.1 LSB (own row) | met |
+| Sampling switch gate-oxide voltage | `frontend_settle`, tt / slow / fast, CI | 1.204 / 1.145 / 1.283 V | under 1.32 V (own row) | met |
 | Bank share settling | `bank_share`, tt / slow / fast, CI | 1.30 / 2.46 / 0.94 ns | under 4 ns (own row) | met |
+| Share switch gate-oxide voltage | `bank_share`, tt / slow / fast, CI | 1.156 / 1.039 / 1.248 V | under 1.32 V (own row) | met |
+| Bank write settled at the end of the write | `bank_share`, tt / slow / fast, CI | 0.13 / 0.33 / 0.03 % | under 1 % (own row) | met |
+
+On the drawn core the stage holds its gain at tt but not at slow and fast, and the chain's
+stages B and C move by up to 20 % at tt. The causes are open and listed in section 7 of
+the design notes. The crossing runs of each block's shortest bench, made on the schematic
+core, are in `doc/crossings.rst`.
+
+### 2.1 Drawn stage core
+
+`layout/vtv_core.py` draws `vtv_core` from the kit's PCells: 200.2 µm by 159.2 µm,
+31,878 µm². The I_DAC, I_OUT and trim mirror legs of both sides share one
+common-centroid array of 1 µm fingers with shorted dummies at the row ends, and a `vss`
+track parts the two sides' drain tracks in every row. In CI it has no DRC error in the
+kit's deck, LVS matches its schematic, and the planted missing via on a decoupling
+capacitor fails LVS.
+
+![Drawn V-T-V stage core](doc/vtv_core_layout.png)
 
 The converter figures at the typical corner are given in the table below. The recorded
 run on this landing's circuits (commit fdcb461) is marked landed, and the one before the
@@ -87,7 +113,7 @@ conversions.
 
 The power breakdown by block is in section 6 of the design notes.
 
-The real-number model, the drawn V-T-V core, the logic bench and flow, and the planted
+The real-number model, the logic bench and flow, and the model's and the logic's planted
 faults are not built yet. They are listed, with every unmet row, in `signoff/pending`,
 which CI prints.
 
