@@ -42,9 +42,12 @@ through `d_cosim`. The V-T-V stage core `vtv_core` is drawn (section 2.1), and e
 bench of both sign-off configurations simulates its extracted netlist with parallel
 fingers merged. Figures marked CI come from one run of `.ci/run` on a clean clone of
 commit 8176376 on this 8-core machine (`signoff run` of `signoff/casvet.toml` and
-`signoff/vtv.toml` side by side, 53 minutes in all, both ending SIGNOFF OPEN). Figures
-marked schematic come from the CI run of the previous landing (commit 3e27451), before
-the core was drawn, and figures marked `signoff sim` from that command at one corner.
+`signoff/vtv.toml` side by side, 62.8 minutes in all). The converter's configuration
+ended SIGNOFF OPEN. The core's ended SIGNOFF FAIL, because its gain row on the blocks
+that are still schematics (`vtv_gain/schematic`) was missing from `signoff/pending`,
+which now lists it. Figures marked schematic come from the CI run of the previous
+landing (commit 3e27451), before the core was drawn, and figures marked `signoff sim`
+from that command at one corner.
 
 The stage's gain rests on trip-time differences of picoseconds, so the stage and
 converter benches run at `reltol=1e-4`. At that tolerance the converter bench needs about
