@@ -840,8 +840,14 @@ while it was drawn are listed below.
        supply and temperature, and the tt figures agree with the schematic.
        Enable and chop inverters four times wider read 2.623 at slow
        (``signoff sim``), so their wiring is not the main cause.
-     - Open. The core's timing paths at slow (the I_DAC gate drivers, the
-       dump gates and the steering) are the next place to look, and for the
-       chain the wiring that the drawn core adds to the stage nodes, whose
-       capacitors were sized on the schematic; neither has been run.
+     - Open. Stage A at code 3 at slow (the core's CI netlist and header,
+       ``casvet.trim.measure_gain`` run directly) read 2.884 with the drawn
+       core and 1.978 with its 543 wiring capacitors deleted, so the wiring
+       sets the error and the devices do not. Deleting only the 397 capacitors on the I_OUT side (``out_steer``,
+       ``out_mirror``, the trim legs, ``dump``, ``out_on``, ``idle``,
+       ``out_enable`` and ``chop``) gave 1.969, and only the 229 on the I_DAC
+       side (its gates, drivers, mirrors and ``vbc``) 2.504, so the I_OUT
+       side's wiring is the main cause. For the chain,
+       the wiring that the drawn core adds to the stage nodes, whose
+       capacitors were sized on the schematic, has not been run.
 
