@@ -31,28 +31,24 @@ def main(arguments):
         print(f"vtv_trim: unknown arguments {arguments}", file=sys.stderr)
         return 2
 
-    # one code at the header's own corner
-    if code is not None:
+    def one_gain(failure, code, label, **options):
         try:
-            result = measure_gain(header, netlist, workdir, code, vdd, temp, f"code_{code}")
+            result = measure_gain(header, netlist, workdir, code, vdd, temp, label, **options)
         except (SimulationError, ValueError) as problem:
-            print(f"vtv_trim failed at code {code}: {problem}", file=sys.stderr)
+            print(f"{failure}: {problem}", file=sys.stderr)
             return 1
         print(f"gain = {result.gain:.5f}")
         print(f"stage_a_time_ns = {result.stage_time_ns:.3f}")
         return 0
 
+    # one code at the header's own corner
+    if code is not None:
+        return one_gain(f"vtv_trim failed at code {code}", code, f"code_{code}")
+
     # one seed at code 3, the header's own corner
     if arguments == ["mismatch"]:
-        try:
-            result = measure_gain(header, netlist, workdir, UNTRIMMED_CODE, vdd, temp, "mismatch",
-                                  levels_mv=MISMATCH_MV, template=MISMATCH_TEMPLATE.read_text())
-        except (SimulationError, ValueError) as problem:
-            print(f"vtv_mismatch failed: {problem}", file=sys.stderr)
-            return 1
-        print(f"gain = {result.gain:.5f}")
-        print(f"stage_a_time_ns = {result.stage_time_ns:.3f}")
-        return 0
+        return one_gain("vtv_mismatch failed", UNTRIMMED_CODE, "mismatch", levels_mv=MISMATCH_MV,
+                        template=MISMATCH_TEMPLATE.read_text())
 
     # every code at 27 C and 1.20 V for the header's process
     if arguments == ["span"]:

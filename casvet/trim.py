@@ -245,13 +245,23 @@ _FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) a
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def parse_log(text, count):
-    """Points (input, output, stage time, tracked, source, chop), supply and
-    temperature from a gain run. Anything missing or garbled raises."""
+def raise_on_failure(text):
+    """Raise with the first line of a simulator log that reports a failure."""
     failure = _FAILURE.search(text)
     if failure:
         line = text[text.rfind("\n", 0, failure.start()) + 1:text.find("\n", failure.start())]
         raise SimulationError(f"ngspice reported: {line.strip()}")
+
+
+def at_trim_conditions(vdd, temp):
+    """Whether a supply and temperature are the trim's 1.20 V and 27 C."""
+    return abs(vdd - TRIM_VDD) < 1e-6 and abs(temp - TRIM_TEMP) < 1e-3
+
+
+def parse_log(text, count):
+    """Points (input, output, stage time, tracked, source, chop), supply and
+    temperature from a gain run. Anything missing or garbled raises."""
+    raise_on_failure(text)
     points = {}
     for match in re.finditer(r"^point_(\d+) = (.*?)\s*$", text, re.M):
         values = match.group(2).split()
@@ -292,25 +302,21 @@ def chain_drift(text):
     against its gain in the reference run at 27 C and 1.20 V. Where the corner
     already sits at 27 C and 1.20 V the deck runs once, and that run is its own
     reference."""
-    failure = _FAILURE.search(text)
-    if failure:
-        line = text[text.rfind("\n", 0, failure.start()) + 1:text.find("\n", failure.start())]
-        raise SimulationError(f"ngspice reported: {line.strip()}")
+    raise_on_failure(text)
     gains = [f"gain_{stage}" for stage in CHAIN_STAGES]
     own = {name: _single_figure(text, name) for name in gains + ["sim_vdd", "sim_temp"]}
     reference = {name: _single_figure(text, f"reference_{name}") for name in gains + ["vdd", "temp"]}
     missing = [name for name, value in own.items() if value is None]
     if missing:
         raise SimulationError(f"the chain log lacks {missing}")
-    at_trim = abs(own["sim_vdd"] - TRIM_VDD) < 1e-6 and abs(own["sim_temp"] - TRIM_TEMP) < 1e-3
     if all(value is None for value in reference.values()):
-        if not at_trim:
+        if not at_trim_conditions(own["sim_vdd"], own["sim_temp"]):
             raise SimulationError(f"the chain ran at {own['sim_vdd']} V and {own['sim_temp']} C "
                                   "and printed no reference run")
         reference = {name: own[name] for name in gains} | {"vdd": own["sim_vdd"], "temp": own["sim_temp"]}
     if any(value is None for value in reference.values()):
         raise SimulationError(f"the reference run printed only part of its figures: {reference}")
-    if abs(reference["vdd"] - TRIM_VDD) > 1e-6 or abs(reference["temp"] - TRIM_TEMP) > 1e-3:
+    if not at_trim_conditions(reference["vdd"], reference["temp"]):
         raise SimulationError(f"the reference run ran at {reference['vdd']} V and {reference['temp']} C, "
                               f"expected {TRIM_VDD} V and {TRIM_TEMP} C")
     try:
@@ -431,7 +437,7 @@ def run_trim(header_path, netlist_path, workdir, vdd, temp, simulators=SIMULATOR
                                     override=True, **options)
 
     # Where the corner is at 27 C and 1.20 V, the trimmed run is its own reference.
-    corner_at_trim = abs(vdd - TRIM_VDD) < 1e-6 and abs(temp - TRIM_TEMP) < 1e-3
+    corner_at_trim = at_trim_conditions(vdd, temp)
 
     def follow(name, result):
         if name != "untrimmed":
