@@ -72,14 +72,14 @@ layout-png: layout
 # ------------------------------------------------------------------------------
 # Designer runs at one corner
 # ------------------------------------------------------------------------------
-adc: deps
+adc: deps extract
 	signoff sim signoff/casvet.toml adc_dc --corner $(CORNER)
 	@cat build/signoff/casvet.sim.adc_dc/spec/adc_dc/$(CORNER)/ctrl_cosim.log
 
-trim:
+trim: extract
 	signoff sim signoff/casvet.toml vtv_trim --corner $(CORNER)
 
-chain:
+chain: extract
 	signoff sim signoff/casvet.toml vtv_chain --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
@@ -87,7 +87,7 @@ chain:
 # ------------------------------------------------------------------------------
 # About an hour with two simulations at a time. Figures and logs go to
 # build/crossings. BENCHES="frontend_settle bank_share" reruns some benches.
-crossings:
+crossings: extract
 	$(PYTHON) benches/crossings.py $(BENCHES)
 
 clean:
