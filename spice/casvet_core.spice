@@ -42,7 +42,7 @@ xcompare_dummy compare_dummy compare_n vdda vss sg13g2_buf_1
 * ------------------------------------------------------------------------------
 * Residue chain
 * ------------------------------------------------------------------------------
-xbias ibias vbn vbc vbp vbpc vdda vss vtv_bias
+xbias ibias vbn vbn_out vbc vbp vbpc vsteer vsteer_off vdda vss vtv_bias
 
 * Stage A senses the top plates directly and chops inside itself. Stages B and
 * C are not chopped.
@@ -55,9 +55,9 @@ xbias ibias vbn vbc vbp vbpc vdda vss vtv_bias
 * I_OUT current is still settling 0.6 ns into a pulse, and the gain follows
 * the current at the end of the later pulse. Its outputs have 8.3 pF of
 * common mode, so the longer window costs them about 40 mV.
-xsta topp topn abp  abn  pre start  doneab chop trim2 trim1 trim0 vbn vbc vbp vbpc vref vdda vss vtv trip=0.475 window=2.4u
-xstb abp  abn  bcp  bcn  pre doneab donebc vss  trim2 trim1 trim0 vbn vbc vbp vbpc vdda vdda vss vtv trip=0.82
-xstc bcp  bcn  outp outn pre donebc donec  vss  trim2 trim1 trim0 vbn vbc vbp vbpc vdda vdda vss vtv trip=0.82
+xsta topp topn abp  abn  pre start  doneab chop trim2 trim1 trim0 vbn vbn_out vbc vbp vbpc vsteer vsteer_off vref vdda vss vtv trip=0.475 window=2.4u
+xstb abp  abn  bcp  bcn  pre doneab donebc vss  trim2 trim1 trim0 vbn vbn_out vbc vbp vbpc vsteer vsteer_off vdda vdda vss vtv trip=0.82
+xstc bcp  bcn  outp outn pre donebc donec  vss  trim2 trim1 trim0 vbn vbn_out vbc vbp vbpc vsteer vsteer_off vdda vdda vss vtv trip=0.82
 
 xdone done_o donec vdda vss sg13g2_buf_1
 

@@ -2,7 +2,7 @@
 * vtv_bias.spice        Cascoded mirror bias for the V-T-V stages
 * ==============================================================================
 
-.subckt vtv_bias ibias vbn vbc vbp vbpc vdd vss
+.subckt vtv_bias ibias vbn vbn_out vbc vbp vbpc vsteer vsteer_off vdd vss
 
 * ------------------------------------------------------------------------------
 * Input diode, 10 uA from the board
@@ -51,12 +51,40 @@ xvbn_cascode vbn vbc   vbn_drain vss sg13_lv_nmos w=1.6u l=0.5u ng=8 as=0.3p ad=
 xvbn_mirror vbn_drain vbn vss vss sg13_lv_nmos w=8u   l=1u   ng=8 as=1.5p ad=1.4p ps=12u pd=11u
 
 * ------------------------------------------------------------------------------
+* I_OUT mirror gate line, 7.2 uA into a cascoded diode
+* ------------------------------------------------------------------------------
+* Same finger density as vbn, so both lines sit at the same level, but the
+* I_DAC legs' switching does not reach it.
+xvbn_out_source  vbn_out vbp vdd vdd sg13_lv_pmos w=5.76u l=1u ng=4 as=1.1p ad=1.0p ps=8.5u pd=7.5u
+xvbn_out_cascode vbn_out vbc vbn_out_drain vss sg13_lv_nmos w=0.8u l=0.5u ng=4 as=0.15p ad=0.14p ps=3.2u pd=2.8u
+xvbn_out_mirror  vbn_out_drain vbn_out vss vss sg13_lv_nmos w=4u l=1u ng=4 as=0.75p ad=0.7p ps=6u pd=5.5u
+
+* ------------------------------------------------------------------------------
+* Steering rail and its off level
+* ------------------------------------------------------------------------------
+* vsteer is the I_OUT cascodes' on level, a cascode diode on a mirror-finger
+* diode like vbc, on a leg of its own because the steered gates draw about
+* 5 uA from it on average. 15 uA keeps that draw under a third of the leg.
+xvsteer_source vsteer vbp vdd vdd sg13_lv_pmos w=12u l=1u ng=6 as=2.2p ad=2.1p ps=16u pd=15u
+xvsteer_diode  vsteer vsteer vsteer_low vss sg13_lv_nmos w=6u l=0.5u ng=6 as=1.1p ad=1.0p ps=9u pd=8u
+xvsteer_low    vsteer_low vsteer_low vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.1p ad=1.0p ps=9u pd=8u
+
+* A source follower from vsteer sets the off level one threshold lower. It
+* sinks only its 5 uA bias, which covers the charge that the falling gates
+* return to it.
+xoff_follower  vdd vsteer vsteer_off vss sg13_lv_nmos w=8u l=0.5u ng=2 as=1.5p ad=1.5p ps=11u pd=11u
+xoff_sink      vsteer_off ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+
+* ------------------------------------------------------------------------------
 * Decoupling
 * ------------------------------------------------------------------------------
 * The gated legs of three stages kick vbn and vbc through their gate overlap,
 * and these lines recover only over tens of ns.
 xdecouple_vbn  vbn  vss  cap_cmim w=30u l=30u
 xdecouple_vbc  vbc  vss  cap_cmim w=30u l=30u
+xdecouple_vbn_out vbn_out vss cap_cmim w=30u l=30u
+xdecouple_vsteer vsteer vss cap_cmim w=30u l=30u
+xdecouple_off vsteer_off vss cap_cmim w=30u l=30u
 xdecouple_vbp  vdd  vbp  cap_cmim w=10u l=10u
 xdecouple_vbpc vdd  vbpc cap_cmim w=10u l=10u
 

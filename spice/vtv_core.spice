@@ -18,7 +18,7 @@ xdown_b   out  b   vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p 
 * Stage core
 * ------------------------------------------------------------------------------
 .subckt vtv_core inp inn outp outn dac_on_p dac_on_n out_on_p out_on_n out_enable
-+ precharge_b chop trim2 trim1 trim0 vbn vbc vdd vss
++ precharge_b chop trim2 trim1 trim0 vbn vbn_out vbc vsteer vsteer_off vdd vss
 
 * ---- control inverters -------------------------------------------------------
 xinv_dac_p_n  dac_off_p  dac_on_p   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -27,8 +27,10 @@ xinv_dac_n_n  dac_off_n  dac_on_n   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=
 xinv_dac_n_p  dac_off_n  dac_on_n   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xinv_chop_n   chop_b     chop       vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xinv_chop_p   chop_b     chop       vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xinv_idle_n   idle       out_enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xinv_idle_p   idle       out_enable vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* idle drives eight gate-driver inputs, and a slow edge on it delayed the
+* legs' start on the drawn core, so it is four times the others
+xinv_idle_n   idle       out_enable vss vss sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xinv_idle_p   idle       out_enable vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u
 
 * ---- I_DAC, 420 uA per side ----------------------------------------------------
 * Each leg has a cascode to either input and is steered by chop and gated by
@@ -50,74 +52,80 @@ xgate_pn  dac_gate_pn  dac_off_p chop_b vbc_dac vss vtv_gate_nor
 xgate_nn  dac_gate_nn  dac_off_n chop   vbc_dac vss vtv_gate_nor
 xgate_np  dac_gate_np  dac_off_n chop_b vbc_dac vss vtv_gate_nor
 
-* The I_OUT legs start at the first trip and kick vbc by about 20 mV through
-* their cascodes while the later detector is still deciding. The I_DAC gates
-* therefore run from vbc through an 18 ns filter (5 kohm, 3.7 pF), so the later
-* leg's cascode sees about a fifteenth of the kick within the 1.3 ns that its
-* detector takes. Their 1 uA average draw drops 5 mV across the resistor.
+* The I_DAC gate drivers draw their charge through an 18 ns filter (5 kohm,
+* 3.7 pF), so their turn-ons do not kick vbc, which also sets the bias's vbn
+* cascode. Their 1 uA average draw drops 5 mV across the resistor.
 xfilter_vbc        vbc          vbc_dac      vss          rhigh        w=0.5u l=1.8u
 
 * ---- I_OUT, 1.75*I_DAC*(0.93 + 0.02*code) per side -----------------------------
 * Mirrors are 1 um fingers of the bias replica: I_DAC 214, I_OUT base 326 and
 * trim legs of 7, 14 and 28, so one code step is 2.0 % of the mid-code current.
-* The finger ratio at mid code, 1.638, is 6 % under 1.75, because the I_OUT
-* mirrors sit at a larger drain voltage and the steered pulses deliver more
-* charge than the DC current. It puts code 3 at 2.00 at tt, where 224 I_DAC
-* fingers gave 1.911.
-* The leg runs from the first trip to freeze and is steered either to its
-* output or to vdd, so its internal nodes do not move when the output pulse
-* starts or ends.
-xout_mirror_p      out_mirror_p vbn          vss          vss sg13_lv_nmos w=326u l=1u   ng=326 as=62p  ad=62p  ps=456u  pd=456u
-xout_cascode_p     out_steer_p  vbc          out_mirror_p vss sg13_lv_nmos w=65u  l=0.5u ng=6   as=12p  ad=12p  ps=67.4u pd=67.4u
-xout_mirror_n      out_mirror_n vbn          vss          vss sg13_lv_nmos w=326u l=1u   ng=326 as=62p  ad=62p  ps=456u  pd=456u
-xout_cascode_n     out_steer_n  vbc          out_mirror_n vss sg13_lv_nmos w=65u  l=0.5u ng=6   as=12p  ad=12p  ps=67.4u pd=67.4u
+* The I_OUT mirrors sit on vbn_out, a gate line of their own, because both
+* I_DAC legs switching off at the trips pulled a shared line down by about
+* 5 mV, and the I_OUT current with it, inside the window that sets the gain.
+xout_mirror_p      out_mirror_p  vbn_out  vss            vss sg13_lv_nmos w=326u l=1u    ng=326 as=62p   ad=62p   ps=456u  pd=456u
+xout_mirror_n      out_mirror_n  vbn_out  vss            vss sg13_lv_nmos w=326u l=1u    ng=326 as=62p   ad=62p   ps=456u  pd=456u
 
-* trim legs, side p
-xtrim0_mirror_p    trim0_mirror_p  vbn   vss             vss sg13_lv_nmos w=7u   l=1u    ng=7  as=1.33p ad=1.33p ps=9.8u  pd=9.8u
-xtrim0_cascode_p   trim0_drain_p   vbc   trim0_mirror_p  vss sg13_lv_nmos w=1.4u l=0.5u  ng=1  as=0.48p ad=0.48p ps=3.5u  pd=3.5u
-xtrim0_switch_p    out_steer_p     trim0 trim0_drain_p   vss sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtrim1_mirror_p    trim1_mirror_p  vbn   vss             vss sg13_lv_nmos w=14u  l=1u    ng=14 as=2.66p ad=2.66p ps=19.6u pd=19.6u
-xtrim1_cascode_p   trim1_drain_p   vbc   trim1_mirror_p  vss sg13_lv_nmos w=2.8u l=0.5u  ng=1  as=0.95p ad=0.95p ps=6.3u  pd=6.3u
-xtrim1_switch_p    out_steer_p     trim1 trim1_drain_p   vss sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtrim2_mirror_p    trim2_mirror_p  vbn   vss             vss sg13_lv_nmos w=28u  l=1u    ng=28 as=5.32p ad=5.32p ps=39.2u pd=39.2u
-xtrim2_cascode_p   trim2_drain_p   vbc   trim2_mirror_p  vss sg13_lv_nmos w=5.6u l=0.5u  ng=1  as=1.9p  ad=1.9p  ps=12u   pd=12u
-xtrim2_switch_p    out_steer_p     trim2 trim2_drain_p   vss sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* trim legs, side n
-xtrim0_mirror_n    trim0_mirror_n  vbn   vss             vss sg13_lv_nmos w=7u   l=1u    ng=7  as=1.33p ad=1.33p ps=9.8u  pd=9.8u
-xtrim0_cascode_n   trim0_drain_n   vbc   trim0_mirror_n  vss sg13_lv_nmos w=1.4u l=0.5u  ng=1  as=0.48p ad=0.48p ps=3.5u  pd=3.5u
-xtrim0_switch_n    out_steer_n     trim0 trim0_drain_n   vss sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtrim1_mirror_n    trim1_mirror_n  vbn   vss             vss sg13_lv_nmos w=14u  l=1u    ng=14 as=2.66p ad=2.66p ps=19.6u pd=19.6u
-xtrim1_cascode_n   trim1_drain_n   vbc   trim1_mirror_n  vss sg13_lv_nmos w=2.8u l=0.5u  ng=1  as=0.95p ad=0.95p ps=6.3u  pd=6.3u
-xtrim1_switch_n    out_steer_n     trim1 trim1_drain_n   vss sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtrim2_mirror_n    trim2_mirror_n  vbn   vss             vss sg13_lv_nmos w=28u  l=1u    ng=28 as=5.32p ad=5.32p ps=39.2u pd=39.2u
-xtrim2_cascode_n   trim2_drain_n   vbc   trim2_mirror_n  vss sg13_lv_nmos w=5.6u l=0.5u  ng=1  as=1.9p  ad=1.9p  ps=12u   pd=12u
-xtrim2_switch_n    out_steer_n     trim2 trim2_drain_n   vss sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* trim legs join the mirror node through static switches scaled with the leg,
+* so that every leg drops the same few mV
+xtrim0_mirror_p    trim0_drain_p vbn_out  vss            vss sg13_lv_nmos w=7u   l=1u    ng=7   as=1.33p ad=1.33p ps=9.8u  pd=9.8u
+xtrim0_switch_p    out_mirror_p  trim0    trim0_drain_p  vss sg13_lv_nmos w=1u   l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtrim1_mirror_p    trim1_drain_p vbn_out  vss            vss sg13_lv_nmos w=14u  l=1u    ng=14  as=2.66p ad=2.66p ps=19.6u pd=19.6u
+xtrim1_switch_p    out_mirror_p  trim1    trim1_drain_p  vss sg13_lv_nmos w=2u   l=0.13u ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtrim2_mirror_p    trim2_drain_p vbn_out  vss            vss sg13_lv_nmos w=28u  l=1u    ng=28  as=5.32p ad=5.32p ps=39.2u pd=39.2u
+xtrim2_switch_p    out_mirror_p  trim2    trim2_drain_p  vss sg13_lv_nmos w=4u   l=0.13u ng=2   as=0.76p ad=1.36p ps=5.52u pd=9.36u
+xtrim0_mirror_n    trim0_drain_n vbn_out  vss            vss sg13_lv_nmos w=7u   l=1u    ng=7   as=1.33p ad=1.33p ps=9.8u  pd=9.8u
+xtrim0_switch_n    out_mirror_n  trim0    trim0_drain_n  vss sg13_lv_nmos w=1u   l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtrim1_mirror_n    trim1_drain_n vbn_out  vss            vss sg13_lv_nmos w=14u  l=1u    ng=14  as=2.66p ad=2.66p ps=19.6u pd=19.6u
+xtrim1_switch_n    out_mirror_n  trim1    trim1_drain_n  vss sg13_lv_nmos w=2u   l=0.13u ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtrim2_mirror_n    trim2_drain_n vbn_out  vss            vss sg13_lv_nmos w=28u  l=1u    ng=28  as=5.32p ad=5.32p ps=39.2u pd=39.2u
+xtrim2_switch_n    out_mirror_n  trim2    trim2_drain_n  vss sg13_lv_nmos w=4u   l=0.13u ng=2   as=0.76p ad=1.36p ps=5.52u pd=9.36u
 
 * ---- row-end dummies -----------------------------------------------------------
 * Every row of the drawn mirror array ends in a shorted dummy finger. The two
 * beside trim leg 0's odd seventh finger sit on that leg's drain.
-xdummy_mirror      vss            vss            vss            vss sg13_lv_nmos w=26u l=1u ng=26 as=4.94p ad=8.84p ps=35.88u pd=69.68u
-xdummy_trim0_p     trim0_mirror_p trim0_mirror_p trim0_mirror_p vss sg13_lv_nmos w=1u  l=1u ng=1  as=0.19p ad=0.34p ps=1.38u  pd=2.68u
-xdummy_trim0_n     trim0_mirror_n trim0_mirror_n trim0_mirror_n vss sg13_lv_nmos w=1u  l=1u ng=1  as=0.19p ad=0.34p ps=1.38u  pd=2.68u
+xdummy_mirror      vss           vss           vss           vss sg13_lv_nmos w=26u l=1u ng=26 as=4.94p ad=8.84p ps=35.88u pd=69.68u
+xdummy_trim0_p     trim0_drain_p trim0_drain_p trim0_drain_p vss sg13_lv_nmos w=1u  l=1u ng=1  as=0.19p ad=0.34p ps=1.38u  pd=2.68u
+xdummy_trim0_n     trim0_drain_n trim0_drain_n trim0_drain_n vss sg13_lv_nmos w=1u  l=1u ng=1  as=0.19p ad=0.34p ps=1.38u  pd=2.68u
 
-* ---- steering ------------------------------------------------------------------
-* Output and dump switches are equal, so the steering node sits one Vgs below
-* vdd either way. The dump gate is low while the leg is idle.
-xout_switch_p      outp         out_on_p     out_steer_p  vss sg13_lv_nmos w=24u  l=0.13u ng=4   as=4.56p ad=4.56p ps=27u pd=27u
-xdump_switch_p     vdd          dump_p       out_steer_p  vss sg13_lv_nmos w=24u  l=0.13u ng=4   as=4.56p ad=4.56p ps=27u pd=27u
-xout_switch_n      outn         out_on_n     out_steer_n  vss sg13_lv_nmos w=24u  l=0.13u ng=4   as=4.56p ad=4.56p ps=27u pd=27u
-xdump_switch_n     vdd          dump_n       out_steer_n  vss sg13_lv_nmos w=24u  l=0.13u ng=4   as=4.56p ad=4.56p ps=27u pd=27u
+* ---- steering cascodes ---------------------------------------------------------
+* Each leg has two equal cascodes on its mirror node, one to its output and one
+* to vdd, and is steered by their gates alone. No switch sits between the
+* current source and the output, and the mirror node stays put at a steering.
+* 36u/0.18u keeps each gate near 0.09 pF, since every turn-on draws on vsteer.
+xout_cascode_p     outp          out_gate_p   out_mirror_p vss sg13_lv_nmos w=36u l=0.18u ng=6 as=6.84p ad=6.84p ps=40.6u pd=40.6u
+xdump_cascode_p    vdd           dump_gate_p  out_mirror_p vss sg13_lv_nmos w=36u l=0.18u ng=6 as=6.84p ad=6.84p ps=40.6u pd=40.6u
+xout_cascode_n     outn          out_gate_n   out_mirror_n vss sg13_lv_nmos w=36u l=0.18u ng=6 as=6.84p ad=6.84p ps=40.6u pd=40.6u
+xdump_cascode_n    vdd           dump_gate_n  out_mirror_n vss sg13_lv_nmos w=36u l=0.18u ng=6 as=6.84p ad=6.84p ps=40.6u pd=40.6u
 
-* dump gates, NOR of out_on and idle
-xdump_pull_a_p     dump_mid_p   idle         vdd          vdd sg13_lv_pmos w=4u   l=0.13u ng=2   as=0.76p ad=0.76p ps=5.52u pd=5.52u
-xdump_pull_b_p     dump_p       out_on_p     dump_mid_p   vdd sg13_lv_pmos w=4u   l=0.13u ng=2   as=0.76p ad=0.76p ps=5.52u pd=5.52u
-xdump_down_a_p     dump_p       idle         vss          vss sg13_lv_nmos w=1u   l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdump_down_b_p     dump_p       out_on_p     vss          vss sg13_lv_nmos w=1u   l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdump_pull_a_n     dump_mid_n   idle         vdd          vdd sg13_lv_pmos w=4u   l=0.13u ng=2   as=0.76p ad=0.76p ps=5.52u pd=5.52u
-xdump_pull_b_n     dump_n       out_on_n     dump_mid_n   vdd sg13_lv_pmos w=4u   l=0.13u ng=2   as=0.76p ad=0.76p ps=5.52u pd=5.52u
-xdump_down_a_n     dump_n       idle         vss          vss sg13_lv_nmos w=1u   l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdump_down_b_n     dump_n       out_on_n     vss          vss sg13_lv_nmos w=1u   l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ---- steering gate drivers -----------------------------------------------------
+* A running leg's gates swing between vsteer and vsteer_off, about 0.35 V
+* lower, which cuts the off cascode for half the charge of a full swing. An
+* idle leg has both gates at vss.
+xinv_out_p_n       out_on_b_p    out_on_p     vss           vss    sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv_out_p_p       out_on_b_p    out_on_p     vdd           vdd    sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xinv_out_n_n       out_on_b_n    out_on_n     vss           vss    sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv_out_n_p       out_on_b_n    out_on_n     vdd           vdd    sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* output gates
+xout_up_p          out_gate_p    out_on_b_p   vsteer        vsteer sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.14p ps=7.52u pd=7.52u
+xout_off_p         out_gate_p    out_on_b_p   out_off_mid_p vss    sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u
+xout_run_p         out_off_mid_p out_enable   vsteer_off    vss    sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u
+xout_idle_p        out_gate_p    idle         vss           vss    sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xout_up_n          out_gate_n    out_on_b_n   vsteer        vsteer sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.14p ps=7.52u pd=7.52u
+xout_off_n         out_gate_n    out_on_b_n   out_off_mid_n vss    sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u
+xout_run_n         out_off_mid_n out_enable   vsteer_off    vss    sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u
+xout_idle_n        out_gate_n    idle         vss           vss    sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* dump gates
+xdump_up_a_p       dump_mid_p    idle         vsteer        vsteer sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.14p ps=7.52u pd=7.52u
+xdump_up_b_p       dump_gate_p   out_on_p     dump_mid_p    vsteer sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.14p ps=7.52u pd=7.52u
+xdump_off_p        dump_gate_p   out_on_p     vsteer_off    vss    sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u
+xdump_idle_p       dump_gate_p   idle         vss           vss    sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdump_up_a_n       dump_mid_n    idle         vsteer        vsteer sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.14p ps=7.52u pd=7.52u
+xdump_up_b_n       dump_gate_n   out_on_n     dump_mid_n    vsteer sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.14p ps=7.52u pd=7.52u
+xdump_off_n        dump_gate_n   out_on_n     vsteer_off    vss    sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u
+xdump_idle_n       dump_gate_n   idle         vss           vss    sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- precharge -----------------------------------------------------------------
 * 40u/0.13u settles a 0.4 V drop on 8.34 pF within the 5 ns of pre
@@ -126,7 +134,10 @@ xprecharge_n       outn         precharge_b  vdd          vdd sg13_lv_pmos w=40u
 
 * ---- local decoupling ----------------------------------------------------------
 xdecouple_vbn      vbn          vss          cap_cmim     w=50u l=50u
+xdecouple_vbn_out  vbn_out      vss          cap_cmim     w=50u l=50u
 xdecouple_vbc      vbc          vss          cap_cmim     w=50u l=50u
 xdecouple_vbc_dac  vbc_dac      vss          cap_cmim     w=50u l=50u
+xdecouple_vsteer   vsteer       vss          cap_cmim     w=40u l=40u
+xdecouple_off      vsteer_off   vss          cap_cmim     w=40u l=40u
 
 .ends vtv_core
