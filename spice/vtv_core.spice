@@ -68,25 +68,25 @@ xout_mirror_n      out_mirror_n  vbn_out  vss            vss sg13_lv_nmos w=326u
 
 * trim legs join the mirror node through static switches scaled with the leg,
 * so that every leg drops the same few mV
-xtrim0_mirror_p    trim0_drain_p vbn_out  vss            vss sg13_lv_nmos w=7u   l=1u    ng=7   as=1.33p ad=1.33p ps=9.8u  pd=9.8u
-xtrim0_switch_p    out_mirror_p  trim0    trim0_drain_p  vss sg13_lv_nmos w=1u   l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtrim1_mirror_p    trim1_drain_p vbn_out  vss            vss sg13_lv_nmos w=14u  l=1u    ng=14  as=2.66p ad=2.66p ps=19.6u pd=19.6u
-xtrim1_switch_p    out_mirror_p  trim1    trim1_drain_p  vss sg13_lv_nmos w=2u   l=0.13u ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtrim2_mirror_p    trim2_drain_p vbn_out  vss            vss sg13_lv_nmos w=28u  l=1u    ng=28  as=5.32p ad=5.32p ps=39.2u pd=39.2u
-xtrim2_switch_p    out_mirror_p  trim2    trim2_drain_p  vss sg13_lv_nmos w=4u   l=0.13u ng=2   as=0.76p ad=1.36p ps=5.52u pd=9.36u
-xtrim0_mirror_n    trim0_drain_n vbn_out  vss            vss sg13_lv_nmos w=7u   l=1u    ng=7   as=1.33p ad=1.33p ps=9.8u  pd=9.8u
-xtrim0_switch_n    out_mirror_n  trim0    trim0_drain_n  vss sg13_lv_nmos w=1u   l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtrim1_mirror_n    trim1_drain_n vbn_out  vss            vss sg13_lv_nmos w=14u  l=1u    ng=14  as=2.66p ad=2.66p ps=19.6u pd=19.6u
-xtrim1_switch_n    out_mirror_n  trim1    trim1_drain_n  vss sg13_lv_nmos w=2u   l=0.13u ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtrim2_mirror_n    trim2_drain_n vbn_out  vss            vss sg13_lv_nmos w=28u  l=1u    ng=28  as=5.32p ad=5.32p ps=39.2u pd=39.2u
-xtrim2_switch_n    out_mirror_n  trim2    trim2_drain_n  vss sg13_lv_nmos w=4u   l=0.13u ng=2   as=0.76p ad=1.36p ps=5.52u pd=9.36u
+xtrim0_mirror_p    trim0_mirror_p vbn_out  vss            vss sg13_lv_nmos w=7u   l=1u    ng=7   as=1.33p ad=1.33p ps=9.8u  pd=9.8u
+xtrim0_switch_p    out_mirror_p  trim0    trim0_mirror_p  vss sg13_lv_nmos w=1u   l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtrim1_mirror_p    trim1_mirror_p vbn_out  vss            vss sg13_lv_nmos w=14u  l=1u    ng=14  as=2.66p ad=2.66p ps=19.6u pd=19.6u
+xtrim1_switch_p    out_mirror_p  trim1    trim1_mirror_p  vss sg13_lv_nmos w=2u   l=0.13u ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtrim2_mirror_p    trim2_mirror_p vbn_out  vss            vss sg13_lv_nmos w=28u  l=1u    ng=28  as=5.32p ad=5.32p ps=39.2u pd=39.2u
+xtrim2_switch_p    out_mirror_p  trim2    trim2_mirror_p  vss sg13_lv_nmos w=4u   l=0.13u ng=2   as=0.76p ad=1.36p ps=5.52u pd=9.36u
+xtrim0_mirror_n    trim0_mirror_n vbn_out  vss            vss sg13_lv_nmos w=7u   l=1u    ng=7   as=1.33p ad=1.33p ps=9.8u  pd=9.8u
+xtrim0_switch_n    out_mirror_n  trim0    trim0_mirror_n  vss sg13_lv_nmos w=1u   l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtrim1_mirror_n    trim1_mirror_n vbn_out  vss            vss sg13_lv_nmos w=14u  l=1u    ng=14  as=2.66p ad=2.66p ps=19.6u pd=19.6u
+xtrim1_switch_n    out_mirror_n  trim1    trim1_mirror_n  vss sg13_lv_nmos w=2u   l=0.13u ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtrim2_mirror_n    trim2_mirror_n vbn_out  vss            vss sg13_lv_nmos w=28u  l=1u    ng=28  as=5.32p ad=5.32p ps=39.2u pd=39.2u
+xtrim2_switch_n    out_mirror_n  trim2    trim2_mirror_n  vss sg13_lv_nmos w=4u   l=0.13u ng=2   as=0.76p ad=1.36p ps=5.52u pd=9.36u
 
 * ---- row-end dummies -----------------------------------------------------------
 * Every row of the drawn mirror array ends in a shorted dummy finger. The two
 * beside trim leg 0's odd seventh finger sit on that leg's drain.
 xdummy_mirror      vss           vss           vss           vss sg13_lv_nmos w=26u l=1u ng=26 as=4.94p ad=8.84p ps=35.88u pd=69.68u
-xdummy_trim0_p     trim0_drain_p trim0_drain_p trim0_drain_p vss sg13_lv_nmos w=1u  l=1u ng=1  as=0.19p ad=0.34p ps=1.38u  pd=2.68u
-xdummy_trim0_n     trim0_drain_n trim0_drain_n trim0_drain_n vss sg13_lv_nmos w=1u  l=1u ng=1  as=0.19p ad=0.34p ps=1.38u  pd=2.68u
+xdummy_trim0_p     trim0_mirror_p trim0_mirror_p trim0_mirror_p vss sg13_lv_nmos w=1u  l=1u ng=1  as=0.19p ad=0.34p ps=1.38u  pd=2.68u
+xdummy_trim0_n     trim0_mirror_n trim0_mirror_n trim0_mirror_n vss sg13_lv_nmos w=1u  l=1u ng=1  as=0.19p ad=0.34p ps=1.38u  pd=2.68u
 
 * ---- steering cascodes ---------------------------------------------------------
 * Each leg has two equal cascodes on its mirror node, one to its output and one
