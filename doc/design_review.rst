@@ -287,3 +287,131 @@ are listed in the table below.
      - low
      - The quantization budget covers G1·K_EF from 0.89 to 1.01.
      - model runs at 0.87 and 1.04 (open)
+
+5. Review of the drawn core, the converter run and the flat-top plan
+====================================================================
+
+The landed converter with its drawn stage core was reviewed by reading its
+netlists and benches and by simulation: stage A's trim deck at slow on both views
+with probes on every steering gate, the chain bench at tt and slow with netlist
+edits, and the converter at tt and slow with seventeen simulator settings against
+reltol 1e-5 references. The plan revised after it was then read once more against
+the specification, with cases worked by hand from the netlists' sizes. The
+findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - On the drawn core at slow, stage A read 2.73 after trim against 2.02 on
+       the schematic, with the same trip-time differences in both views. The
+       lagging output switch reached 99 % of its leg only 0.10 ns before
+       freeze, so the gain followed edge speed and wiring. Stages B and C, with
+       windows of about 0.3 ns, made runt or dead lagging pulses.
+     - serious
+     - Pulses that end on a flat top: the I_OUT mirrors on a gate line of
+       their own (``vbn_out``), the legs running into the dump before the
+       leading pulse, and a window long enough for the lagging side to be
+       fully steered before freeze.
+     - ``vtv_trim`` on both views at every corner, with its steering figures
+   * - 26
+     - At slow the I_OUT leg sat one V_GS below its series switch's gate, with
+       50 mV to 70 mV across the I_OUT cascode at freeze.
+     - serious
+     - I_OUT is steered by two cascodes on the mirror node, one to the output
+       and one to vdd, so no switch sits in the leg.
+     - the I_OUT saturation figure of ``vtv_trim``
+   * - 27
+     - The output and dump gate lines coupled 18.7 fF a side in the drawn
+       core, which alone took stage A at slow from 2.09 to 2.73.
+     - serious
+     - Opposite-going gate lines are never routed side by side, and no
+       steering gate line couples more than 2 fF to another net.
+     - the extracted netlist, ``vtv_trim`` at slow
+   * - 28
+     - The converter run needs about 55 CPU minutes a corner alone, and no
+       honest simulator setting saves more than 4 %.
+     - serious
+     - Fewer devices: at most 35 a stage's timing and the kit cells of the
+       bank and array cut where smaller gates serve.
+     - the run time of ``adc_dc`` (open)
+   * - 29
+     - At reltol 1e-4, a runt lagging pulse read 13 % off a reltol 1e-5 run.
+     - moderate
+     - The tolerance is chosen by a convergence run on the final circuit.
+     - a recorded convergence run (open)
+   * - 30
+     - ``xtrtol`` above 1 moved stage C's output by 0.33 mV in the first
+       conversion, away from the reference.
+     - moderate
+     - The truncation tolerance stays at 1, and the breakpoints before clock
+       edges stay.
+     - the converter deck's options
+   * - 31
+     - With the drawn core, stage C read 2.5 in place at tt, which would put
+       G1·K_EF near 1.25.
+     - serious
+     - The flat-top stage of case 25, and the converter's rows in CI on the
+       drawn core.
+     - ``main_tt``, ``main`` and the gains in place (open)
+   * - 32
+     - CI ran stage A at trim codes 0 and 7 at every corner although no row
+       reads them.
+     - moderate
+     - Such benches run from a make target through a configuration of their
+       own.
+     - the sign-off configurations (open)
+   * - 33
+     - Analog power was 501.1 µW against 500 µW, and the flat-top rules add
+       dump current.
+     - serious
+     - A budget of 475 µW with the dump and the steering rail as rows of
+       their own.
+     - ``analog_power`` (open)
+   * - 34
+     - The run times in the design notes were timed beside CI, about three
+       times slower than alone.
+     - low
+     - Run times are measured alone with ``/usr/bin/time`` and state the load.
+     - the design notes
+   * - 35
+     - Twelve turn-ons of 0.5 pF steered cascode gates a conversion would draw
+       30 µA to 55 µA from the 10 µA ``vbc`` line.
+     - serious
+     - The steered gates swing from a rail of their own (``vsteer``) on its
+       own bias leg, and the cascodes are smaller (24 µm by 0.15 µm, about
+       0.05 pF of gate).
+     - the rail droop figure of ``vtv_trim``
+   * - 36
+     - At 1.08 V a trip at 0.82·vdd sat only 0.19 V below the precharge, so a
+       long window or a large output reached the next stage's trip, and its
+       pulses fired before it started.
+     - serious
+     - Stages B and C trip near 0.70·vdd, and a stage's pulses are gated by
+       its own start.
+     - the chain bench at slow, ``late_flags``
+   * - 37
+     - Stage C's fall with a flat-top window is 0.87 V at slow against 0.6 V,
+       and scaling its currents and capacitors together changes neither term.
+     - serious
+     - The cascode-steered I_OUT of case 26 for headroom, and the chain's
+       offset at the top plates held to 5 mV at 3σ.
+     - ``stage_c_cm_fall`` at every corner
+   * - 38
+     - The power budget's cut had no source, and with the earlier leg start
+       and the gate rail the chain reaches 500 µW to 531 µW.
+     - serious
+     - A budget of 475 µW, legs started on an event that tracks the ramp, and
+       the two-stage chain as the next lever.
+     - ``analog_power`` with its breakdown (open)
+   * - 39
+     - 50 devices a stage's timing gives about 42 CPU minutes, not 40.
+     - moderate
+     - At most 35 a stage's timing and a budget of 35 CPU minutes alone.
+     - the run time of ``adc_dc`` (open)

@@ -55,9 +55,9 @@ xbias ibias vbn vbn_out vbc vbp vbpc vsteer vsteer_off vdda vss vtv_bias
 * I_OUT current is still settling 0.6 ns into a pulse, and the gain follows
 * the current at the end of the later pulse. Its outputs have 8.3 pF of
 * common mode, so the longer window costs them about 40 mV.
-xsta topp topn abp  abn  pre start  doneab chop trim2 trim1 trim0 vbn vbn_out vbc vbp vbpc vsteer vsteer_off vref vdda vss vtv trip=0.475 window=2.4u
-xstb abp  abn  bcp  bcn  pre doneab donebc vss  trim2 trim1 trim0 vbn vbn_out vbc vbp vbpc vsteer vsteer_off vdda vdda vss vtv trip=0.82
-xstc bcp  bcn  outp outn pre donebc donec  vss  trim2 trim1 trim0 vbn vbn_out vbc vbp vbpc vsteer vsteer_off vdda vdda vss vtv trip=0.82
+xsta topp topn abp  abn  pre start  doneab chop trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off vref vdda vss vtv trip=0.475 window=2.4u
+xstb abp  abn  bcp  bcn  pre doneab donebc vss  trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off vdda vdda vss vtv trip=0.82
+xstc bcp  bcn  outp outn pre donebc donec  vss  trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off vdda vdda vss vtv trip=0.82
 
 xdone done_o donec vdda vss sg13g2_buf_1
 
@@ -90,8 +90,10 @@ cwire_bc_n     bcn   vss  22f
 cwire_out_p    outp  vss  15f
 cwire_out_n    outn  vss  15f
 * bias lines along the three stages, 400 um each
-cwire_vbn      vbn   vss  60f
-cwire_vbc      vbc   vss  60f
+cwire_vbn      vbn        vss  60f
+cwire_vbn_out  vbn_out    vss  60f
+cwire_vsteer   vsteer     vss  60f
+cwire_off      vsteer_off vss  60f
 cwire_vbp      vbp   vss  60f
 cwire_vbpc     vbpc  vss  60f
 

@@ -4,11 +4,11 @@
 
 * trip: V2T detector level as a fraction of step_supply
 * window: channel length of the freeze delay
-.subckt vtv inp inn outp outn pre start done chop trim2 trim1 trim0 vbn vbn_out vbc vbp vbpc vsteer vsteer_off
+.subckt vtv inp inn outp outn pre start done chop trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off
 + step_supply vdd vss
 + trip=0.82 window=1.2u
 xtiming inp inn pre start done chop dac_on_p dac_on_n out_on_p out_on_n out_enable precharge_b
 +       vbn vbp vbpc step_supply vdd vss vtv_timing trip={trip} window={window}
 xcore   inp inn outp outn dac_on_p dac_on_n out_on_p out_on_n out_enable precharge_b chop
-+       trim2 trim1 trim0 vbn vbn_out vbc vsteer vsteer_off vdd vss vtv_core
++       trim2 trim1 trim0 vbn vbn_out vsteer vsteer_off vdd vss vtv_core
 .ends vtv

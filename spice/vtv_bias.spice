@@ -62,18 +62,19 @@ xvbn_out_mirror  vbn_out_drain vbn_out vss vss sg13_lv_nmos w=4u l=1u ng=4 as=0.
 * ------------------------------------------------------------------------------
 * Steering rail and its off level
 * ------------------------------------------------------------------------------
-* vsteer is the I_OUT cascodes' on level, a cascode diode on a mirror-finger
-* diode like vbc, on a leg of its own because the steered gates draw about
-* 5 uA from it on average. 15 uA keeps that draw under a third of the leg.
-xvsteer_source vsteer vbp vdd vdd sg13_lv_pmos w=12u l=1u ng=6 as=2.2p ad=2.1p ps=16u pd=15u
-xvsteer_diode  vsteer vsteer vsteer_low vss sg13_lv_nmos w=6u l=0.5u ng=6 as=1.1p ad=1.0p ps=9u pd=8u
-xvsteer_low    vsteer_low vsteer_low vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.1p ad=1.0p ps=9u pd=8u
+* vsteer is the I_OUT cascodes' on level: a cascode diode on a diode at seven
+* times the mirror finger density, on a 24 uA leg of its own. The steered gates
+* draw 5 uA to 8 uA from it on average, which lowers it by 45 mV to 70 mV, and
+* the diode's excess Vgs leaves the I_OUT mirrors 0.14 V to 0.23 V beyond
+* V_DSAT even so (DC, fast corner lowest, where V_DSAT is largest).
+xvsteer_source vsteer     vbp        vdd vdd sg13_lv_pmos w=19.2u l=1u  ng=8 as=3.6p  ad=3.4p  ps=25u  pd=24u
+xvsteer_diode  vsteer     vsteer     vsteer_low vss sg13_lv_nmos w=3u    l=0.15u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xvsteer_low    vsteer_low vsteer_low vss        vss sg13_lv_nmos w=2u    l=1u    ng=2 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 
-* A source follower from vsteer sets the off level one threshold lower. It
-* sinks only its 5 uA bias, which covers the charge that the falling gates
-* return to it.
-xoff_follower  vdd vsteer vsteer_off vss sg13_lv_nmos w=8u l=0.5u ng=2 as=1.5p ad=1.5p ps=11u pd=11u
-xoff_sink      vsteer_off ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+* The off level sits at the mirror node's level, so an off cascode has no
+* gate-source voltage at any corner.
+xoff_source    vsteer_off vbp        vdd vdd sg13_lv_pmos w=4u  l=1u    ng=2 as=0.76p ad=0.76p ps=5.5u pd=5.5u
+xoff_diode     vsteer_off vsteer_off vss vss sg13_lv_nmos w=3u  l=1u    ng=3 as=0.57p ad=0.57p ps=4.1u pd=4.1u
 
 * ------------------------------------------------------------------------------
 * Decoupling
@@ -82,9 +83,9 @@ xoff_sink      vsteer_off ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=
 * and these lines recover only over tens of ns.
 xdecouple_vbn  vbn  vss  cap_cmim w=30u l=30u
 xdecouple_vbc  vbc  vss  cap_cmim w=30u l=30u
-xdecouple_vbn_out vbn_out vss cap_cmim w=30u l=30u
-xdecouple_vsteer vsteer vss cap_cmim w=30u l=30u
-xdecouple_off vsteer_off vss cap_cmim w=30u l=30u
+xdecouple_out  vbn_out    vss  cap_cmim w=30u l=30u
+xdecouple_rail vsteer     vss  cap_cmim w=30u l=30u
+xdecouple_off  vsteer_off vss  cap_cmim w=30u l=30u
 xdecouple_vbp  vdd  vbp  cap_cmim w=10u l=10u
 xdecouple_vbpc vdd  vbpc cap_cmim w=10u l=10u
 

@@ -5,11 +5,11 @@
 * ------------------------------------------------------------------------------
 * Cascode gate driver
 * ------------------------------------------------------------------------------
-* NOR2 that swings a cascode gate between vss and vbc. The PMOS stack runs from
-* vbc, so the gate reaches exactly the bias line when the leg is on.
-.subckt vtv_gate_nor out a b vbc vss
-xpull_a   mid  a   vbc  vbc  sg13_lv_pmos w=4u   l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u
-xpull_b   out  b   mid  vbc  sg13_lv_pmos w=4u   l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u
+* NOR2 that swings a cascode gate between vss and a rail. The PMOS stack runs
+* from the rail, so the gate reaches exactly the rail when the leg is on.
+.subckt vtv_gate_nor out a b rail vss
+xpull_a   mid  a   rail rail sg13_lv_pmos w=4u   l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u
+xpull_b   out  b   mid  rail sg13_lv_pmos w=4u   l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u
 xdown_a   out  a   vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdown_b   out  b   vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends vtv_gate_nor
@@ -18,7 +18,7 @@ xdown_b   out  b   vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p 
 * Stage core
 * ------------------------------------------------------------------------------
 .subckt vtv_core inp inn outp outn dac_on_p dac_on_n out_on_p out_on_n out_enable
-+ precharge_b chop trim2 trim1 trim0 vbn vbn_out vbc vsteer vsteer_off vdd vss
++ precharge_b chop trim2 trim1 trim0 vbn vbn_out vsteer vsteer_off vdd vss
 
 * ---- control inverters -------------------------------------------------------
 xinv_dac_p_n  dac_off_p  dac_on_p   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -35,27 +35,30 @@ xinv_idle_p   idle       out_enable vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=2 as=
 * ---- I_DAC, 420 uA per side ----------------------------------------------------
 * Each leg has a cascode to either input and is steered by chop and gated by
 * dac_on through the cascode gates alone, so no switch sits between an input
-* and its current source. The gates swing only to vbc, and their small area
-* keeps the charge drawn from vbc near 0.1 pC a turn-on.
+* and its current source.
 * 214 fingers of 1 um give about 420 uA at tt, and their area holds the gain's
 * sigma near 0.5 %.
 xdac_mirror_p      dac_mirror_p vbn          vss          vss sg13_lv_nmos w=214u l=1u   ng=214 as=41p  ad=41p  ps=300u  pd=300u
 xdac_mirror_n      dac_mirror_n vbn          vss          vss sg13_lv_nmos w=214u l=1u   ng=214 as=41p  ad=41p  ps=300u  pd=300u
-* 24u/0.3u leaves 0.24 V across the mirror at tt, 0.31 V at slow and 0.14 V at fast
-xdac_cascode_pp    inp          dac_gate_pp  dac_mirror_p vss sg13_lv_nmos w=24u  l=0.3u ng=4   as=4.56p ad=4.56p ps=27u pd=27u
-xdac_cascode_pn    inn          dac_gate_pn  dac_mirror_p vss sg13_lv_nmos w=24u  l=0.3u ng=4   as=4.56p ad=4.56p ps=27u pd=27u
-xdac_cascode_nn    inn          dac_gate_nn  dac_mirror_n vss sg13_lv_nmos w=24u  l=0.3u ng=4   as=4.56p ad=4.56p ps=27u pd=27u
-xdac_cascode_np    inp          dac_gate_np  dac_mirror_n vss sg13_lv_nmos w=24u  l=0.3u ng=4   as=4.56p ad=4.56p ps=27u pd=27u
+* I_DAC and I_OUT cascodes have equal 3.5 um fingers at equal current density
+* and their gates reach the same rail, so both mirrors sit at the same drain
+* voltage at every corner and the current ratio stays the finger ratio. The
+* mirrors' output conductance moved the ratio by about 1 % for 10 mV.
+xdac_cascode_pp    inp          dac_gate_pp  dac_mirror_p vss sg13_lv_nmos w=14u  l=0.15u ng=4  as=2.66p ad=2.66p ps=17u pd=17u
+xdac_cascode_pn    inn          dac_gate_pn  dac_mirror_p vss sg13_lv_nmos w=14u  l=0.15u ng=4  as=2.66p ad=2.66p ps=17u pd=17u
+xdac_cascode_nn    inn          dac_gate_nn  dac_mirror_n vss sg13_lv_nmos w=14u  l=0.15u ng=4  as=2.66p ad=2.66p ps=17u pd=17u
+xdac_cascode_np    inp          dac_gate_np  dac_mirror_n vss sg13_lv_nmos w=14u  l=0.15u ng=4  as=2.66p ad=2.66p ps=17u pd=17u
 
-xgate_pp  dac_gate_pp  dac_off_p chop   vbc_dac vss vtv_gate_nor
-xgate_pn  dac_gate_pn  dac_off_p chop_b vbc_dac vss vtv_gate_nor
-xgate_nn  dac_gate_nn  dac_off_n chop   vbc_dac vss vtv_gate_nor
-xgate_np  dac_gate_np  dac_off_n chop_b vbc_dac vss vtv_gate_nor
+xgate_pp  dac_gate_pp  dac_off_p chop   vsteer_dac vss vtv_gate_nor
+xgate_pn  dac_gate_pn  dac_off_p chop_b vsteer_dac vss vtv_gate_nor
+xgate_nn  dac_gate_nn  dac_off_n chop   vsteer_dac vss vtv_gate_nor
+xgate_np  dac_gate_np  dac_off_n chop_b vsteer_dac vss vtv_gate_nor
 
-* The I_DAC gate drivers draw their charge through an 18 ns filter (5 kohm,
-* 3.7 pF), so their turn-ons do not kick vbc, which also sets the bias's vbn
-* cascode. Their 1 uA average draw drops 5 mV across the resistor.
-xfilter_vbc        vbc          vbc_dac      vss          rhigh        w=0.5u l=1.8u
+* The I_DAC gates reach vsteer through an 18 ns filter (5 kohm, 3.7 pF), so
+* the I_OUT gates' turn-on at the first trip does not move the later I_DAC
+* leg while its detector is still deciding. Their 1 uA average draw drops 5 mV
+* across the resistor.
+xfilter_vsteer     vsteer       vsteer_dac      vss          rhigh        w=0.5u l=1.8u
 
 * ---- I_OUT, 1.75*I_DAC*(0.93 + 0.02*code) per side -----------------------------
 * Mirrors are 1 um fingers of the bias replica: I_DAC 214, I_OUT base 326 and
@@ -92,40 +95,50 @@ xdummy_trim0_n     trim0_mirror_n trim0_mirror_n trim0_mirror_n vss sg13_lv_nmos
 * Each leg has two equal cascodes on its mirror node, one to its output and one
 * to vdd, and is steered by their gates alone. No switch sits between the
 * current source and the output, and the mirror node stays put at a steering.
-* 36u/0.18u keeps each gate near 0.09 pF, since every turn-on draws on vsteer.
-xout_cascode_p     outp          out_gate_p   out_mirror_p vss sg13_lv_nmos w=36u l=0.18u ng=6 as=6.84p ad=6.84p ps=40.6u pd=40.6u
-xdump_cascode_p    vdd           dump_gate_p  out_mirror_p vss sg13_lv_nmos w=36u l=0.18u ng=6 as=6.84p ad=6.84p ps=40.6u pd=40.6u
-xout_cascode_n     outn          out_gate_n   out_mirror_n vss sg13_lv_nmos w=36u l=0.18u ng=6 as=6.84p ad=6.84p ps=40.6u pd=40.6u
-xdump_cascode_n    vdd           dump_gate_n  out_mirror_n vss sg13_lv_nmos w=36u l=0.18u ng=6 as=6.84p ad=6.84p ps=40.6u pd=40.6u
+* Seven fingers against I_DAC's four, 1.75 times its current.
+xout_cascode_p     outp          out_gate_p   out_mirror_p vss sg13_lv_nmos w=24.5u l=0.15u ng=7 as=4.66p ad=4.66p ps=31.7u pd=31.7u
+xdump_cascode_p    vdd           dump_gate_p  out_mirror_p vss sg13_lv_nmos w=24.5u l=0.15u ng=7 as=4.66p ad=4.66p ps=31.7u pd=31.7u
+xout_cascode_n     outn          out_gate_n   out_mirror_n vss sg13_lv_nmos w=24.5u l=0.15u ng=7 as=4.66p ad=4.66p ps=31.7u pd=31.7u
+xdump_cascode_n    vdd           dump_gate_n  out_mirror_n vss sg13_lv_nmos w=24.5u l=0.15u ng=7 as=4.66p ad=4.66p ps=31.7u pd=31.7u
 
 * ---- steering gate drivers -----------------------------------------------------
-* A running leg's gates swing between vsteer and vsteer_off, about 0.35 V
-* lower, which cuts the off cascode for half the charge of a full swing. An
-* idle leg has both gates at vss.
+* A running leg's gates swing between vsteer and vsteer_off, which sits at the
+* mirror node's level, so an off cascode has no gate-source voltage at any
+* corner for about two thirds of a full swing's charge. An idle leg has both
+* gates at vss.
 xinv_out_p_n       out_on_b_p    out_on_p     vss           vss    sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xinv_out_p_p       out_on_b_p    out_on_p     vdd           vdd    sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xinv_out_n_n       out_on_b_n    out_on_n     vss           vss    sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xinv_out_n_p       out_on_b_n    out_on_n     vdd           vdd    sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * output gates
-xout_up_p          out_gate_p    out_on_b_p   vsteer        vsteer sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.14p ps=7.52u pd=7.52u
+xout_up_p          out_gate_p    out_on_b_p   rail_p        vsteer sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.14p ps=7.52u pd=7.52u
 xout_off_p         out_gate_p    out_on_b_p   out_off_mid_p vss    sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u
 xout_run_p         out_off_mid_p out_enable   vsteer_off    vss    sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u
 xout_idle_p        out_gate_p    idle         vss           vss    sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xout_up_n          out_gate_n    out_on_b_n   vsteer        vsteer sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.14p ps=7.52u pd=7.52u
+xout_up_n          out_gate_n    out_on_b_n   rail_n        vsteer sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.14p ps=7.52u pd=7.52u
 xout_off_n         out_gate_n    out_on_b_n   out_off_mid_n vss    sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u
 xout_run_n         out_off_mid_n out_enable   vsteer_off    vss    sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u
 xout_idle_n        out_gate_n    idle         vss           vss    sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* dump gates
-xdump_up_a_p       dump_mid_p    idle         vsteer        vsteer sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.14p ps=7.52u pd=7.52u
-xdump_up_b_p       dump_gate_p   out_on_p     dump_mid_p    vsteer sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.14p ps=7.52u pd=7.52u
+* dump gates, with out_on on the PMOS at the rail so that its edge does not
+* couple into the gate line
+xdump_up_a_p       dump_gate_p   idle         dump_mid_p    vsteer sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.14p ps=7.52u pd=7.52u
+xdump_up_b_p       dump_mid_p    out_on_p     rail_p        vsteer sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.14p ps=7.52u pd=7.52u
 xdump_off_p        dump_gate_p   out_on_p     vsteer_off    vss    sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u
 xdump_idle_p       dump_gate_p   idle         vss           vss    sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdump_up_a_n       dump_mid_n    idle         vsteer        vsteer sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.14p ps=7.52u pd=7.52u
-xdump_up_b_n       dump_gate_n   out_on_n     dump_mid_n    vsteer sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.14p ps=7.52u pd=7.52u
+xdump_up_a_n       dump_gate_n   idle         dump_mid_n    vsteer sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.14p ps=7.52u pd=7.52u
+xdump_up_b_n       dump_mid_n    out_on_n     rail_n        vsteer sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.14p ps=7.52u pd=7.52u
 xdump_off_n        dump_gate_n   out_on_n     vsteer_off    vss    sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u
 xdump_idle_n       dump_gate_n   idle         vss           vss    sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Each side's drivers run from a rail of its own behind a 3.4 ns filter
+* (2.5 kohm, 1.35 pF), so one side's turn-on does not dip the other side's
+* gates while both pulses start.
+xrail_filter_p     vsteer       rail_p       vss          rhigh        w=0.5u l=0.9u
+xrail_filter_n     vsteer       rail_n       vss          rhigh        w=0.5u l=0.9u
+xrail_cap_p        rail_p       vss          cap_cmim     w=30u l=30u
+xrail_cap_n        rail_n       vss          cap_cmim     w=30u l=30u
 
 * ---- precharge -----------------------------------------------------------------
 * 40u/0.13u settles a 0.4 V drop on 8.34 pF within the 5 ns of pre
@@ -135,8 +148,7 @@ xprecharge_n       outn         precharge_b  vdd          vdd sg13_lv_pmos w=40u
 * ---- local decoupling ----------------------------------------------------------
 xdecouple_vbn      vbn          vss          cap_cmim     w=50u l=50u
 xdecouple_vbn_out  vbn_out      vss          cap_cmim     w=50u l=50u
-xdecouple_vbc      vbc          vss          cap_cmim     w=50u l=50u
-xdecouple_vbc_dac  vbc_dac      vss          cap_cmim     w=50u l=50u
+xdecouple_vsteer_dac  vsteer_dac      vss          cap_cmim     w=50u l=50u
 xdecouple_vsteer   vsteer       vss          cap_cmim     w=40u l=40u
 xdecouple_off      vsteer_off   vss          cap_cmim     w=40u l=40u
 
