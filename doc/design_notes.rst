@@ -520,9 +520,13 @@ simulations at a time. The first one ran alone on the machine.
      - 92,400
      - 1.41 times the iterations of the default.
 
-Each PSP instance costs about 10.7 µs per Newton iteration on this machine
-(900 kit devices switching as inverters: 61.6 s of device loading over 6,380
-iterations), so the converter's 908 instances set about 9.8 ms per iteration.
+Each PSP instance cost about 10.7 µs per Newton iteration in this run (900 kit
+devices switching as inverters: 61.6 s of device loading over 6,380
+iterations), but that run shared the machine with a whole CI run. The review of
+the drawn core (design review, finding 34) measured 2.8 µs to 3.7 µs with six
+single-threaded simulations on the 8 cores and nothing else running, about a
+third of it, so the converter's 908 instances set about 3 ms per iteration
+alone and about 9.8 ms beside CI.
 The step cap alone asks for 10,000 points per µs, and the edges of about 40
 logic lines per conversion add the rest.
 
@@ -851,3 +855,64 @@ while it was drawn are listed below.
        the wiring that the drawn core adds to the stage nodes, whose
        capacitors were sized on the schematic, has not been run.
 
+
+8. Cascode-steered stage
+========================
+
+The stage core was redesigned so that its pulses end on a flat top. Each side's
+I_OUT mirror node carries two equal cascodes, one to the output and one to
+vdd, and the leg is steered by their gates alone. A running leg's gates swing
+between a rail (``vsteer``, one filtered copy a side) and ``vsteer_off``, which
+sits at the mirror node's level, and an idle leg's gates sit at vss. The I_OUT
+mirrors have a gate line of their own (``vbn_out``), and the I_DAC cascodes
+reach the same rail through their 18 ns filter. The failures met on the
+schematic are listed below. Each figure is stage A's gain from ``signoff sim
+signoff/casvet.toml vtv_trim --corner C --schematic``, one run a corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first cut drifted -9.6 % after trim at fast (1.795 at code 7), and
+       its gain grew by 6 % over the twelve conversions of the run.
+     - ``vsteer`` copied ``vbc``'s stack on a 15 µA leg. The steered gates
+       drew 5 µA to 8 µA from it on average, so it sagged by 50 mV, and the
+       I_OUT mirrors sat at 0.12 V to 0.14 V, under their V_DSAT of 0.18 V
+       at 85 °C.
+     - A 24 µA leg whose lower diode runs at seven times the mirror finger
+       density, which holds the mirrors 0.14 V to 0.23 V beyond V_DSAT at DC
+       with that draw.
+   * - The untrimmed gain then read 2.18 at tt (code 0 after trim), and the
+       drift at fast was +7 %.
+     - The I_OUT mirrors sat at 0.36 V and the I_DAC mirrors at about 0.24 V.
+       The mirrors' output conductance moves their current by about 1 % for
+       10 mV, and by more near V_DSAT, so the ratio followed two unrelated
+       drain voltages.
+     - Both cascode kinds have 3.5 µm fingers at the same current density
+       (seven for I_OUT, four for I_DAC, both 0.15 µm long) and reach the same
+       rail, so both mirrors sit at the same drain voltage. The untrimmed gain
+       reads 2.016, 2.022 and 2.005 at tt, ss and ff (27 °C, 1.20 V).
+   * - The ±0.6 mV gain read 3 % above the ±6 mV gain at slow and 4.5 % at tt.
+     - out_on's edge lifted the dump gate 0.15 V above the rail through the
+       driver's PMOS, which pumped the mirror node, and the pulse start of one
+       side dipped the shared rail under the other side's gates. With inputs
+       of a few mV the two pulse starts overlap in time, so any difference
+       between them is a large part of the charge difference.
+     - out_on drives the PMOS next to the rail, and each side's drivers run
+       from a filtered rail of their own. The two gains then agree within 1 %.
+   * - After trim the gain still drifted +4.0 % at slow and -3.8 % at fast.
+       At ss the drift came only with cold and low supply together (+1.8 % at
+       -40 °C and 1.20 V, none at 27 °C and 1.08 V, +4.0 % with both).
+     - Not the legs: moving the I_DAC turn-off and the I_OUT leg start to the
+       later trip, or five times the ``vbp`` and ``vbpc`` decoupling, moved
+       the slow figure by under 0.3 %. The detectors' time difference was
+       7 % larger against the plates' crossing difference at -40 °C and 1.08 V
+       than at 27 °C and 1.20 V. Each detector's coupling plate follows the top
+       plate through a transmission gate whose PMOS is off near 0.47 V at
+       slow, and a 1 µm NMOS then lags the plate's ramp, which lowers the
+       slope that the detector sees.
+     - A 6 µm plate NMOS brought the drift to +2.8 % at slow and -1.1 % at
+       fast (2.047 and 2.002 after trim, both met). The rest is open.

@@ -14,11 +14,12 @@
 + arm_b step vbn vbp vbpc vdd vss side=3.3u
 
 * plate switches and reset
-* The PMOS is wide because at 1.08 V and -40 C neither device is far above
-* threshold with a 0.6 V plate, and a lagging plate trips the detector early.
-xplate_n      plate select     straight vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* At 1.08 V and -40 C the PMOS is off near the 0.47 V trip, and a 1 um NMOS
+* let the coupling plate lag the ramp, which raised stage A's gain by 4 %
+* there. The 6 um NMOS brings that to under 3 %.
+xplate_n      plate select     straight vss sg13_lv_nmos w=6u   l=0.13u ng=2 as=1.14p ad=1.14p ps=7.52u pd=7.52u
 xplate_p      plate select_b   straight vdd sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcross_n      plate cross_on   cross    vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcross_n      plate cross_on   cross    vss sg13_lv_nmos w=6u   l=0.13u ng=2 as=1.14p ad=1.14p ps=7.52u pd=7.52u
 xcross_p      plate cross_on_b cross    vdd sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xplate_reset  plate arm_b      vss      vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p  ad=0.1p  ps=1.27u pd=1.27u
 
