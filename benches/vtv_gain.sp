@@ -6,6 +6,7 @@ V-T-V stage A gain on its converter input path
 
 .include @HEADER@
 .include @NETLIST@
+@FIXTURES@
 .include @ROOT@/spice/vtv.spice
 
 * The held top plates float in DC, so the operating point needs a path.
@@ -48,7 +49,7 @@ rinn    vinn_board  vinn  50
 * lasts @PERIOD@ ns.
 vsmp     smp     0  pulse(0 {vdd} 0     100p 100p 7.4n  @PERIOD@n)
 vpre     pre     0  pulse(0 {vdd} 10n   100p 100p 4.9n  @PERIOD@n)
-vstart   start   0  pulse(0 {vdd} 17.5n 100p 100p @START_WIDTH@n @PERIOD@n)
+vstart   start   0  pulse(0 {vdd} @START@n 100p 100p @START_WIDTH@n @PERIOD@n)
 vchop    chop    0  pulse(0 {vdd} 10n   100p 100p @CHOP_WIDTH@n @CHOP_PERIOD@n)
 vlow     low     0  0
 
@@ -94,7 +95,10 @@ cwire_bc_n   bcn  0  22f
 .control
 save v(vdda) v(vdda_board) v(celsius) v(vinp_board) v(vinn_board) v(topp) v(topn)
 +    v(abp) v(abn) v(doneab) v(chop)
+* I_OUT leg probes, trimmed run only
+@PROBE_SAVE@
 tran 20p @STOP@ 0 @MAXSTEP@
+@PROBE_WRITE@
 
 let source = v(vinp_board) - v(vinn_board)
 let top = v(topp) - v(topn)
@@ -107,7 +111,7 @@ let half = v(vdda)[0]/2
 let k = 0
 while k < @COUNT@
   let t_sampled = k*@PERIOD@n + 7.5n
-  let t_start = k*@PERIOD@n + 17.5n
+  let t_start = k*@PERIOD@n + @START@n
   let t_input = t_start - 0.1n
   unlet m_source m_tracked m_input m_chop m_done m_output
   meas tran m_source find source at=$&t_sampled

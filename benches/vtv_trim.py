@@ -8,8 +8,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from casvet.trim import (CODES, MISMATCH_MV, MISMATCH_TEMPLATE, UNTRIMMED_CODE, SimulationError, measure_gain,
-                         run_span, run_trim)
+from casvet.trim import (CODES, MISMATCH_MV, MISMATCH_TEMPLATE, UNTRIMMED_CODE, SimulationError, fixture_files,
+                         measure_gain, run_span, run_trim)
+
+FIXTURES_FLAG = "--fixtures"
 
 
 def fixed_code(arguments):
@@ -26,6 +28,18 @@ def main(arguments):
     workdir = Path(os.environ["SIGNOFF_DIR"]) / "trim"
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
+
+    # The drawn core's own configuration lists the core alone, so the blocks
+    # around it come in as fixtures from their schematics.
+    fixtures = ()
+    if FIXTURES_FLAG in arguments:
+        arguments = [argument for argument in arguments if argument != FIXTURES_FLAG]
+        try:
+            fixtures = fixture_files()
+        except SimulationError as problem:
+            print(f"vtv_trim: {problem}", file=sys.stderr)
+            return 1
+
     code = fixed_code(arguments)
     if arguments not in ([], ["mismatch"], ["span"]) and code is None:
         print(f"vtv_trim: unknown arguments {arguments}", file=sys.stderr)
@@ -33,7 +47,7 @@ def main(arguments):
 
     def one_gain(failure, code, label, **options):
         try:
-            result = measure_gain(header, netlist, workdir, code, vdd, temp, label, **options)
+            result = measure_gain(header, netlist, workdir, code, vdd, temp, label, fixtures=fixtures, **options)
         except (SimulationError, ValueError) as problem:
             print(f"{failure}: {problem}", file=sys.stderr)
             return 1
@@ -53,7 +67,7 @@ def main(arguments):
     # every code at 27 C and 1.20 V for the header's process
     if arguments == ["span"]:
         try:
-            gains, span = run_span(header, netlist, workdir)
+            gains, span = run_span(header, netlist, workdir, fixtures=fixtures)
         except (SimulationError, ValueError) as problem:
             print(f"vtv_trim_span failed: {problem}", file=sys.stderr)
             return 1
@@ -65,7 +79,7 @@ def main(arguments):
         return 0
 
     try:
-        result = run_trim(header, netlist, workdir, vdd, temp)
+        result = run_trim(header, netlist, workdir, vdd, temp, fixtures=fixtures)
     except (SimulationError, ValueError) as problem:
         print(f"vtv_trim failed: {problem}", file=sys.stderr)
         return 1
@@ -76,6 +90,22 @@ def main(arguments):
     print(f"gain_small = {result.gain_small:.5f}")
     print(f"stage_a_time_ns = {result.stage_time_ns:.3f}")
     print(f"drift_pct = {result.drift_pct:.4f}")
+
+    # A figure that a conversion could not give is left out, so its row fails
+    # as unmeasured while the others are still judged.
+    steering = result.steering
+    if steering is None:
+        print("vtv_trim failed: the trimmed run gave no steering figures", file=sys.stderr)
+        return 1
+    for name, unit in (("steer_margin", "ns"), ("leg_match", "pct"), ("leg_settle", "pct"), ("iout_margin", "v"),
+                       ("iout_mirror_margin", "v"), ("rail_droop", "mv")):
+        value = getattr(steering, f"{name}_{unit}")
+        if value is None:
+            print(f"vtv_trim: no {name}_{unit}", file=sys.stderr)
+        else:
+            print(f"{name}_{unit} = {value:.4f}")
+    for note in steering.notes:
+        print(f"vtv_trim: {note}", file=sys.stderr)
     return 0
 
 

@@ -11,6 +11,9 @@ from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
+from casvet.measure import MeasurementError, read_table
+from casvet.steering import RAIL, SteeringError, SteeringFigures, find_devices, probe_vectors, steering_figures
+
 ROOT = Path(__file__).resolve().parents[1]
 GAIN_TEMPLATE = ROOT / "benches" / "vtv_gain.sp"
 MISMATCH_TEMPLATE = ROOT / "benches" / "vtv_mismatch.sp"
@@ -26,6 +29,7 @@ MISMATCH_MV    = (-6.0, 6.0)
 COMMON_MODE    = 0.60
 PERIOD_NS      = 40
 CHANGE_NS      = 10
+START_NS       = 17.5
 CHAIN_NS       = 47.5
 MAX_STEP       = "0.1n"
 TRACKING       = 0.01
@@ -36,6 +40,11 @@ TRACKING_MV    = 1.0
 # levels, so every code is measured on the same levels.
 SWEEP_MV       = (-6.0, 6.0)
 SIMULATORS     = 2
+
+# blocks that the drawn core's own configuration does not list, taken from
+# their schematics and the kit's standard-cell netlist
+FIXTURE_CELLS  = ("vtv_timing", "vtv_bias", "bootstrap_switch", "strongarm", "residue_bank")
+KIT_CELLS      = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 class SimulationError(RuntimeError):
@@ -50,6 +59,7 @@ class GainMeasurement:
     stage_time_ns: float
     signs: list = None
     gain_small: float = None
+    steering: SteeringFigures = None
 
 
 @dataclass
@@ -67,6 +77,7 @@ class TrimResult:
     stage_time_ns: float
     gain_small: float = None
     drift_pct: float = None
+    steering: SteeringFigures = None
 
 
 # ------------------------------------------------------------------------------
@@ -215,19 +226,59 @@ def source_waveforms(levels_mv):
     return " ".join(points_p), " ".join(points_n)
 
 
-def render_deck(header_path, netlist_path, code, levels_mv=LEVELS_MV, template=None):
-    """The gain deck for the conversions of conversion_levels(levels_mv)."""
+def probe_lines(vectors, table):
+    """Control lines that save the probed vectors and write them to table."""
+    if not vectors:
+        return "", ""
+    names = [RAIL] + sorted(set(vectors))
+    listed = "".join(f"\n+    {name}" for name in names)
+    return f"save{listed}", f"set wr_singlescale\nset wr_vecnames\nwrdata {table}{listed}"
+
+
+def fixture_files():
+    """Schematics of the blocks that the drawn core's configuration does not
+    list, and the kit's standard cells."""
+    if not os.environ.get("PDK_ROOT"):
+        raise SimulationError("PDK_ROOT is not set, so the kit's standard cells cannot be included")
+    files = [ROOT / "spice" / f"{cell}.spice" for cell in FIXTURE_CELLS] + [Path(os.environ["PDK_ROOT"]) / KIT_CELLS]
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing:
+        raise SimulationError(f"fixture files missing: {', '.join(missing)}")
+    return files
+
+
+def check_fixtures(netlist_text, fixtures):
+    """A fixture must not define a block that the netlist already holds."""
+    held = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.I | re.M)}
+    for path in fixtures:
+        doubled = sorted(held & {name.lower() for name in
+                                 re.findall(r"^\s*\.subckt\s+(\S+)", Path(path).read_text(), re.I | re.M)})
+        if doubled:
+            raise SimulationError(f"the netlist already holds {', '.join(doubled)}, which fixture {path} defines again")
+
+
+def render_deck(header_path, netlist_path, code, levels_mv=LEVELS_MV, template=None, probes=None,
+                probe_table="steering.txt", fixtures=()):
+    """The gain deck for the conversions of conversion_levels(levels_mv), with
+    the probe vectors saved to probe_table and the fixture files included."""
     text = (template or GAIN_TEMPLATE.read_text())
     trim_factor(code)
     conversions = conversion_levels(levels_mv)
     source_p, source_n = source_waveforms(conversions)
+    probe_save, probe_write = probe_lines(list((probes or {}).values()), probe_table)
+    if fixtures and "@FIXTURES@" not in text:
+        raise SimulationError("the template has no place for fixture files")
+    if probes and ("@PROBE_SAVE@" not in text or "@PROBE_WRITE@" not in text):
+        raise SimulationError("the template has no place for the steering probes")
     fields = {
         "HEADER": str(header_path), "NETLIST": str(netlist_path), "ROOT": str(ROOT),
         "TRIM2": str(code >> 2 & 1), "TRIM1": str(code >> 1 & 1), "TRIM0": str(code & 1),
         "SOURCE_P": source_p, "SOURCE_N": source_n, "MAXSTEP": MAX_STEP,
         "COUNT": str(len(conversions)), "STOP": f"{len(conversions) * PERIOD_NS}n",
-        "PERIOD": f"{PERIOD_NS:g}", "START_WIDTH": f"{PERIOD_NS - 10.2:g}",
+        "PERIOD": f"{PERIOD_NS:g}", "START": f"{START_NS:g}", "START_WIDTH": f"{PERIOD_NS - 10.2:g}",
         "CHOP_WIDTH": f"{PERIOD_NS - 0.1:g}", "CHOP_PERIOD": f"{2 * PERIOD_NS:g}",
+        "FIXTURES": "\n".join(f".include {path}" for path in fixtures),
+        "PROBE_SAVE": probe_save, "PROBE_WRITE": probe_write,
     }
     for name, value in fields.items():
         text = text.replace(f"@{name}@", value)
@@ -364,9 +415,11 @@ def chop_signs(levels, supply):
 
 
 def measure_gain(header_path, netlist_path, workdir, code, vdd, temp, label, override=False,
-                 levels_mv=LEVELS_MV, small_mv=(), template=None):
+                 levels_mv=LEVELS_MV, small_mv=(), template=None, steering=False, fixtures=()):
     """Stage A gain at one trim code over levels_mv, and over small_mv alone when given.
-    With override, the header's supply and temperature are replaced."""
+    With override, the header's supply and temperature are replaced. With
+    steering, the I_OUT legs are probed and their figures taken over the
+    fitted conversions."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     header_path = Path(header_path)
@@ -376,8 +429,19 @@ def measure_gain(header_path, netlist_path, workdir, code, vdd, temp, label, ove
         header_path = overridden
     levels = list(levels_mv) + list(small_mv)
     conversions = conversion_levels(levels)
+    netlist_text = Path(netlist_path).read_text()
+    check_fixtures(netlist_text, fixtures)
+    probes = None
+    if steering:
+        try:
+            probes = probe_vectors(find_devices(netlist_text))
+        except SteeringError as problem:
+            raise SimulationError(f"{label}: {problem}") from None
+    table = workdir / f"{label}.steering.txt"
+    table.unlink(missing_ok=True)
     deck = workdir / f"{label}.sp"
-    deck.write_text(render_deck(header_path, Path(netlist_path).resolve(), code, levels, template))
+    deck.write_text(render_deck(header_path, Path(netlist_path).resolve(), code, levels, template, probes,
+                                table.name, fixtures))
     log = run_ngspice(deck, workdir / f"{label}.log")
     (inputs, outputs, times, tracked, sources, chops), figures = parse_log(log, len(conversions))
 
@@ -395,8 +459,20 @@ def measure_gain(header_path, netlist_path, workdir, code, vdd, temp, label, ove
     def fit(indices):
         return fit_chopped_gain([inputs[i] for i in indices], [outputs[i] for i in indices], [signs[i] for i in indices])
 
+    # steering over the fitted conversions, each from its start to its done
+    legs = None
+    if probes:
+        windows = []
+        for index in sorted(main_points + small_points):
+            start = index * PERIOD_NS + START_NS
+            windows.append((index, (start * 1e-9, (start + times[index]) * 1e-9)))
+        try:
+            legs, _ = steering_figures(read_table(table, [RAIL, *probes.values()]), probes, windows)
+        except (SteeringError, MeasurementError) as problem:
+            raise SimulationError(f"{label}: {problem}") from None
+
     return GainMeasurement(fit(main_points), inputs, outputs, max(times[1:]), signs,
-                           fit(small_points) if small_points else None)
+                           fit(small_points) if small_points else None, legs)
 
 
 def search_code(header_path, netlist_path, workdir):
@@ -426,15 +502,16 @@ def run_jobs(urgent, spare, simulators=SIMULATORS, follow=None):
     return results
 
 
-def run_trim(header_path, netlist_path, workdir, vdd, temp, simulators=SIMULATORS):
+def run_trim(header_path, netlist_path, workdir, vdd, temp, simulators=SIMULATORS, fixtures=()):
     """Untrimmed gain at 27 C and 1.20 V for the header's process, the code, the
-    gain at the corner and its drift."""
+    gain at the corner with its steering figures, and its drift."""
     def at_corner(code, label, **options):
-        return lambda: measure_gain(header_path, netlist_path, workdir, code, vdd, temp, label, **options)
+        return lambda: measure_gain(header_path, netlist_path, workdir, code, vdd, temp, label,
+                                    fixtures=fixtures, **options)
 
     def at_trim(code, label, **options):
         return lambda: measure_gain(header_path, netlist_path, workdir, code, TRIM_VDD, TRIM_TEMP, label,
-                                    override=True, **options)
+                                    override=True, fixtures=fixtures, **options)
 
     # Where the corner is at 27 C and 1.20 V, the trimmed run is its own reference.
     corner_at_trim = at_trim_conditions(vdd, temp)
@@ -443,7 +520,7 @@ def run_trim(header_path, netlist_path, workdir, vdd, temp, simulators=SIMULATOR
         if name != "untrimmed":
             return []
         code = pick_code(result.gain)
-        jobs = [("trimmed", at_corner(code, "trimmed", small_mv=SMALL_MV))]
+        jobs = [("trimmed", at_corner(code, "trimmed", small_mv=SMALL_MV, steering=True))]
         if code != UNTRIMMED_CODE and not corner_at_trim:
             jobs.append(("reference", at_trim(code, "reference")))
         return jobs
@@ -459,15 +536,15 @@ def run_trim(header_path, netlist_path, workdir, vdd, temp, simulators=SIMULATOR
     else:
         reference = results["reference"].gain
     return TrimResult(untrimmed.gain, code, trimmed.gain, trimmed.stage_time_ns, trimmed.gain_small,
-                      drift_percent(trimmed.gain, reference))
+                      drift_percent(trimmed.gain, reference), trimmed.steering)
 
 
-def run_span(header_path, netlist_path, workdir, simulators=SIMULATORS):
+def run_span(header_path, netlist_path, workdir, simulators=SIMULATORS, fixtures=()):
     """Gain at every code at 27 C and 1.20 V for the header's process, all on the
     same levels, and the trim's span and step."""
     def at_trim(code):
         return lambda: measure_gain(header_path, netlist_path, workdir, code, TRIM_VDD, TRIM_TEMP, f"code_{code}",
-                                    override=True, levels_mv=SWEEP_MV)
+                                    override=True, levels_mv=SWEEP_MV, fixtures=fixtures)
 
     results = run_jobs([(f"code_{code}", at_trim(code)) for code in CODES], [], simulators)
     gains = {code: results[f"code_{code}"].gain for code in CODES}

@@ -11,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from casvet import trim
+from casvet.steering import SteeringFigures
 from casvet.trim import (SWEEP_MV, GainMeasurement, SimulationError, chain_drift, check_tracking, chop_signs,
                          conversion_levels, drift_percent, fit_chopped_gain, fitted_conversions, fit_gain,
                          override_header, parse_log, pick_code, predicted_gain, render_deck, run_jobs, run_span, run_trim,
@@ -458,17 +459,27 @@ def test_a_failed_simulation_stops_the_run():
 # ------------------------------------------------------------------------------
 # Trim run with stand-in simulations
 # ------------------------------------------------------------------------------
+class CallList(list):
+    pass
+
+
 def fake_measurements(monkeypatch, gain_at):
     """measure_gain replaced by gain_at(code, vdd, temp); the calls are recorded."""
-    calls = []
+    calls = CallList()
     lock = threading.Lock()
 
     def measure(header, netlist, workdir, code, vdd, temp, label, override=False, levels_mv=trim.LEVELS_MV,
-                small_mv=(), template=None):
+                small_mv=(), template=None, steering=False, fixtures=()):
         with lock:
             calls.append((label, code, vdd, temp, override, tuple(levels_mv)))
+            probed.append((label, steering))
+            included.append((label, tuple(fixtures)))
         gain = gain_at(code, vdd, temp)
-        return GainMeasurement(gain, [], [], 7.0, None, gain * 1.01 if small_mv else None)
+        figures = SteeringFigures(0.8, 0.1, 0.5, 0.2, 0.1, 0.4) if steering else None
+        return GainMeasurement(gain, [], [], 7.0, None, gain * 1.01 if small_mv else None, figures)
+
+    probed, included = [], []
+    calls.probed, calls.included = probed, included
 
     monkeypatch.setattr(trim, "measure_gain", measure)
     return calls
@@ -554,3 +565,132 @@ def test_unknown_arguments_fail(monkeypatch, tmp_path):
         monkeypatch.setenv(f"SIGNOFF_{name}", value)
     assert vtv_trim.main(["code", "9"]) == 2
     assert vtv_trim.main(["codes"]) == 2
+
+
+# ------------------------------------------------------------------------------
+# Steering probes and fixtures
+# ------------------------------------------------------------------------------
+def test_only_the_trimmed_run_is_probed(monkeypatch):
+    def gain_at(code, vdd, temp):
+        return by_fingers(code) * 1.06 * (0.97 if temp < 27 else 1.0)
+    calls = fake_measurements(monkeypatch, gain_at)
+    result = run_trim("h", "n", "w", 1.08, -40.0)
+    assert sorted(calls.probed) == [("reference", False), ("trimmed", True), ("untrimmed", False)]
+    assert result.steering == SteeringFigures(0.8, 0.1, 0.5, 0.2, 0.1, 0.4)
+    run_span("h", "n", "w")
+    assert sum(1 for _, probed in calls.probed if probed) == 1
+
+
+def test_fixtures_reach_every_run(monkeypatch):
+    calls = fake_measurements(monkeypatch, lambda code, vdd, temp: by_fingers(code) * 1.06)
+    run_trim("h", "n", "w", 1.32, 85.0, fixtures=("a.spice", "b.spice"))
+    run_span("h", "n", "w", fixtures=("a.spice",))
+    assert {fixtures for label, fixtures in calls.included if not label.startswith("code_")} == {("a.spice", "b.spice")}
+    assert {fixtures for label, fixtures in calls.included if label.startswith("code_")} == {("a.spice",)}
+
+
+PROBES = {("out_cascode_p", "ids"): "@n.xsta.xcore.xmerged13.nsg13_lv_nmos[ids]",
+          ("dump_cascode_p", "ids"): "@n.xsta.xcore.xmerged2.nsg13_lv_nmos[ids]"}
+
+
+def test_deck_saves_and_writes_the_probes():
+    text = render_deck("h.spice", "c.spice", 3, (-6.0, 6.0), probes=PROBES, probe_table="trimmed.steering.txt")
+    control = text.split(".control")[1]
+    save = control[:control.index("tran ")]
+    assert "\nsave\n+    v(vsteer)\n+    @n." in save and all(vector in save for vector in PROBES.values())
+    write = control[control.index("tran "):control.index("let source")]
+    assert "set wr_singlescale" in write and "set wr_vecnames" in write
+    assert "wrdata trimmed.steering.txt" in write and all(vector in write for vector in PROBES.values())
+    plain = render_deck("h.spice", "c.spice", 3, (-6.0, 6.0))
+    assert "@n." not in plain and "wrdata" not in plain and ".include h.spice\n.include c.spice\n\n" in plain
+
+
+def test_deck_includes_fixtures_after_the_netlist():
+    text = render_deck("h.spice", "c.spice", 3, (-6.0, 6.0), fixtures=["/x/vtv_timing.spice", "/k/cells.spice"])
+    assert ".include c.spice\n.include /x/vtv_timing.spice\n.include /k/cells.spice\n.include " in text
+
+
+def test_deck_refuses_probes_or_fixtures_it_has_no_place_for():
+    template = "@HEADER@ @NETLIST@\n"
+    with pytest.raises(SimulationError, match="fixture"):
+        render_deck("h", "c", 3, template=template, fixtures=["a.spice"])
+    with pytest.raises(SimulationError, match="probes"):
+        render_deck("h", "c", 3, template=template + "@PROBE_SAVE@\n", probes=PROBES)
+    assert render_deck("h", "c", 3, template=template) == "h c\n"
+
+
+def test_start_field_follows_the_constant():
+    text = render_deck("h.spice", "c.spice", 3, (-6.0, 6.0))
+    assert f"pulse(0 {{vdd}} {trim.START_NS:g}n 100p" in text and f"+ {trim.START_NS:g}n\n" in text
+
+
+def test_fixture_files_come_from_the_schematics_and_the_kit(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SimulationError, match="PDK_ROOT"):
+        trim.fixture_files()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SimulationError, match="sg13g2_stdcell.spice"):
+        trim.fixture_files()
+    kit = tmp_path / trim.KIT_CELLS
+    kit.parent.mkdir(parents=True)
+    kit.write_text(".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n")
+    files = trim.fixture_files()
+    assert [path.stem for path in files] == list(trim.FIXTURE_CELLS) + ["sg13g2_stdcell"]
+    assert all(path.is_file() for path in files)
+
+
+def test_a_fixture_must_not_define_a_listed_block(tmp_path):
+    fixture = tmp_path / "vtv_timing.spice"
+    fixture.write_text(".subckt vtv_timing a b\n.ends\n.SUBCKT vtv_detector a\n.ends\n")
+    trim.check_fixtures(".subckt vtv_core a b\n.ends vtv_core\n", [fixture])
+    with pytest.raises(SimulationError, match="vtv_detector"):
+        trim.check_fixtures(".subckt vtv_core a\n.ends\n.subckt VTV_detector x\n.ends\n", [fixture])
+
+
+def signoff_environment(monkeypatch, tmp_path):
+    for name, value in (("HEADER", "h"), ("NETLIST", "n"), ("DIR", str(tmp_path)), ("VDD", "1.2"), ("TEMP", "27")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+
+
+def test_trim_bench_prints_the_steering_figures(monkeypatch, tmp_path, capsys):
+    signoff_environment(monkeypatch, tmp_path)
+    seen = []
+
+    def fake_trim(header, netlist, workdir, vdd, temp, fixtures=()):
+        seen.append(tuple(fixtures))
+        return trim.TrimResult(1.98, 4, 2.001, 7.1, 2.05, 0.0,
+                               SteeringFigures(0.812, 0.21, -1.5, 0.31, 0.021, 14.2))
+
+    monkeypatch.setattr(vtv_trim, "run_trim", fake_trim)
+    monkeypatch.setattr(vtv_trim, "fixture_files", lambda: ["f.spice"])
+    assert vtv_trim.main([]) == 0
+    assert vtv_trim.main(["--fixtures"]) == 0
+    assert seen == [(), ("f.spice",)]
+    printed = capsys.readouterr().out
+    for line in ("steer_margin_ns = 0.8120", "leg_match_pct = 0.2100", "leg_settle_pct = -1.5000",
+                 "iout_margin_v = 0.3100", "iout_mirror_margin_v = 0.0210", "rail_droop_mv = 14.2000"):
+        assert printed.count(line + "\n") == 2
+
+
+def test_trim_bench_without_steering_figures_fails(monkeypatch, tmp_path, capsys):
+    signoff_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(vtv_trim, "run_trim", lambda *arguments, **options: trim.TrimResult(1.98, 4, 2.0, 7.1, 2.05, 0.0))
+    assert vtv_trim.main([]) == 1
+    assert "steering" in capsys.readouterr().err
+
+
+def test_trim_bench_leaves_out_a_figure_it_could_not_take(monkeypatch, tmp_path, capsys):
+    signoff_environment(monkeypatch, tmp_path)
+    figures = SteeringFigures(None, 0.21, -1.5, 0.31, 0.021, 14.2, ["conversion 1: the lagging side n carried 91 %"])
+    monkeypatch.setattr(vtv_trim, "run_trim",
+                        lambda *arguments, **options: trim.TrimResult(1.98, 4, 2.0, 7.1, 2.05, 0.0, figures))
+    assert vtv_trim.main([]) == 0
+    printed = capsys.readouterr()
+    assert "steer_margin_ns" not in printed.out and "leg_match_pct = 0.2100\n" in printed.out
+    assert "no steer_margin_ns" in printed.err and "conversion 1: the lagging side" in printed.err
+
+
+def test_trim_bench_fails_when_fixtures_are_missing(monkeypatch, tmp_path):
+    signoff_environment(monkeypatch, tmp_path)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert vtv_trim.main(["--fixtures"]) == 1
