@@ -674,7 +674,8 @@ def test_trim_bench_prints_the_steering_figures(monkeypatch, tmp_path, capsys):
 
 def test_trim_bench_without_steering_figures_fails(monkeypatch, tmp_path, capsys):
     signoff_environment(monkeypatch, tmp_path)
-    monkeypatch.setattr(vtv_trim, "run_trim", lambda *arguments, **options: trim.TrimResult(1.98, 4, 2.0, 7.1, 2.05, 0.0))
+    monkeypatch.setattr(vtv_trim, "run_trim",
+                        lambda *arguments, **options: trim.TrimResult(1.98, 4, 2.0, 7.1, 2.05, 0.0))
     assert vtv_trim.main([]) == 1
     assert "steering" in capsys.readouterr().err
 
