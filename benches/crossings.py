@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from casvet.crossings import (CrossingError, Outcome, assess, bench_names, corner, corner_table, figure_text,
+from casvet.crossings import (CrossingError, Outcome, assess, corner, corner_table, figure_text,
                               load_configuration, rows_of)
 
 CONFIGURATION = "signoff/casvet.toml"
@@ -29,6 +29,26 @@ BLOCKS = [
     ("V-T-V stage A",      ["vtv_trim"]),
 ]
 TRIM_BENCHES = ["vtv_code0", "vtv_code7"]
+
+# Stage A at the trim's end codes. No row reads them, so they live in the
+# crossing configuration and stay out of CI.
+TRIM_BENCH_TABLES = """
+[[bench]]
+name    = "vtv_code0"
+command = "python3 benches/vtv_trim.py code 0"
+minutes = 15
+cell    = ["vtv_core", "vtv_timing", "vtv_bias", "bootstrap_switch", "strongarm", "residue_bank",
+           "sg13g2_buf_1", "sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_nand2_2",
+           "sg13g2_nor2_1", "sg13g2_nor2_2", "sg13g2_and2_1", "sg13g2_dlygate4sd3_1"]
+
+[[bench]]
+name    = "vtv_code7"
+command = "python3 benches/vtv_trim.py code 7"
+minutes = 15
+cell    = ["vtv_core", "vtv_timing", "vtv_bias", "bootstrap_switch", "strongarm", "residue_bank",
+           "sg13g2_buf_1", "sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_nand2_2",
+           "sg13g2_nor2_1", "sg13g2_nor2_2", "sg13g2_and2_1", "sg13g2_dlygate4sd3_1"]
+"""
 
 
 @dataclass(frozen=True)
@@ -47,8 +67,8 @@ CROSSINGS = [
     Crossing("fast_wcs_passives", "ff, 1.32 V, 85 C, wcs passives",  "fast_wcs_passives", own_config=True),
 ]
 TRIM_CROSSINGS = [
-    Crossing("slow", "ss, 1.08 V, -40 C, wcs passives", "slow"),
-    Crossing("fast", "ff, 1.32 V, 85 C, bcs passives",  "fast"),
+    Crossing("slow", "ss, 1.08 V, -40 C, wcs passives", "slow", own_config=True),
+    Crossing("fast", "ff, 1.32 V, 85 C, bcs passives",  "fast", own_config=True),
 ]
 
 
@@ -78,7 +98,7 @@ def crossing_config(configuration):
     slow = corner(configuration, "slow")
     entry.update(name="fast_wcs_passives", res=slow["res"], cap=slow["cap"])
     entry.pop("lib", None)
-    return f'include = "{CONFIGURATION}"\n\n' + corner_table(entry)
+    return f'include = "{CONFIGURATION}"\n\n' + corner_table(entry) + "\n" + TRIM_BENCH_TABLES
 
 
 def command_of(bench, crossing):
@@ -91,7 +111,6 @@ def command_of(bench, crossing):
 
 
 def cases(configuration):
-    benches = bench_names(configuration)
     found = []
     for block, names in BLOCKS:
         for bench in names:
@@ -99,9 +118,8 @@ def cases(configuration):
                 found.append(Case(block, bench, crossing, command_of(bench, crossing), rows_of(configuration, bench)))
     for bench in TRIM_BENCHES:
         for crossing in TRIM_CROSSINGS:
-            missing = "" if bench in benches else f"the configuration has no bench {bench}"
-            rows = rows_of(configuration, bench) if not missing else []
-            found.append(Case("V-T-V stage A, trim code", bench, crossing, command_of(bench, crossing), rows, missing))
+            found.append(Case("V-T-V stage A, trim code", bench, crossing, command_of(bench, crossing),
+                              rows_of(configuration, bench)))
     return found
 
 
