@@ -79,7 +79,7 @@ cbank_n res_n 0 1.11p
 * ------------------------------------------------------------------------------
 xbias ibias vbn vbn_out vbc vbp vbpc vsteer vsteer_off vdda 0 vtv_bias
 
-xsta topp topn abp abn pre start doneab chop trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off vref vdda 0 vtv trip=0.475 window=2.4u
+xsta topp topn abp abn pre start doneab chop trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off vref vdda 0 vtv trip=0.475 window=2.8u
 xstb abp  abn  bcp bcn pre doneab donebc low  trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off vdda vdda 0 vtv trip=0.82
 
 * the assembly's inter-stage capacitors and routes

@@ -78,7 +78,7 @@ cload_top_n  topn 0 50f
 * ------------------------------------------------------------------------------
 xbias ibias vbn vbn_out vbc vbp vbpc vsteer vsteer_off vdda 0 vtv_bias
 
-xsta topp topn abp abn pre start doneab chop trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off vref vdda 0 vtv trip=0.475 window=2.4u
+xsta topp topn abp abn pre start doneab chop trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off vref vdda 0 vtv trip=0.475 window=2.8u
 
 * the assembly's capacitor and route on stage A's outputs, and stage B's input
 xstage_ab_p  abp  0  cap_cmim w=75.17u l=75.17u

@@ -55,7 +55,7 @@ xbias ibias vbn vbn_out vbc vbp vbpc vsteer vsteer_off vdda vss vtv_bias
 * I_OUT current is still settling 0.6 ns into a pulse, and the gain follows
 * the current at the end of the later pulse. Its outputs have 8.3 pF of
 * common mode, so the longer window costs them about 40 mV.
-xsta topp topn abp  abn  pre start  doneab chop trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off vref vdda vss vtv trip=0.475 window=2.4u
+xsta topp topn abp  abn  pre start  doneab chop trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off vref vdda vss vtv trip=0.475 window=2.8u
 xstb abp  abn  bcp  bcn  pre doneab donebc vss  trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off vdda vdda vss vtv trip=0.82
 xstc bcp  bcn  outp outn pre donebc donec  vss  trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off vdda vdda vss vtv trip=0.82
 
