@@ -916,3 +916,12 @@ signoff/casvet.toml vtv_trim --corner C --schematic``, one run a corner.
        slope that the detector sees.
      - A 6 µm plate NMOS brought the drift to +2.8 % at slow and -1.1 % at
        fast (2.047 and 2.002 after trim, both met). The rest is open.
+   * - The gain's mismatch sigma read 2.1 % over the 20 seeds of
+       ``vtv_mismatch`` at tt against 0.8 % (0.63 % before the redesign), and
+       I_DAC cascodes of four times the area did not move it.
+     - ``vbn_out`` came from a diode leg of its own, so the mismatch of a
+       second reference (its diode and its PMOS source) entered the ratio of
+       I_OUT to I_DAC, which one shared line had cancelled.
+     - ``vbn_out`` is ``vbn`` through a 10 kΩ filter, which holds exactly the
+       same level and passes no kick from the I_DAC legs within a stage. The
+       sigma reads 0.60 %.
