@@ -925,3 +925,12 @@ signoff/casvet.toml vtv_trim --corner C --schematic``, one run a corner.
      - ``vbn_out`` is ``vbn`` through a 10 kΩ filter, which holds exactly the
        same level and passes no kick from the I_DAC legs within a stage. The
        sigma reads 0.60 %.
+   * - With the filtered ``vbn_out``, the gain after trim read 2.068 at slow
+       (drift +3.1 %), just over the limit.
+     - The 14 µm by 0.15 µm I_DAC cascodes end the ramp in triode with the
+       plates near 0.45 V, where their current follows the plate.
+     - I_DAC cascodes of 28 µm by 0.3 µm (eight 3.5 µm fingers). After trim
+       the gain reads 1.997, 2.042 and 2.019 at tt, slow and fast (codes 6, 6
+       and 7, drift +1.4 % and -0.5 %), and the sigma 0.71 %. The untrimmed
+       gain is 1.878 at tt, so the trim sits near its top code at ff, and
+       about 200 I_DAC fingers would centre it.
