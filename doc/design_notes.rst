@@ -934,3 +934,20 @@ signoff/casvet.toml vtv_trim --corner C --schematic``, one run a corner.
        and 7, drift +1.4 % and -0.5 %), and the sigma 0.71 %. The untrimmed
        gain is 1.878 at tt, so the trim sits near its top code at ff, and
        about 200 I_DAC fingers would centre it.
+   * - A rewrite of ``vtv_timing`` with hand-drawn gates (56 PSP instances a
+       stage against 140, kit cells expanded) met ``vtv_gain`` at every corner
+       on the stage core before this one, but on the cascode-steered core the
+       trimmed run at slow stopped with no I_OUT leg running in its first
+       conversion, and at fast the leg current at the leading pulse's start
+       read 99.9 % below its freeze value and the gain drifted -6.9 %.
+     - Its leg enable follows the I_DAC gates and rises only as the pulses
+       start, where the steered legs need about 1 ns to settle from idle
+       before the leading pulse. The rewrite also moved stages B and C to
+       trip at 0.70·vdd, which lengthened the chain to 42.4 ns at slow and let
+       stage C's common mode fall 0.48 V.
+     - Open. The landed timing is the earlier one, with a 6 µm plate NMOS.
+       The PSP count of each leaf, with kit cells expanded, is ``vtv_timing``
+       140, ``vtv_core`` 73, ``vtv_bias`` 16, ``residue_bank`` 128, ``cdac``
+       60, ``strongarm`` 23 and ``bootstrap_switch`` 12. It was counted by a
+       short script that flattens each subcircuit, run outside the project
+       and not committed.

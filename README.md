@@ -25,14 +25,18 @@ picks the code from one gain measurement at 27 °C and 1.20 V for each process c
 
 The error feedback realises NTF(z) = 1 − G1·K_EF·(2z⁻¹ − z⁻²) with G1·K_EF = 0.95.
 Each V-T-V stage is the matched core `vtv_core` (I_DAC and I_OUT legs with their cascodes,
-trim legs, steering and precharge) and its timing `vtv_timing` (detectors, trip latches and
-switch gates). Stage A senses the top plates directly and chops inside itself: each I_DAC
-leg has a cascode to either plate, chosen by `chop` through the cascode gates, and the
-detectors follow the plates through switches that carry no current. The bank's write
-polarity swaps with it, so the chain's offset moves to fs/2. The I_OUT legs start at the
-first trip and are steered to their output or to vdd, so each output pulse is a clean
-steering of a running current. The design is described in `doc/design_notes.rst`, and
-the review of its plan in `doc/design_review.rst`.
+trim legs, steering gate drivers and precharge) and its timing `vtv_timing` (detectors, trip
+latches and switch gates). Stage A senses the top plates directly and chops inside itself:
+each I_DAC leg has a cascode to either plate, chosen by `chop` through the cascode gates. The
+bank's write polarity swaps with it, so the chain's offset moves to fs/2. Each I_OUT leg has
+two equal cascodes on its mirror node, one to the output and one to `vdd`, and is steered by
+their gates alone, so no switch sits between the current source and the output. The legs run
+into `vdd` from the first trip, each side's pulse starts a matched delay after its own trip,
+and freeze ends both pulses together once the later side has been fully steered, so each pulse
+ends on a flat top. The I_DAC and I_OUT cascodes reach one steering rail (`vsteer`, filtered
+for each side and for I_DAC), and the I_OUT mirrors take `vbn` through a filter of their own
+(`vbn_out`), which the I_DAC legs' switching does not reach within a stage. The design is
+described in `doc/design_notes.rst`, and the review of its plan in `doc/design_review.rst`.
 
 ## 2. Results
 
