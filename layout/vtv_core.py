@@ -49,84 +49,102 @@ SLOTS        = 42
 OUTER_ROWS   = 6
 FINGER_PITCH = 1.38
 ARRAY_LEFT   = -59.49
+# I_DAC fingers take their gates up to a vbn track in each row and the others
+# down to the vbn_out bar, so the two gate lines share no metal in the array.
+GATE_BAR     = "vbn_out"
+GATE_TRACK   = "vbn"
+TRACK_GATED  = {"dac_mirror_p", "dac_mirror_n"}
 # A vss track parts each row's side p drain tracks from side n's, since the
 # coupling between the sides' mirror nodes lowers the stage gain.
-ROW_NETS     = ["dac_mirror_p", "out_mirror_p", "trim2_mirror_p", "trim1_mirror_p", "trim0_mirror_p", "vss",
+ROW_NETS     = ["vbn", "dac_mirror_p", "out_mirror_p", "trim2_mirror_p", "trim1_mirror_p", "trim0_mirror_p", "vss",
                 "dac_mirror_n", "out_mirror_n", "trim2_mirror_n", "trim1_mirror_n", "trim0_mirror_n"]
 
 # ------------------------------------------------------------------------------
 # Rows above the array, from the centre line out, drawn for side p
 # ------------------------------------------------------------------------------
 # (kind, W, L, fingers, gate, drain on odd columns, source on even columns).
-# A pair holds a shared device for side p and another of the same size in its
-# mirrored place.
+# A pair holds a device for side p and another in its mirrored place. A space
+# moves the entries after it outwards.
 LOWER_CENTRE = [("rhigh", "vbc", "vbc_dac")]
-LOWER = [("strap", "vss"), ("strap", "vbn"),
-         ("nmos", 24, 0.13, 4, "dump_p", "vdd", "out_steer_p"),
-         ("nmos", 24, 0.13, 4, "out_on_p", "outp", "out_steer_p"),
-         ("nmos", 0.5, 0.13, 1, "trim0", "out_steer_p", "trim0_drain_p"),
-         ("nmos", 1.4, 0.5, 1, "vbc", "trim0_drain_p", "trim0_mirror_p"),
+LOWER = [("strap", "vss"), ("strap", "vbn_out"),
+         ("nmos", 1, 0.13, 1, "trim0", "out_mirror_p", "trim0_mirror_p"),
          ("strap", "trim0_mirror_p"),
-         ("nmos", 1, 0.13, 1, "trim1", "out_steer_p", "trim1_drain_p"),
-         ("nmos", 2.8, 0.5, 1, "vbc", "trim1_drain_p", "trim1_mirror_p"),
+         ("nmos", 2, 0.13, 1, "trim1", "out_mirror_p", "trim1_mirror_p"),
          ("strap", "trim1_mirror_p"),
-         ("nmos", 2, 0.13, 1, "trim2", "out_steer_p", "trim2_drain_p"),
-         ("nmos", 5.6, 0.5, 1, "vbc", "trim2_drain_p", "trim2_mirror_p"),
+         ("nmos", 4, 0.13, 2, "trim2", "trim2_mirror_p", "out_mirror_p"),
          ("strap", "trim2_mirror_p"),
-         ("nmos", 65, 0.5, 10, "vbc", "out_steer_p", "out_mirror_p"),
+         ("space", 8.0),
+         ("nmos", 36, 0.18, 6, "out_gate_p", "out_mirror_p", "outp"),
          ("strap", "out_mirror_p"),
-         ("nmos", 24, 0.3, 4, "dac_gate_pn", "inn", "dac_mirror_p"),
+         ("space", 4.5),
+         ("nmos", 36, 0.18, 6, "dump_gate_p", "out_mirror_p", "vdd"),
+         ("space", 5.5),
          ("nmos", 24, 0.3, 4, "dac_gate_pp", "inp", "dac_mirror_p"),
-         ("strap", "dac_mirror_p"), ("strap", "vss")]
+         ("strap", "dac_mirror_p"),
+         ("nmos", 24, 0.3, 4, "dac_gate_pn", "inn", "dac_mirror_p"),
+         ("strap", "vbn"), ("strap", "vss")]
 
 # Upper row groups: (tap, its net, devices). The first group continues across
 # the centre line. The leg enable (idle) and chop inverters sit next to their
 # loads, because wiring on idle delays the I_OUT legs and lowered the gain.
-UPPER = [("ptap1", "vss", [("pair", ("nmos", 0.5, 0.13, 1, "chop", "chop_b", "vss"),
-                                    ("nmos", 0.5, 0.13, 1, "out_enable", "idle", "vss")),
+# The output gate's drivers lie on one side of the vsteer well and the dump
+# gate's on the other, so the two gate lines never run side by side.
+UPPER = [("ntap1", "vdd", [("pair", ("pmos", 1, 0.13, 1, "chop", "chop_b", "vdd"),
+                                    ("pmos", 4, 0.13, 2, "out_enable", "idle", "vdd")),
+                           ("pmos", 1, 0.13, 1, "dac_on_p", "dac_off_p", "vdd"),
+                           ("pmos", 40, 0.13, 8, "precharge_b", "outp", "vdd"),
+                           ("pmos", 2, 0.13, 1, "out_on_p", "out_on_b_p", "vdd")]),
+         ("ptap1", "vss", [("pair", ("nmos", 0.5, 0.13, 1, "chop", "chop_b", "vss"),
+                                    ("nmos", 2, 0.13, 1, "out_enable", "idle", "vss")),
+                           ("nmos", 1, 0.13, 1, "out_on_p", "out_on_b_p", "vss"),
+                           ("nmos", 4, 0.13, 2, "out_enable", "out_off_mid_p", "vsteer_off"),
+                           ("nmos", 4, 0.13, 2, "out_on_b_p", "out_gate_p", "out_off_mid_p"),
+                           ("nmos", 2, 0.13, 1, "idle", "out_gate_p", "vss")]),
+         ("ntap1", "vsteer", [("pmos", 6, 0.13, 2, "out_on_b_p", "out_gate_p", "vsteer"),
+                              ("pmos", 6, 0.13, 2, "idle", "dump_mid_p", "vsteer"),
+                              ("pmos", 6, 0.13, 2, "out_on_p", "dump_gate_p", "dump_mid_p")]),
+         ("ptap1", "vss", [("nmos", 4, 0.13, 2, "out_on_p", "dump_gate_p", "vsteer_off"),
+                           ("nmos", 2, 0.13, 1, "idle", "dump_gate_p", "vss"),
                            ("nmos", 0.5, 0.13, 1, "dac_on_p", "dac_off_p", "vss"),
-                           ("nmos", 1, 0.13, 1, "idle", "dump_p", "vss"),
-                           ("nmos", 1, 0.13, 1, "out_on_p", "dump_p", "vss"),
                            ("nmos", 1, 0.13, 1, "dac_off_p", "dac_gate_pp", "vss"),
                            ("nmos", 1, 0.13, 1, "chop", "dac_gate_pp", "vss"),
                            ("nmos", 1, 0.13, 1, "dac_off_p", "dac_gate_pn", "vss"),
                            ("nmos", 1, 0.13, 1, "chop_b", "dac_gate_pn", "vss")]),
-         ("ntap1", "vdd", [("pair", ("pmos", 1, 0.13, 1, "chop", "chop_b", "vdd"),
-                                    ("pmos", 1, 0.13, 1, "out_enable", "idle", "vdd")),
-                           ("pmos", 1, 0.13, 1, "dac_on_p", "dac_off_p", "vdd"),
-                           ("pmos", 4, 0.13, 2, "idle", "dump_mid_p", "vdd"),
-                           ("pmos", 4, 0.13, 2, "out_on_p", "dump_p", "dump_mid_p"),
-                           ("pmos", 40, 0.13, 8, "precharge_b", "outp", "vdd")]),
-         ("ntap1", "vbc_dac", [("pmos", 4, 0.13, 2, "dac_off_p", "gate_mid_pp", "vbc_dac"),
-                               ("pmos", 4, 0.13, 2, "chop", "dac_gate_pp", "gate_mid_pp"),
-                               ("pmos", 4, 0.13, 2, "dac_off_p", "gate_mid_pn", "vbc_dac"),
-                               ("pmos", 4, 0.13, 2, "chop_b", "dac_gate_pn", "gate_mid_pn")])]
+         ("ntap1", "vbc_dac", [("pmos", 4, 0.13, 2, "chop", "dac_gate_pp", "gate_mid_pp"),
+                               ("pmos", 4, 0.13, 2, "chop_b", "dac_gate_pn", "gate_mid_pn"),
+                               ("pmos", 4, 0.13, 2, "dac_off_p", "gate_mid_pp", "vbc_dac"),
+                               ("pmos", 4, 0.13, 2, "dac_off_p", "gate_mid_pn", "vbc_dac")])]
+# between two wells, and between a well and a substrate group
 WELL_GAP = 3.0
+TAP_GAP  = 1.5
 
 # ------------------------------------------------------------------------------
 # Channel tracks, bottom to top, named for side p
 # ------------------------------------------------------------------------------
-# The lower row reaches only the lower tracks and the upper row only the upper
-# ones, so their Metal3 wires never meet. A net on both joins its two tracks
-# beyond the outer edge of the rows.
-LOWER_TRACKS = ["dac_mirror_p", "out_mirror_p", "trim2_mirror_p", "trim1_mirror_p", "trim0_mirror_p",
-                "out_steer_p", "trim2_drain_p", "trim1_drain_p", "trim0_drain_p", "vbn", "inp", "inn",
-                "vbc", "vss", "trim2", "trim1", "trim0", "vbc_dac", "outp", "vdd", "dump_p", "out_on_p",
-                "dac_gate_pp", "dac_gate_pn"]
-UPPER_TRACKS = ["chop", "chop_b", "out_enable", "idle", "dac_gate_pp", "dac_gate_pn", "out_on_p", "dump_p",
-                "vdd", "vbc_dac", "outp", "vss", "dac_off_p", "dac_on_p", "precharge_b", "dump_mid_p",
-                "gate_mid_pp", "gate_mid_pn"]
-WIDE = {"vss", "vdd"}
+# The lower row reaches the lower and middle tracks and the upper row the
+# middle and upper ones. A net with both a lower and an upper track joins them
+# beyond the outer edge of the rows. The steering gate lines take middle
+# tracks, which keeps each one as short as its devices allow.
+LOWER_TRACKS  = ["dac_mirror_p", "out_mirror_p", "trim2_mirror_p", "trim1_mirror_p", "trim0_mirror_p",
+                 "vbn", "vbn_out", "inp", "vbc", "inn", "trim2", "trim1", "trim0", "vdd", "vss"]
+MIDDLE_TRACKS = ["dac_gate_pp", "vbc_dac", "dac_gate_pn", "outp", "out_gate_p", "vsteer", "dump_gate_p"]
+UPPER_TRACKS  = ["vdd", "vss", "chop", "chop_b", "out_enable", "idle", "dac_off_p", "dac_on_p", "gate_mid_pp",
+                 "gate_mid_pn", "precharge_b", "out_on_p", "vsteer_off", "out_off_mid_p", "dump_mid_p", "out_on_b_p"]
+LEVELS        = {"lower": LOWER_TRACKS, "middle": MIDDLE_TRACKS, "upper": UPPER_TRACKS}
+WIDE          = {"vss", "vdd"}
 
 PORTS = ["inp", "inn", "outp", "outn", "dac_on_p", "dac_on_n", "out_on_p", "out_on_n", "out_enable",
-         "precharge_b", "chop", "trim2", "trim1", "trim0", "vbn", "vbc", "vdd", "vss"]
+         "precharge_b", "chop", "trim2", "trim1", "trim0", "vbn", "vbn_out", "vbc", "vsteer", "vsteer_off",
+         "vdd", "vss"]
 
 # ------------------------------------------------------------------------------
 # Decoupling
 # ------------------------------------------------------------------------------
-MIM_SIZE = 50.0
-MIM_NETS = ["vbn", "vbc", "vbc_dac"]
-MIM_STEP = 54.0
+# One column beyond each side of the rows, (net, side of the MIM in um) from
+# the bottom up
+DECOUPLING = {1: [("vbn", 50.0), ("vbn_out", 50.0), ("vbc", 50.0)],
+              -1: [("vbc_dac", 50.0), ("vsteer", 40.0), ("vsteer_off", 40.0)]}
+MIM_GAP    = 4.0
 
 
 def other_side(net):
@@ -196,6 +214,7 @@ class Drawing:
         self.top = self.layout.create_cell("vtv_core")
         self.pins = []
         self.straps = []
+        self.mims = []
 
     def box(self, layer, x1, y1, x2, y2, frame=PLAIN):
         (x1, y1), (x2, y2) = frame.point(x1, y1), frame.point(x2, y2)
@@ -267,7 +286,7 @@ def resistor(drawing, frame, low, high):
 def extent(entry):
     """Right edge of an entry from its origin. Every entry reaches 0.7 left of its origin."""
     if entry[0] == "pair":
-        return extent(entry[1])
+        return max(extent(entry[1]), extent(entry[2]))
     if entry[0] == "rhigh":
         return 1.2
     return mos_width(entry[3], entry[2])
@@ -294,6 +313,9 @@ def row(drawing, entries, start, base, mirror, height_of=None):
     """Entries from start leftwards for side p. Returns the left edge and the straps' places."""
     edge, straps = start, []
     for entry in entries:
+        if entry[0] == "space":
+            edge -= entry[1]
+            continue
         if entry[0] in ("strap", "tap"):
             x = edge - GAP - STRAP / 2
             straps.append((entry[1], round(x, 3)))
@@ -321,12 +343,12 @@ def centre(drawing, entries, base, height_of=None):
 # ------------------------------------------------------------------------------
 def row_nets(slots, left, right):
     """Nets of the diffusion regions and of the gates along one row."""
-    regions, gates = ([left, left] if left else ["vss"]), ([left, "vbn"] if left else ["vss"])
+    regions, gates = ([left, left] if left else ["vss"]), ([left, GATE_BAR] if left else ["vss"])
     regions.append("vss")
     for net in slots:
-        gates += ["vbn", "vbn"]
+        gates += [GATE_TRACK if net in TRACK_GATED else GATE_BAR] * 2
         regions += [net, "vss"]
-    gates += ["vbn", right] if right else ["vss"]
+    gates += [GATE_BAR, right] if right else ["vss"]
     regions += [right, right] if right else ["vss"]
     return regions, gates
 
@@ -337,7 +359,7 @@ def draw_array(drawing, straps):
     for r, (slots, left, right) in enumerate(rows):
         regions, gates = row_nets(slots, left, right)
         order = ROW_NETS if r < len(rows) // 2 else [other_side(net) for net in ROW_NETS]
-        nets = [net for net in order if net in regions]
+        nets = [net for net in order if net in regions or net in gates]
         pitch = 3.6 + 0.6 * (len(nets) - 1)
         places.append((base, pitch, slots, left, right, regions, gates, nets))
         base += pitch
@@ -353,16 +375,22 @@ def draw_array(drawing, straps):
         for y in tracks.values():
             drawing.box(METAL[2], x0, y - WIRE / 2, x0 + width, y + WIRE / 2)
 
-        # gates
+        # gates, I_DAC's up to their track
         for i, net in enumerate(gates):
             gx = x0 + 0.34 + i * FINGER_PITCH
+            if net == GATE_TRACK:
+                drawing.box(GATPOLY, gx, base + 1.18, gx + 1.0, base + 1.48)
+                drawing.square(CONT, gx + 0.5, base + 1.33, 0.16)
+                drawing.box(METAL[1], gx + 0.37, base + 1.2, gx + 0.63, tracks[net])
+                drawing.stack(gx + 0.5, tracks[net], 1, 2)
+                continue
             drawing.box(GATPOLY, gx, base - 0.56, gx + 1.0, base - 0.18)
             drawing.square(CONT, gx + 0.5, base - 0.41, 0.16)
-            if net != "vbn":
+            if net != GATE_BAR:
                 outer = x0 + 0.15 + (0 if i == 0 else count * FINGER_PITCH)
                 drawing.box(METAL[1], outer - 0.08, base - 0.54, outer + 0.08, base)
                 drawing.box(METAL[1], min(outer - 0.08, gx + 0.37), base - 0.54, max(outer + 0.08, gx + 0.63), base - 0.28)
-        first, last = gates.index("vbn"), len(gates) - 1 - gates[::-1].index("vbn")
+        first, last = gates.index(GATE_BAR), len(gates) - 1 - gates[::-1].index(GATE_BAR)
         drawing.box(METAL[1], x0 + 0.54 + first * FINGER_PITCH, base - 0.54, x0 + 1.14 + last * FINGER_PITCH, base - 0.28)
 
         # diffusion regions
@@ -376,7 +404,7 @@ def draw_array(drawing, straps):
         for net, x in straps:
             if net == "vss":
                 drawing.stack(x, base - 1.21, 1, 3)
-            elif net == "vbn":
+            elif net == GATE_BAR:
                 drawing.stack(x, base - 0.41, 1, 3)
             elif net in tracks:
                 drawing.square(VIA[2], x, tracks[net], CUT)
@@ -390,7 +418,7 @@ def draw_array(drawing, straps):
     lowest = {net: min(base + 1.55 + 0.6 * nets.index(net) for base, *_, nets in places if net in nets)
               for net in ROW_NETS}
     for net, x in straps:
-        bottom = {"vss": places[0][0] - 1.21, "vbn": places[0][0] - 0.41}.get(net) or lowest[net]
+        bottom = {"vss": places[0][0] - 1.21, GATE_BAR: places[0][0] - 0.41}.get(net) or lowest[net]
         drawing.straps.append((net, x, round(bottom, 3)))
     return top
 
@@ -398,31 +426,35 @@ def draw_array(drawing, straps):
 # ------------------------------------------------------------------------------
 # Decoupling and channel
 # ------------------------------------------------------------------------------
-def draw_decoupling(drawing, x0):
-    """Three MIMs in a column with their bottom plates on a shared vss spine."""
-    height = (len(MIM_NETS) - 1) * MIM_STEP + MIM_SIZE
+def draw_decoupling(drawing, x0, side):
+    """A column of MIMs, side 1 to the right and -1 to the left, with their
+    bottom plates on a vss spine along its inner edge."""
+    column = DECOUPLING[side]
+    height = sum(size for _, size in column) + MIM_GAP * (len(column) - 1)
+    frame = Frame(side * x0, 0, side, 1)
     for plate in (3, 4, 5):
-        drawing.box(METAL[plate], x0 - 3.0, 0, x0 - 0.5 if plate == 5 else x0 - 1.0, height)
+        drawing.box(METAL[plate], -3.0, 0, -0.5 if plate == 5 else -1.0, height, frame)
     for y in [1.0 + 2 * k for k in range(int(height / 2) - 1)]:
-        drawing.square(VIA[3], x0 - 2.0, y, CUT)
-        drawing.square(VIA[4], x0 - 2.0, y, CUT)
-    drawing.straps.append(("vss", round(x0 - 2.0, 3), 0.0, 2.0))
+        drawing.square(VIA[3], -2.0, y, CUT, frame)
+        drawing.square(VIA[4], -2.0, y, CUT, frame)
+    drawing.straps.append(("vss", round(side * (x0 - 2.0), 3), 0.0, 2.0))
 
-    for k, net in enumerate(MIM_NETS):
-        y0 = k * MIM_STEP
-        drawing.pcell("cmim", {"w": f"{MIM_SIZE:g}u", "l": f"{MIM_SIZE:g}u"}, Frame(x0, y0))
-        x, y = x0 - 5.0 - k, y0 + MIM_SIZE / 2
-        drawing.box(MIM_TOP, x - 0.82, y - 0.82, x0 + 1.0, y + 0.82)
-        drawing.square(TOP_VIA, x, y, 0.42)
-        drawing.square(METAL[5], x, y, 1.0)
-        drawing.stack(x, y, 3, 5)
-        drawing.pins.append((net, round(x, 3), round(y, 3)))
+    y0 = 0.0
+    for k, (net, size) in enumerate(column):
+        drawing.pcell("cmim", {"w": f"{size:g}u", "l": f"{size:g}u"}, Frame(side * x0, y0, side, 1))
+        x, y = -5.0 - k, y0 + size / 2
+        drawing.box(MIM_TOP, x - 0.82, y - 0.82, 1.0, y + 0.82, frame)
+        drawing.square(TOP_VIA, x, y, 0.42, frame)
+        drawing.square(METAL[5], x, y, 1.0, frame)
+        drawing.stack(*frame.point(x, y), 3, 5)
+        drawing.mims.append((net, *(round(value, 3) for value in frame.point(x, y))))
+        y0 += size + MIM_GAP
 
 
 def channel_tracks(bottom):
-    """Centre line of each (net, row) track, from bottom up, and the top."""
+    """Centre line of each (net, level) track, from bottom up, and the top."""
     places, y = {}, bottom
-    for level, names in (("lower", LOWER_TRACKS), ("upper", UPPER_TRACKS)):
+    for level, names in LEVELS.items():
         for net in names:
             width = SUPPLY if net in WIDE else WIRE
             places[net, level] = round(y + width / 2, 3)
@@ -432,37 +464,66 @@ def channel_tracks(bottom):
 
 def draw_channel(drawing, tracks, middle, join_edge):
     """Tracks under the pins of their net and a Metal3 wire from each pin or strap."""
-    def track_of(net, level):
-        return tracks[(net if (net, level) in tracks else other_side(net)), level]
+    def listed(net):
+        return net if any((net, level) in tracks for level in LEVELS) else other_side(net)
 
-    # (net, row of the track it ends on, x, other end, width, whether the other end is a track too)
+    def reach(net, row):
+        """The level of the track that a wire of net from row ends on."""
+        for level in (row, "middle"):
+            if (listed(net), level) in tracks:
+                return level
+        raise SystemExit(f"{net} has no track that the {row} row reaches")
+
+    def track_of(net, level):
+        return tracks[listed(net), level]
+
+    # (net, level of the track it ends on, x, other end, width, whether the other end is a track too)
     wires = []
     for net, x, y in drawing.pins:
-        wires.append((net, "upper" if y > middle else "lower", x, y, WIRE, False))
+        wires.append((net, reach(net, "upper" if y > middle else "lower"), x, y, WIRE, False))
     for net, x, bottom, *wide in drawing.straps:
-        wires.append((net, "lower", x, bottom, wide[0] if wide else STRAP, False))
+        wires.append((net, reach(net, "lower"), x, bottom, wide[0] if wide else STRAP, False))
+    for net, x, y in drawing.mims:
+        level = next(level for level in LEVELS if (net, level) in tracks)
+        wires.append((net, level, x, y, WIRE, False))
     both = [net for net in LOWER_TRACKS if net in UPPER_TRACKS]
     for k, net in enumerate(both):
         x = round(join_edge - 1.0 - 0.6 * k, 3)
         for name, side in ((net, x), (other_side(net), -x)):
             wires.append((name, "upper", side, track_of(name, "lower"), WIRE, True))
 
-    # the decoupling column is on one side, so its tracks reach as far on the other
-    spans = {(net, "lower"): (-x, x) for net, x, _ in drawing.pins if net in MIM_NETS}
-    spans[("vss", "lower")] = (-drawing.straps[-1][1], drawing.straps[-1][1])
+    # the decoupling columns differ, so each one's tracks reach as far on the other side
+    spans = {}
+    for net, x, _ in drawing.mims:
+        level = next(level for level in LEVELS if (net, level) in tracks)
+        spans[net, level] = (-abs(x), abs(x))
+    vias = {}
     for net, level, x, y, width, joined in wires:
         end = track_of(net, level)
         low, high = sorted((y, end))
         drawing.box(METAL[3], x - width / 2, low - 0.15, x + width / 2, high + 0.15)
         for key, at in [((net, level), end)] + [((net, "lower"), y)] * joined:
-            drawing.square(VIA[2], x, at, CUT)
             lo, hi = spans.get(key, (x, x))
             spans[key] = (min(lo, x), max(hi, x))
-    for (net, level), (lo, hi) in spans.items():
-        half, y = (SUPPLY if net in WIDE else WIRE) / 2, track_of(net, level)
-        drawing.box(METAL[2], lo - 0.3, y - half, hi + 0.3, y + half)
-        if net in PORTS and (level == "lower" or (net, "lower") not in spans):
-            drawing.label(net, 2, lo, y)
+
+            # wires of one net that land close together share a via and are bridged
+            near = [(ox, owidth) for ox, owidth in vias.get(key, []) if abs(ox - x) < (width + owidth) / 2 + 0.21]
+            for ox, owidth in near:
+                drawing.box(METAL[3], min(x - width / 2, ox - owidth / 2), at - 0.15,
+                            max(x + width / 2, ox + owidth / 2), at + 0.15)
+            if not near:
+                drawing.square(VIA[2], x, at, CUT)
+            vias.setdefault(key, []).append((x, width))
+    labelled = set()
+    for level in LEVELS:
+        for (net, on), (lo, hi) in spans.items():
+            if on != level:
+                continue
+            half, y = (SUPPLY if net in WIDE else WIRE) / 2, track_of(net, level)
+            drawing.box(METAL[2], lo - 0.3, y - half, hi + 0.3, y + half)
+            if net in PORTS and net not in labelled:
+                drawing.label(net, 2, lo, y)
+                labelled.add(net)
 
     # different nets never share a Metal3 column or a stretch of track
     for i, (net, level, x, y, width, _) in enumerate(wires):
@@ -501,11 +562,14 @@ def main():
     def flipped_base(entry):
         return upper_base + entry[1] / entry[3]
 
-    tallest = max(entry[1] / entry[3] for group in UPPER for entry in group[2] if entry[0] != "pair")
+    devices = [device for group in UPPER for entry in group[2]
+               for device in (entry[1:] if entry[0] == "pair" else [entry])]
+    tallest = max(device[1] / device[3] for device in devices)
     tap_base = upper_base + tallest + 1.0
-    edge = 0
+    edge, previous = 0, None
     for kind, net, entries in UPPER:
-        start = edge - (0 if edge == 0 else WELL_GAP)
+        start = edge - (0 if edge == 0 else WELL_GAP if kind == previous == "ntap1" else TAP_GAP)
+        previous = kind
         edge, slots = row(drawing, [("tap", net)] + entries, start, upper_base, True, flipped_base)
         height = 1.0 if kind == "ntap1" else 0.78
         sides = [(edge, -edge)] if start == 0 else [(edge, start), (-start, -edge)]
@@ -518,10 +582,11 @@ def main():
                 drawing.pin(net, side * x, tap_base + height / 2, 1)
     upper_edge = edge
 
-    # joins beyond the rows, then the decoupling column
+    # joins beyond the rows, then the decoupling columns
     outer = min(lower_edge, upper_edge, ARRAY_LEFT - FINGER_PITCH)
     joins = len([net for net in LOWER_TRACKS if net in UPPER_TRACKS])
-    draw_decoupling(drawing, round(-outer + 1.0 + 0.6 * joins + 9.0, 3))
+    for side in DECOUPLING:
+        draw_decoupling(drawing, round(-outer + 1.0 + 0.6 * joins + 9.0, 3), side)
     draw_channel(drawing, tracks, (lower_top + upper_base) / 2, outer)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(OUTPUT))
