@@ -126,10 +126,11 @@ TAP_GAP  = 1.5
 # beyond the outer edge of the rows. The steering gate lines take middle
 # tracks, which keeps each one as short as its devices allow.
 LOWER_TRACKS  = ["dac_mirror_p", "out_mirror_p", "trim2_mirror_p", "trim1_mirror_p", "trim0_mirror_p",
-                 "vbn", "vbn_out", "inp", "vbc", "inn", "trim2", "trim1", "trim0", "vdd", "vss"]
-MIDDLE_TRACKS = ["dac_gate_pp", "vbc_dac", "dac_gate_pn", "outp", "out_gate_p", "vsteer", "dump_gate_p"]
-UPPER_TRACKS  = ["vdd", "vss", "chop", "chop_b", "out_enable", "idle", "dac_off_p", "dac_on_p", "gate_mid_pp",
-                 "gate_mid_pn", "precharge_b", "out_on_p", "vsteer_off", "out_off_mid_p", "dump_mid_p", "out_on_b_p"]
+                 "vbn", "vbn_out", "inp", "vbc", "inn", "trim2", "trim1", "trim0", "vbc_dac", "vdd", "vss"]
+MIDDLE_TRACKS = ["dac_gate_pp", "out_gate_p", "dac_gate_pn", "dump_gate_p", "outp"]
+UPPER_TRACKS  = ["vdd", "dac_on_p", "out_enable", "chop", "chop_b", "dac_off_p", "idle", "out_on_p", "precharge_b",
+                 "out_on_b_p", "vbc_dac", "gate_mid_pn", "gate_mid_pp", "vsteer_off", "dump_mid_p", "out_off_mid_p",
+                 "vsteer", "vss"]
 LEVELS        = {"lower": LOWER_TRACKS, "middle": MIDDLE_TRACKS, "upper": UPPER_TRACKS}
 WIDE          = {"vss", "vdd"}
 
