@@ -116,7 +116,7 @@ UPPER = [("ntap1", "vdd", [("pair", ("pmos", 1, 0.13, 1, "chop", "chop_b", "vdd"
                                ("pmos", 4, 0.13, 2, "dac_off_p", "gate_mid_pn", "vbc_dac")])]
 # between two wells, and between a well and a substrate group
 WELL_GAP = 3.0
-TAP_GAP  = 1.5
+TAP_GAP  = 1.0
 
 # ------------------------------------------------------------------------------
 # Channel tracks, bottom to top, named for side p
@@ -126,11 +126,11 @@ TAP_GAP  = 1.5
 # beyond the outer edge of the rows. The steering gate lines take middle
 # tracks, which keeps each one as short as its devices allow.
 LOWER_TRACKS  = ["dac_mirror_p", "out_mirror_p", "trim2_mirror_p", "trim1_mirror_p", "trim0_mirror_p",
-                 "vbn", "vbn_out", "inp", "vbc", "inn", "trim2", "trim1", "trim0", "vbc_dac", "vdd", "vss"]
+                 "vbn", "vbn_out", "inp", "vbc", "inn", "trim2", "trim1", "vbc_dac", "vdd", "vss", "trim0"]
 MIDDLE_TRACKS = ["dac_gate_pp", "out_gate_p", "dac_gate_pn", "dump_gate_p", "outp"]
-UPPER_TRACKS  = ["vdd", "dac_on_p", "out_enable", "chop", "chop_b", "dac_off_p", "idle", "out_on_p", "precharge_b",
-                 "out_on_b_p", "vbc_dac", "gate_mid_pn", "gate_mid_pp", "vsteer_off", "dump_mid_p", "out_off_mid_p",
-                 "vsteer", "vss"]
+UPPER_TRACKS  = ["vdd", "vbc_dac", "dac_on_p", "out_enable", "chop", "chop_b", "dac_off_p", "idle", "out_on_p",
+                 "precharge_b", "out_on_b_p", "gate_mid_pn", "gate_mid_pp", "vsteer_off", "dump_mid_p",
+                 "out_off_mid_p", "vsteer", "vss"]
 LEVELS        = {"lower": LOWER_TRACKS, "middle": MIDDLE_TRACKS, "upper": UPPER_TRACKS}
 WIDE          = {"vss", "vdd"}
 
@@ -143,9 +143,9 @@ PORTS = ["inp", "inn", "outp", "outn", "dac_on_p", "dac_on_n", "out_on_p", "out_
 # ------------------------------------------------------------------------------
 # One column beyond each side of the rows, (net, side of the MIM in um) from
 # the bottom up
-DECOUPLING = {1: [("vbn", 50.0), ("vbn_out", 50.0), ("vbc", 50.0)],
-              -1: [("vbc_dac", 50.0), ("vsteer", 40.0), ("vsteer_off", 40.0)]}
-MIM_GAP    = 4.0
+DECOUPLING = {1: [("vbn", 50.0), ("vbn_out", 50.0), ("vsteer", 40.0)],
+              -1: [("vbc", 50.0), ("vbc_dac", 50.0), ("vsteer_off", 40.0)]}
+MIM_GAP    = 1.5
 
 
 def other_side(net):
