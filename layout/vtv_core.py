@@ -49,15 +49,19 @@ SLOTS        = 42
 OUTER_ROWS   = 6
 FINGER_PITCH = 1.38
 ARRAY_LEFT   = -59.49
-# I_DAC fingers take their gates up to a vbn track in each row and the others
-# down to the vbn_out bar, so the two gate lines share no metal in the array.
-GATE_BAR     = "vbn_out"
-GATE_TRACK   = "vbn"
-TRACK_GATED  = {"dac_mirror_p", "dac_mirror_n"}
-# A vss track parts each row's side p drain tracks from side n's, since the
-# coupling between the sides' mirror nodes lowers the stage gain.
-ROW_NETS     = ["vbn", "dac_mirror_p", "out_mirror_p", "trim2_mirror_p", "trim1_mirror_p", "trim0_mirror_p", "vss",
-                "dac_mirror_n", "out_mirror_n", "trim2_mirror_n", "trim1_mirror_n", "trim0_mirror_n"]
+# I_DAC fingers take their gates down to the vbn bar below each row, and the
+# I_OUT and trim fingers up to a vbn_out track, so the two gate lines share no
+# metal in the array.
+GATE_BAR     = "vbn"
+GATE_TRACK   = "vbn_out"
+TRACK_GATED  = {"out_mirror_p", "out_mirror_n", "trim2_mirror_p", "trim2_mirror_n", "trim1_mirror_p",
+                "trim1_mirror_n", "trim0_mirror_p", "trim0_mirror_n"}
+# vss tracks part each row's side p drain tracks from side n's and the I_DAC
+# drains from the I_OUT drains. Each I_DAC node that the other legs reach
+# moves the lagging leg before its trip, which read up to 50 % of gain at slow.
+ROW_NETS     = ["vbn_out", "out_mirror_p", "trim2_mirror_p", "trim1_mirror_p", "trim0_mirror_p", "vss",
+                "dac_mirror_p", "vss", "dac_mirror_n", "vss", "trim0_mirror_n", "trim1_mirror_n", "trim2_mirror_n",
+                "out_mirror_n"]
 
 # ------------------------------------------------------------------------------
 # Rows above the array, from the centre line out, drawn for side p
@@ -124,15 +128,21 @@ TAP_GAP  = 1.0
 # The lower row reaches the lower and middle tracks and the upper row the
 # middle and upper ones. A net with both a lower and an upper track joins them
 # beyond the outer edge of the rows. The steering gate lines take middle
-# tracks, which keeps each one as short as its devices allow.
+# tracks, which keeps each one as short as its devices allow. Shields part the
+# lines that switch while the stage runs from chop, chop_b, vbc_dac, idle and
+# out_enable, since crosstalk between them read 50 % of gain at slow.
+# The sources of the steering gate drivers sit next to the upper row, so their
+# wires run beside the gate lines' for as short a way as the rows allow.
 LOWER_TRACKS  = ["dac_mirror_p", "out_mirror_p", "trim2_mirror_p", "trim1_mirror_p", "trim0_mirror_p",
-                 "vbn", "vbn_out", "inp", "vbc", "inn", "trim2", "trim1", "vbc_dac", "vdd", "vss", "trim0"]
+                 "trim2", "vbn_out", "trim1", "inp", "vbc", "inn", "trim0", "vbc_dac", "vbn", "vdd", "vss"]
 MIDDLE_TRACKS = ["dac_gate_pp", "out_gate_p", "dac_gate_pn", "dump_gate_p", "outp"]
-UPPER_TRACKS  = ["vdd", "vbc_dac", "dac_on_p", "out_enable", "chop", "chop_b", "dac_off_p", "idle", "out_on_p",
-                 "precharge_b", "out_on_b_p", "gate_mid_pn", "gate_mid_pp", "vsteer_off", "dump_mid_p",
-                 "out_off_mid_p", "vsteer", "vss"]
+UPPER_TRACKS  = ["vdd", "idle", "shield", "out_enable", "shield", "chop", "chop_b", "vbc_dac", "shield", "dac_on_p",
+                 "dac_off_p", "precharge_b", "out_on_p", "shield", "out_on_b_p", "gate_mid_pn", "gate_mid_pp",
+                 "dump_mid_p", "vsteer_off", "out_off_mid_p", "vsteer", "vss"]
 LEVELS        = {"lower": LOWER_TRACKS, "middle": MIDDLE_TRACKS, "upper": UPPER_TRACKS}
 WIDE          = {"vss", "vdd"}
+# vss tracks the full width of the channel, tied to the vss joins
+SHIELD        = "shield"
 
 PORTS = ["inp", "inn", "outp", "outn", "dac_on_p", "dac_on_n", "out_on_p", "out_on_n", "out_enable",
          "precharge_b", "chop", "trim2", "trim1", "trim0", "vbn", "vbn_out", "vbc", "vsteer", "vsteer_off",
@@ -342,14 +352,18 @@ def centre(drawing, entries, base, height_of=None):
 # ------------------------------------------------------------------------------
 # Mirror array
 # ------------------------------------------------------------------------------
+def gate_of(drain):
+    return GATE_TRACK if drain in TRACK_GATED else GATE_BAR
+
+
 def row_nets(slots, left, right):
     """Nets of the diffusion regions and of the gates along one row."""
-    regions, gates = ([left, left] if left else ["vss"]), ([left, GATE_BAR] if left else ["vss"])
+    regions, gates = ([left, left] if left else ["vss"]), ([left, gate_of(left)] if left else ["vss"])
     regions.append("vss")
     for net in slots:
-        gates += [GATE_TRACK if net in TRACK_GATED else GATE_BAR] * 2
+        gates += [gate_of(net)] * 2
         regions += [net, "vss"]
-    gates += [GATE_BAR, right] if right else ["vss"]
+    gates += [gate_of(right), right] if right else ["vss"]
     regions += [right, right] if right else ["vss"]
     return regions, gates
 
@@ -372,11 +386,13 @@ def draw_array(drawing, straps):
         width = count * FINGER_PITCH + 0.3
         drawing.pcell("ptap1", {"w": f"{width:g}u", "l": "0.78u"}, Frame(x0, base - 1.6))
         drawing.pcell("nmos", {"w": f"{count:g}u", "l": "1u", "ng": str(count)}, Frame(x0, base))
-        tracks = {net: base + 1.55 + 0.6 * k for k, net in enumerate(nets)}
-        for y in tracks.values():
+        levels = [(net, base + 1.55 + 0.6 * k) for k, net in enumerate(nets)]
+        tracks = dict(levels)
+        shields = [y for net, y in levels if net == "vss"]
+        for _, y in levels:
             drawing.box(METAL[2], x0, y - WIRE / 2, x0 + width, y + WIRE / 2)
 
-        # gates, I_DAC's up to their track
+        # gates, I_OUT's up to their track
         for i, net in enumerate(gates):
             gx = x0 + 0.34 + i * FINGER_PITCH
             if net == GATE_TRACK:
@@ -399,12 +415,15 @@ def draw_array(drawing, straps):
             cx = x0 + 0.15 + k * FINGER_PITCH
             top_end = base + pitch - 1.2 if net == "vss" else tracks[net]
             drawing.box(METAL[1], cx - 0.08, base + 1.0, cx + 0.08, top_end)
-            drawing.stack(cx, tracks[net], 1, 2)
+            for y in shields if net == "vss" else [tracks[net]]:
+                drawing.stack(cx, y, 1, 2)
 
         # strap taps in this row
         for net, x in straps:
             if net == "vss":
                 drawing.stack(x, base - 1.21, 1, 3)
+                for y in shields:
+                    drawing.square(VIA[2], x, y, CUT)
             elif net == GATE_BAR:
                 drawing.stack(x, base - 0.41, 1, 3)
             elif net in tracks:
@@ -417,7 +436,7 @@ def draw_array(drawing, straps):
         if net == "vss":
             drawing.stack(x, top - 1.21, 1, 3)
     lowest = {net: min(base + 1.55 + 0.6 * nets.index(net) for base, *_, nets in places if net in nets)
-              for net in ROW_NETS}
+              for net in ROW_NETS if net != "vss"}
     for net, x in straps:
         bottom = {"vss": places[0][0] - 1.21, GATE_BAR: places[0][0] - 0.41}.get(net) or lowest[net]
         drawing.straps.append((net, x, round(bottom, 3)))
@@ -456,9 +475,9 @@ def channel_tracks(bottom):
     """Centre line of each (net, level) track, from bottom up, and the top."""
     places, y = {}, bottom
     for level, names in LEVELS.items():
-        for net in names:
+        for k, net in enumerate(names):
             width = SUPPLY if net in WIDE else WIRE
-            places[net, level] = round(y + width / 2, 3)
+            places[(net, level) if net != SHIELD else (SHIELD, f"{level}{k}")] = round(y + width / 2, 3)
             y += width + 0.3
     return places, y
 
@@ -487,7 +506,7 @@ def draw_channel(drawing, tracks, middle, join_edge):
     for net, x, y in drawing.mims:
         level = next(level for level in LEVELS if (net, level) in tracks)
         wires.append((net, level, x, y, WIRE, False))
-    both = [net for net in LOWER_TRACKS if net in UPPER_TRACKS]
+    both = [net for net in LOWER_TRACKS if net in UPPER_TRACKS and net != SHIELD]
     for k, net in enumerate(both):
         x = round(join_edge - 1.0 - 0.6 * k, 3)
         for name, side in ((net, x), (other_side(net), -x)):
@@ -515,6 +534,12 @@ def draw_channel(drawing, tracks, middle, join_edge):
             if not near:
                 drawing.square(VIA[2], x, at, CUT)
             vias.setdefault(key, []).append((x, width))
+    tie = round(join_edge - 1.0 - 0.6 * both.index("vss"), 3)
+    for (net, _), y in tracks.items():
+        if net == SHIELD:
+            drawing.box(METAL[2], tie - 0.3, y - WIRE / 2, -tie + 0.3, y + WIRE / 2)
+            for x in (tie, -tie):
+                drawing.square(VIA[2], x, y, CUT)
     labelled = set()
     for level in LEVELS:
         for (net, on), (lo, hi) in spans.items():
@@ -585,7 +610,7 @@ def main():
 
     # joins beyond the rows, then the decoupling columns
     outer = min(lower_edge, upper_edge, ARRAY_LEFT - FINGER_PITCH)
-    joins = len([net for net in LOWER_TRACKS if net in UPPER_TRACKS])
+    joins = len([net for net in LOWER_TRACKS if net in UPPER_TRACKS and net != SHIELD])
     for side in DECOUPLING:
         draw_decoupling(drawing, round(-outer + 1.0 + 0.6 * joins + 9.0, 3), side)
     draw_channel(drawing, tracks, (lower_top + upper_base) / 2, outer)
