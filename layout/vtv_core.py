@@ -66,10 +66,10 @@ ROW_NETS     = ["vbn_out", "out_mirror_p", "trim2_mirror_p", "trim1_mirror_p", "
 # ------------------------------------------------------------------------------
 # Rows above the array, from the centre line out, drawn for side p
 # ------------------------------------------------------------------------------
-# (kind, W, L, fingers, gate, drain on odd columns, source on even columns).
-# A pair holds a device for side p and another in its mirrored place. A space
-# moves the entries after it outwards.
-LOWER_CENTRE = [("rhigh", "vbc", "vbc_dac")]
+# (kind, W, L, fingers, gate, drain on odd columns, source on even columns),
+# or (rhigh, W, L, low end, high end). A pair holds a device for side p and
+# another in its mirrored place. A space moves the entries after it outwards.
+LOWER_CENTRE = [("rhigh", 0.5, 1.8, "vsteer", "vsteer_dac")]
 LOWER = [("strap", "vss"), ("strap", "vbn_out"),
          ("nmos", 1, 0.13, 1, "trim0", "out_mirror_p", "trim0_mirror_p"),
          ("strap", "trim0_mirror_p"),
@@ -78,14 +78,15 @@ LOWER = [("strap", "vss"), ("strap", "vbn_out"),
          ("nmos", 4, 0.13, 2, "trim2", "trim2_mirror_p", "out_mirror_p"),
          ("strap", "trim2_mirror_p"),
          ("space", 8.0),
-         ("nmos", 36, 0.18, 6, "out_gate_p", "out_mirror_p", "outp"),
+         ("nmos", 24.5, 0.15, 7, "out_gate_p", "outp", "out_mirror_p"),
          ("strap", "out_mirror_p"),
          ("space", 4.5),
-         ("nmos", 36, 0.18, 6, "dump_gate_p", "out_mirror_p", "vdd"),
+         ("nmos", 24.5, 0.15, 7, "dump_gate_p", "vdd", "out_mirror_p"),
          ("space", 5.5),
-         ("nmos", 24, 0.3, 4, "dac_gate_pp", "inp", "dac_mirror_p"),
+         ("nmos", 14, 0.15, 4, "dac_gate_pp", "inp", "dac_mirror_p"),
          ("strap", "dac_mirror_p"),
-         ("nmos", 24, 0.3, 4, "dac_gate_pn", "inn", "dac_mirror_p"),
+         ("space", 1.7),
+         ("nmos", 14, 0.15, 4, "dac_gate_pn", "inn", "dac_mirror_p"),
          ("strap", "vbn"), ("strap", "vss")]
 
 # Upper row groups: (tap, its net, devices). The first group continues across
@@ -98,15 +99,16 @@ UPPER = [("ntap1", "vdd", [("pair", ("pmos", 1, 0.13, 1, "chop", "chop_b", "vdd"
                            ("pmos", 1, 0.13, 1, "dac_on_p", "dac_off_p", "vdd"),
                            ("pmos", 40, 0.13, 8, "precharge_b", "outp", "vdd"),
                            ("pmos", 2, 0.13, 1, "out_on_p", "out_on_b_p", "vdd")]),
-         ("ptap1", "vss", [("pair", ("nmos", 0.5, 0.13, 1, "chop", "chop_b", "vss"),
+         ("ptap1", "vss", [("rhigh", 0.5, 0.9, "vsteer", "rail_p"),
+                           ("pair", ("nmos", 0.5, 0.13, 1, "chop", "chop_b", "vss"),
                                     ("nmos", 2, 0.13, 1, "out_enable", "idle", "vss")),
                            ("nmos", 1, 0.13, 1, "out_on_p", "out_on_b_p", "vss"),
                            ("nmos", 4, 0.13, 2, "out_enable", "out_off_mid_p", "vsteer_off"),
                            ("nmos", 4, 0.13, 2, "out_on_b_p", "out_gate_p", "out_off_mid_p"),
                            ("nmos", 2, 0.13, 1, "idle", "out_gate_p", "vss")]),
-         ("ntap1", "vsteer", [("pmos", 6, 0.13, 2, "out_on_b_p", "out_gate_p", "vsteer"),
-                              ("pmos", 6, 0.13, 2, "idle", "dump_mid_p", "vsteer"),
-                              ("pmos", 6, 0.13, 2, "out_on_p", "dump_gate_p", "dump_mid_p")]),
+         ("ntap1", "vsteer", [("pmos", 6, 0.13, 2, "out_on_b_p", "out_gate_p", "rail_p"),
+                              ("pmos", 6, 0.13, 2, "out_on_p", "dump_mid_p", "rail_p"),
+                              ("pmos", 6, 0.13, 2, "idle", "dump_gate_p", "dump_mid_p")]),
          ("ptap1", "vss", [("nmos", 4, 0.13, 2, "out_on_p", "dump_gate_p", "vsteer_off"),
                            ("nmos", 2, 0.13, 1, "idle", "dump_gate_p", "vss"),
                            ("nmos", 0.5, 0.13, 1, "dac_on_p", "dac_off_p", "vss"),
@@ -114,10 +116,10 @@ UPPER = [("ntap1", "vdd", [("pair", ("pmos", 1, 0.13, 1, "chop", "chop_b", "vdd"
                            ("nmos", 1, 0.13, 1, "chop", "dac_gate_pp", "vss"),
                            ("nmos", 1, 0.13, 1, "dac_off_p", "dac_gate_pn", "vss"),
                            ("nmos", 1, 0.13, 1, "chop_b", "dac_gate_pn", "vss")]),
-         ("ntap1", "vbc_dac", [("pmos", 4, 0.13, 2, "chop", "dac_gate_pp", "gate_mid_pp"),
-                               ("pmos", 4, 0.13, 2, "chop_b", "dac_gate_pn", "gate_mid_pn"),
-                               ("pmos", 4, 0.13, 2, "dac_off_p", "gate_mid_pp", "vbc_dac"),
-                               ("pmos", 4, 0.13, 2, "dac_off_p", "gate_mid_pn", "vbc_dac")])]
+         ("ntap1", "vsteer_dac", [("pmos", 4, 0.13, 2, "chop", "dac_gate_pp", "gate_mid_pp"),
+                                  ("pmos", 4, 0.13, 2, "chop_b", "dac_gate_pn", "gate_mid_pn"),
+                                  ("pmos", 4, 0.13, 2, "dac_off_p", "gate_mid_pp", "vsteer_dac"),
+                                  ("pmos", 4, 0.13, 2, "dac_off_p", "gate_mid_pn", "vsteer_dac")])]
 # between two wells, and between a well and a substrate group
 WELL_GAP = 3.0
 TAP_GAP  = 1.0
@@ -129,32 +131,31 @@ TAP_GAP  = 1.0
 # middle and upper ones. A net with both a lower and an upper track joins them
 # beyond the outer edge of the rows. The steering gate lines take middle
 # tracks, which keeps each one as short as its devices allow. Shields part the
-# lines that switch while the stage runs from chop, chop_b, vbc_dac, idle and
-# out_enable, since crosstalk between them read 50 % of gain at slow.
+# lines that switch while the stage runs from chop, chop_b, vsteer_dac, idle
+# and out_enable, since crosstalk between them read 50 % of gain at slow.
 # The sources of the steering gate drivers sit next to the upper row, so their
 # wires run beside the gate lines' for as short a way as the rows allow.
 LOWER_TRACKS  = ["dac_mirror_p", "out_mirror_p", "trim2_mirror_p", "trim1_mirror_p", "trim0_mirror_p",
-                 "trim2", "vbn_out", "trim1", "inp", "vbc", "inn", "trim0", "vbc_dac", "vbn", "vdd", "vss"]
+                 "trim2", "vbn_out", "trim1", "inp", "vsteer", "inn", "trim0", "vsteer_dac", "vbn", "vdd", "vss"]
 MIDDLE_TRACKS = ["dac_gate_pp", "out_gate_p", "dac_gate_pn", "dump_gate_p", "outp"]
-UPPER_TRACKS  = ["vdd", "idle", "shield", "out_enable", "shield", "chop", "chop_b", "vbc_dac", "shield", "dac_on_p",
-                 "dac_off_p", "precharge_b", "out_on_p", "shield", "out_on_b_p", "gate_mid_pn", "gate_mid_pp",
-                 "dump_mid_p", "vsteer_off", "out_off_mid_p", "vsteer", "vss"]
+UPPER_TRACKS  = ["vdd", "idle", "shield", "out_enable", "shield", "chop", "chop_b", "vsteer_dac", "shield",
+                 "dac_on_p", "dac_off_p", "precharge_b", "out_on_p", "shield", "out_on_b_p", "vss", "vsteer",
+                 "gate_mid_pn", "gate_mid_pp", "out_off_mid_p", "vsteer_off", "dump_mid_p", "rail_p"]
 LEVELS        = {"lower": LOWER_TRACKS, "middle": MIDDLE_TRACKS, "upper": UPPER_TRACKS}
 WIDE          = {"vss", "vdd"}
 # vss tracks the full width of the channel, tied to the vss joins
 SHIELD        = "shield"
 
 PORTS = ["inp", "inn", "outp", "outn", "dac_on_p", "dac_on_n", "out_on_p", "out_on_n", "out_enable",
-         "precharge_b", "chop", "trim2", "trim1", "trim0", "vbn", "vbn_out", "vbc", "vsteer", "vsteer_off",
-         "vdd", "vss"]
+         "precharge_b", "chop", "trim2", "trim1", "trim0", "vbn", "vbn_out", "vsteer", "vsteer_off", "vdd", "vss"]
 
 # ------------------------------------------------------------------------------
 # Decoupling
 # ------------------------------------------------------------------------------
 # One column beyond each side of the rows, (net, side of the MIM in um) from
-# the bottom up
-DECOUPLING = {1: [("vbn", 50.0), ("vbn_out", 50.0), ("vsteer", 40.0)],
-              -1: [("vbc", 50.0), ("vbc_dac", 50.0), ("vsteer_off", 40.0)]}
+# the bottom up. Each side's driver rail has its MIM on its own side.
+DECOUPLING = {1: [("vbn", 50.0), ("vbn_out", 50.0), ("rail_n", 30.0)],
+              -1: [("vsteer_dac", 50.0), ("vsteer", 40.0), ("vsteer_off", 40.0), ("rail_p", 30.0)]}
 MIM_GAP    = 1.5
 
 
@@ -286,12 +287,22 @@ def transistor(drawing, frame, kind, width, length, fingers, gate, drain, source
     drawing.pin(source, columns[fingers if fingers % 2 == 0 else 0], height + 1.25, 2, frame)
 
 
-def resistor(drawing, frame, low, high):
-    drawing.pcell("rhigh", {"w": "0.5u", "l": "1.8u"}, frame)
+def resistor(drawing, frame, width, length, low, high):
+    """Low end below the body, high end above it."""
+    drawing.pcell("rhigh", {"w": f"{width:g}u", "l": f"{length:g}u"}, frame)
     drawing.box(METAL[1], -0.7, -0.41, 0.48, -0.15, frame)
-    drawing.box(METAL[1], 0.02, 1.95, 1.2, 2.21, frame)
+    drawing.box(METAL[1], 0.02, length + 0.15, 1.2, length + 0.41, frame)
     drawing.pin(low, -0.55, -0.28, 1, frame)
-    drawing.pin(high, 1.05, 2.08, 1, frame)
+    drawing.pin(high, 1.05, length + 0.28, 1, frame)
+
+
+def height(entry):
+    """Height of an entry's body above its origin."""
+    if entry[0] == "pair":
+        return max(height(entry[1]), height(entry[2]))
+    if entry[0] == "rhigh":
+        return entry[2] + 0.41
+    return entry[1] / entry[3]
 
 
 def extent(entry):
@@ -314,7 +325,7 @@ def place(drawing, entry, frame, mirror, height_of=None):
         if height_of:
             each = Frame(each.x, height_of(entry), each.sx, each.sy)
         if entry[0] == "rhigh":
-            resistor(drawing, each, name(entry[1]), name(entry[2]))
+            resistor(drawing, each, entry[1], entry[2], name(entry[3]), name(entry[4]))
         else:
             kind, width, length, fingers, *nets = entry
             transistor(drawing, each, kind, width, length, fingers, *map(name, nets))
@@ -504,7 +515,7 @@ def draw_channel(drawing, tracks, middle, join_edge):
     for net, x, bottom, *wide in drawing.straps:
         wires.append((net, reach(net, "lower"), x, bottom, wide[0] if wide else STRAP, False))
     for net, x, y in drawing.mims:
-        level = next(level for level in LEVELS if (net, level) in tracks)
+        level = next(level for level in LEVELS if (listed(net), level) in tracks)
         wires.append((net, level, x, y, WIRE, False))
     both = [net for net in LOWER_TRACKS if net in UPPER_TRACKS and net != SHIELD]
     for k, net in enumerate(both):
@@ -512,11 +523,11 @@ def draw_channel(drawing, tracks, middle, join_edge):
         for name, side in ((net, x), (other_side(net), -x)):
             wires.append((name, "upper", side, track_of(name, "lower"), WIRE, True))
 
-    # the decoupling columns differ, so each one's tracks reach as far on the other side
+    # the decoupling columns differ, so a shared net's track reaches as far on the other side
     spans = {}
     for net, x, _ in drawing.mims:
-        level = next(level for level in LEVELS if (net, level) in tracks)
-        spans[net, level] = (-abs(x), abs(x))
+        level = next(level for level in LEVELS if (listed(net), level) in tracks)
+        spans[net, level] = (-abs(x), abs(x)) if other_side(net) == net else (x, x)
     vias = {}
     for net, level, x, y, width, joined in wires:
         end = track_of(net, level)
@@ -578,7 +589,7 @@ def main():
     lower_base = top + 0.2
     centre(drawing, LOWER_CENTRE, lower_base)
     lower_edge = row(drawing, LOWER, -half, lower_base, True)[0]
-    lower_top = lower_base + max(entry[1] / entry[3] for entry in LOWER + LOWER_CENTRE if entry[0] == "nmos") + 1.4
+    lower_top = lower_base + max(height(entry) for entry in LOWER + LOWER_CENTRE if entry[0] in ("nmos", "rhigh")) + 1.4
 
     # channel
     tracks, channel_top = channel_tracks(lower_top + 0.6)
@@ -586,26 +597,24 @@ def main():
 
     # upper row, strap side down
     def flipped_base(entry):
-        return upper_base + entry[1] / entry[3]
+        return upper_base + height(entry)
 
-    devices = [device for group in UPPER for entry in group[2]
-               for device in (entry[1:] if entry[0] == "pair" else [entry])]
-    tallest = max(device[1] / device[3] for device in devices)
+    tallest = max(height(entry) for group in UPPER for entry in group[2])
     tap_base = upper_base + tallest + 1.0
     edge, previous = 0, None
     for kind, net, entries in UPPER:
         start = edge - (0 if edge == 0 else WELL_GAP if kind == previous == "ntap1" else TAP_GAP)
         previous = kind
         edge, slots = row(drawing, [("tap", net)] + entries, start, upper_base, True, flipped_base)
-        height = 1.0 if kind == "ntap1" else 0.78
+        tap_height = 1.0 if kind == "ntap1" else 0.78
         sides = [(edge, -edge)] if start == 0 else [(edge, start), (-start, -edge)]
         for x1, x2 in sides:
-            drawing.pcell(kind, {"w": f"{x2 - x1 - 1.0:g}u", "l": f"{height:g}u"}, Frame(x1 + 0.5, tap_base))
+            drawing.pcell(kind, {"w": f"{x2 - x1 - 1.0:g}u", "l": f"{tap_height:g}u"}, Frame(x1 + 0.5, tap_base))
             if kind == "ntap1":
-                drawing.box(NWELL, x1 - 0.6, upper_base - 0.6, x2 + 0.6, tap_base + height + 0.6)
+                drawing.box(NWELL, x1 - 0.6, upper_base - 0.6, x2 + 0.6, tap_base + tap_height + 0.6)
         for _, x in slots:
             for side in (1, -1):
-                drawing.pin(net, side * x, tap_base + height / 2, 1)
+                drawing.pin(net, side * x, tap_base + tap_height / 2, 1)
     upper_edge = edge
 
     # joins beyond the rows, then the decoupling columns
