@@ -56,10 +56,11 @@ GATE_BAR     = "vbn"
 GATE_TRACK   = "vbn_out"
 TRACK_GATED  = {"out_mirror_p", "out_mirror_n", "trim2_mirror_p", "trim2_mirror_n", "trim1_mirror_p",
                 "trim1_mirror_n", "trim0_mirror_p", "trim0_mirror_n"}
-# vss tracks part each row's side p drain tracks from side n's and the I_DAC
-# drains from the I_OUT drains. Each I_DAC node that the other legs reach
-# moves the lagging leg before its trip, which read up to 50 % of gain at slow.
-ROW_NETS     = ["vbn_out", "out_mirror_p", "trim2_mirror_p", "trim1_mirror_p", "trim0_mirror_p", "vss",
+# vss tracks part each row's side p drain tracks from side n's, the I_DAC
+# drains from the I_OUT drains, and the I_OUT drains from vbn_out. The legs'
+# start lifts the I_OUT drains by about 0.3 V, and with vbn_out beside them it
+# lifted the I_OUT current for the whole window (+6 % of gain).
+ROW_NETS     = ["vbn_out", "vss", "out_mirror_p", "trim2_mirror_p", "trim1_mirror_p", "trim0_mirror_p", "vss",
                 "dac_mirror_p", "vss", "dac_mirror_n", "vss", "trim0_mirror_n", "trim1_mirror_n", "trim2_mirror_n",
                 "out_mirror_n"]
 
