@@ -144,7 +144,8 @@ UPPER_TRACKS  = ["vdd", "idle", "shield", "out_enable", "shield", "chop", "chop_
                  "gate_mid_pn", "gate_mid_pp", "out_off_mid_p", "vsteer_off", "dump_mid_p", "rail_p"]
 LEVELS        = {"lower": LOWER_TRACKS, "middle": MIDDLE_TRACKS, "upper": UPPER_TRACKS}
 WIDE          = {"vss", "vdd"}
-# vss tracks the full width of the channel, tied to the vss joins
+# vss tracks the full width of the channel. They must lie between the lower
+# and the upper vss track, where the vss joins cross them.
 SHIELD        = "shield"
 
 PORTS = ["inp", "inn", "outp", "outn", "dac_on_p", "dac_on_n", "out_on_p", "out_on_n", "out_enable",
@@ -546,12 +547,15 @@ def draw_channel(drawing, tracks, middle, join_edge):
             if not near:
                 drawing.square(VIA[2], x, at, CUT)
             vias.setdefault(key, []).append((x, width))
+    # shields, tied where the vss join crosses them
     tie = round(join_edge - 1.0 - 0.6 * both.index("vss"), 3)
     for (net, _), y in tracks.items():
         if net == SHIELD:
             drawing.box(METAL[2], tie - 0.3, y - WIRE / 2, -tie + 0.3, y + WIRE / 2)
             for x in (tie, -tie):
                 drawing.square(VIA[2], x, y, CUT)
+
+    # tracks and port labels
     labelled = set()
     for level in LEVELS:
         for (net, on), (lo, hi) in spans.items():
