@@ -49,18 +49,19 @@ SLOTS        = 42
 OUTER_ROWS   = 6
 FINGER_PITCH = 1.38
 ARRAY_LEFT   = -59.49
-# I_DAC fingers take their gates down to the vbn bar below each row, and the
-# I_OUT and trim fingers up to a vbn_out track, so the two gate lines share no
-# metal in the array.
-GATE_BAR     = "vbn"
-GATE_TRACK   = "vbn_out"
-TRACK_GATED  = {"out_mirror_p", "out_mirror_n", "trim2_mirror_p", "trim2_mirror_n", "trim1_mirror_p",
-                "trim1_mirror_n", "trim0_mirror_p", "trim0_mirror_n"}
+# I_OUT and trim fingers take their gates down to the vbn_out bar below each
+# row and the I_DAC fingers up to a vbn track, so the two gate lines share no
+# metal in the array. The legs' start lifts the I_OUT drains by about 0.3 V,
+# and a gate line beside them carries that step into the leg currents for the
+# whole window. Against the schematic at ss, 27 C and 1.20 V, the gain read
+# 6 % high with vbn_out on a track next to the I_OUT drains, 1.6 % with a vss
+# track between them and 0.9 % with vbn_out on the bar.
+GATE_BAR     = "vbn_out"
+GATE_TRACK   = "vbn"
+TRACK_GATED  = {"dac_mirror_p", "dac_mirror_n"}
 # vss tracks part each row's side p drain tracks from side n's, the I_DAC
-# drains from the I_OUT drains, and the I_OUT drains from vbn_out. The legs'
-# start lifts the I_OUT drains by about 0.3 V, and with vbn_out beside them it
-# lifted the I_OUT current for the whole window (+6 % of gain).
-ROW_NETS     = ["vbn_out", "vss", "out_mirror_p", "trim2_mirror_p", "trim1_mirror_p", "trim0_mirror_p", "vss",
+# drains from the I_OUT drains, and the drains from vbn.
+ROW_NETS     = ["vbn", "vss", "out_mirror_p", "trim2_mirror_p", "trim1_mirror_p", "trim0_mirror_p", "vss",
                 "dac_mirror_p", "vss", "dac_mirror_n", "vss", "trim0_mirror_n", "trim1_mirror_n", "trim2_mirror_n",
                 "out_mirror_n"]
 
@@ -405,7 +406,7 @@ def draw_array(drawing, straps):
         for _, y in levels:
             drawing.box(METAL[2], x0, y - WIRE / 2, x0 + width, y + WIRE / 2)
 
-        # gates, I_OUT's up to their track
+        # gates, I_DAC's up to their track
         for i, net in enumerate(gates):
             gx = x0 + 0.34 + i * FINGER_PITCH
             if net == GATE_TRACK:
