@@ -49,6 +49,9 @@ SLOTS        = 42
 OUTER_ROWS   = 6
 FINGER_PITCH = 1.38
 ARRAY_LEFT   = -59.49
+# narrow drain tracks at the usual pitch, since the I_OUT drain node's
+# wiring slows the legs' start
+ROW_TRACK    = 0.2
 # I_OUT and trim fingers take their gates down to the vbn_out bar below each
 # row and the I_DAC fingers up to a vbn track, so the two gate lines share no
 # metal in the array. The legs' start lifts the I_OUT drains by about 0.3 V,
@@ -403,7 +406,7 @@ def draw_array(drawing, straps):
         tracks = dict(levels)
         shields = [y for net, y in levels if net == "vss"]
         for _, y in levels:
-            drawing.box(METAL[2], x0, y - WIRE / 2, x0 + width, y + WIRE / 2)
+            drawing.box(METAL[2], x0, y - ROW_TRACK / 2, x0 + width, y + ROW_TRACK / 2)
 
         # gates, I_DAC's up to their track
         for i, net in enumerate(gates):
