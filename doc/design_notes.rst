@@ -929,11 +929,13 @@ signoff/casvet.toml vtv_trim --corner C --schematic``, one run a corner.
        (drift +3.1 %), just over the limit.
      - The 14 µm by 0.15 µm I_DAC cascodes end the ramp in triode with the
        plates near 0.45 V, where their current follows the plate.
-     - I_DAC cascodes of 28 µm by 0.3 µm (eight 3.5 µm fingers). After trim
-       the gain reads 1.997, 2.042 and 2.019 at tt, slow and fast (codes 6, 6
-       and 7, drift +1.4 % and -0.5 %), and the sigma 0.71 %. The untrimmed
-       gain is 1.878 at tt, so the trim sits near its top code at ff, and
-       about 200 I_DAC fingers would centre it.
+     - I_DAC cascodes of 28 µm by 0.3 µm read 1.997, 2.042 and 2.019 after
+       trim on the schematic (drift +1.4 % and -0.5 %) and 2.020, 1.991 and
+       2.006 on the drawn core, but the drawn core's sigma rose to 0.88 %
+       against 0.8 % (0.71 % on the schematic), so they were not kept. On the
+       drawn core, where the wiring adds to the plates and stage nodes, the
+       14 µm by 0.15 µm cascodes read 2.034 at slow (drift +2.0 %) and 1.993 at
+       fast (-1.0 %) with a sigma of 0.75 %.
    * - A rewrite of ``vtv_timing`` with hand-drawn gates (56 PSP instances a
        stage against 140, kit cells expanded) met ``vtv_gain`` at every corner
        on the stage core before this one, but on the cascode-steered core the

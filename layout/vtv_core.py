@@ -87,10 +87,11 @@ LOWER = [("strap", "vss"), ("strap", "vbn_out"),
          ("strap", "out_mirror_p"),
          ("space", 4.5),
          ("nmos", 24.5, 0.15, 7, "dump_gate_p", "vdd", "out_mirror_p"),
-         ("space", 3.5),
-         ("nmos", 28, 0.3, 8, "dac_gate_pp", "inp", "dac_mirror_p"),
+         ("space", 5.5),
+         ("nmos", 14, 0.15, 4, "dac_gate_pp", "inp", "dac_mirror_p"),
          ("strap", "dac_mirror_p"),
-         ("nmos", 28, 0.3, 8, "dac_gate_pn", "inn", "dac_mirror_p"),
+         ("space", 1.7),
+         ("nmos", 14, 0.15, 4, "dac_gate_pn", "inn", "dac_mirror_p"),
          ("strap", "vbn"), ("strap", "vss")]
 
 # Upper row groups: (tap, its net, devices). The first group continues across

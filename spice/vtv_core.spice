@@ -40,15 +40,14 @@ xinv_idle_p   idle       out_enable vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=2 as=
 * sigma near 0.5 %.
 xdac_mirror_p      dac_mirror_p vbn          vss          vss sg13_lv_nmos w=214u l=1u   ng=214 as=41p  ad=41p  ps=300u  pd=300u
 xdac_mirror_n      dac_mirror_n vbn          vss          vss sg13_lv_nmos w=214u l=1u   ng=214 as=41p  ad=41p  ps=300u  pd=300u
-* I_DAC and I_OUT cascodes have equal 3.5 um fingers and their gates reach the
-* same rail, so both mirrors sit near the same drain voltage at every corner.
-* The mirrors' output conductance moves their current by about 1 % for 10 mV.
-* The I_DAC cascodes are 0.3 um long, which held stage A's drift after trim to
-* +1.4 % at slow against +3.1 % at 0.15 um, where they end the ramp in triode.
-xdac_cascode_pp    inp          dac_gate_pp  dac_mirror_p vss sg13_lv_nmos w=28u  l=0.3u  ng=8  as=4.9p  ad=4.9p  ps=35u pd=35u
-xdac_cascode_pn    inn          dac_gate_pn  dac_mirror_p vss sg13_lv_nmos w=28u  l=0.3u  ng=8  as=4.9p  ad=4.9p  ps=35u pd=35u
-xdac_cascode_nn    inn          dac_gate_nn  dac_mirror_n vss sg13_lv_nmos w=28u  l=0.3u  ng=8  as=4.9p  ad=4.9p  ps=35u pd=35u
-xdac_cascode_np    inp          dac_gate_np  dac_mirror_n vss sg13_lv_nmos w=28u  l=0.3u  ng=8  as=4.9p  ad=4.9p  ps=35u pd=35u
+* I_DAC and I_OUT cascodes have equal 3.5 um fingers at equal current density
+* and their gates reach the same rail, so both mirrors sit at about the same
+* drain voltage at every corner. The mirrors' output conductance moves their
+* current by about 1 % for 10 mV.
+xdac_cascode_pp    inp          dac_gate_pp  dac_mirror_p vss sg13_lv_nmos w=14u  l=0.15u ng=4  as=2.66p ad=2.66p ps=17u pd=17u
+xdac_cascode_pn    inn          dac_gate_pn  dac_mirror_p vss sg13_lv_nmos w=14u  l=0.15u ng=4  as=2.66p ad=2.66p ps=17u pd=17u
+xdac_cascode_nn    inn          dac_gate_nn  dac_mirror_n vss sg13_lv_nmos w=14u  l=0.15u ng=4  as=2.66p ad=2.66p ps=17u pd=17u
+xdac_cascode_np    inp          dac_gate_np  dac_mirror_n vss sg13_lv_nmos w=14u  l=0.15u ng=4  as=2.66p ad=2.66p ps=17u pd=17u
 
 xgate_pp  dac_gate_pp  dac_off_p chop   vsteer_dac vss vtv_gate_nor
 xgate_pn  dac_gate_pn  dac_off_p chop_b vsteer_dac vss vtv_gate_nor
