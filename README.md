@@ -44,62 +44,62 @@ Every analog block is hand-written SPICE on SG13G2 devices, simulated with junct
 areas and estimated wire loads, and the conversion control runs in Icarus inside ngspice
 through `d_cosim`. The V-T-V stage core `vtv_core` is drawn (section 2.1), and every
 bench of both sign-off configurations simulates its extracted netlist with parallel
-fingers merged. Figures marked CI come from one run of `.ci/run` on a clean clone of
-commit 8176376 on this 8-core machine (`signoff run` of `signoff/casvet.toml` and
-`signoff/vtv.toml` side by side, 62.8 minutes in all). The converter's configuration
-ended SIGNOFF OPEN. The core's ended SIGNOFF FAIL, because its gain row on the blocks
-that are still schematics (`vtv_gain/schematic`) was missing from `signoff/pending`,
-which now lists it. Figures marked schematic come from the CI run of the previous
-landing (commit 3e27451), before the core was drawn, and figures marked `signoff sim`
-from that command at one corner.
+fingers merged. The stage's gain rests on trip-time differences of picoseconds, so the
+stage and converter benches run at `reltol=1e-4`.
 
-The stage's gain rests on trip-time differences of picoseconds, so the stage and
-converter benches run at `reltol=1e-4`. At that tolerance the converter bench needs about
-three and a half hours a corner, so CI stops it after 10 minutes and its rows stay open.
-Its figures come from runs of the same bench outside CI (`signoff sim signoff/casvet.toml
-adc_dc --corner tt` with the limit raised and the bench cut to 24 measured conversions),
-marked recorded, and each names the circuits it ran on. Those runs predate the drawn
-core.
+The stage core was redrawn for cascode-steered I_OUT in this landing. Its figures below
+come from `signoff sim` at one corner on this landing's circuits (commit 76f79c2), marked
+drawn (extracted, fingers merged) or schematic. The CI run of this landing is described
+after the table. The stage figures are given in the table below.
 
-The stage and front-end figures are given in the table below.
-
-| Figure | Bench, corner, run | Value | Limit | State |
+| Figure | Bench, corner, view | Value | Limit | State |
 |---|---|---|---|---|
-| V-T-V gain after trim, drawn core | `vtv_trim`, tt / slow / fast, CI (converter's configuration) | 2.014 / 2.732 / 2.132 (codes 4, 3, 4) | 1.94 to 2.06 | met at tt, open at slow and fast |
-| | `vtv_trim`, tt / slow / fast, CI (core's configuration) | 1.989 / 2.791 / 2.138 (codes 3, 2, 4) | 1.94 to 2.06 | met at tt, open at slow and fast |
-| | `vtv_trim`, tt / slow / fast, schematic | 1.993 / 2.009 / 2.076 (code 3 at each) | 1.94 to 2.06 | |
-| V-T-V gain before trim, 27 °C and 1.20 V, drawn core | `vtv_trim`, tt / ss / ff process, CI | 1.970 / 2.016 / 1.966 | 1.94 to 2.06 (stretch) | met |
-| Stage A drift after trim from 27 °C and 1.20 V | `vtv_trim`, slow / fast, CI | +35.5 % / +6.2 % | ±1 % (stretch) | missed |
-| V-T-V gain mismatch, sigma/mean, drawn core | `vtv_mismatch`, tt, 20 seeds, CI | 0.63 % | under 0.8 % | met |
-| Trim span below and above the mid-range gain | `vtv_trim_span`, tt, CI | 8.15 % / 7.55 % | at least 7 % (own rows) | met |
-| Largest trim step | `vtv_trim_span`, tt, CI | 2.95 % | at most 2.0 % (own row) | open |
-| Stage gains A, B, C at code 3, stand-in nodes | `vtv_chain`, tt / slow / fast, CI | 2.052, 2.281, 2.403 / 3.007, 1.673, 1.767 / 2.084, 2.269, 2.228 | | |
-| Stage C common-mode fall | `vtv_chain`, tt / slow / fast, CI | 0.097 / 0.040 / 0.192 V | under 0.6 V (own row) | met |
-| Top-plate parasitic beside C_S | `top_parasitic`, tt / slow / fast, CI | no figure (timestep too small) / 194.1 / 200.2 fF | under 115 fF (own row) | open |
-| Front-end settling, 7.5 ns window | `frontend_settle`, tt / slow / fast, CI | 0.008 / 0.073 / 0.002 LSB | under 0.1 LSB (own row) | met |
-| Sampling switch gate-oxide voltage | `frontend_settle`, tt / slow / fast, CI | 1.204 / 1.145 / 1.283 V | under 1.32 V (own row) | met |
-| Bank share settling | `bank_share`, tt / slow / fast, CI | 1.30 / 2.46 / 0.94 ns | under 4 ns (own row) | met |
-| Share switch gate-oxide voltage | `bank_share`, tt / slow / fast, CI | 1.156 / 1.039 / 1.248 V | under 1.32 V (own row) | met |
-| Bank write settled at the end of the write | `bank_share`, tt / slow / fast, CI | 0.13 / 0.33 / 0.03 % | under 1 % (own row) | met |
+| V-T-V gain after trim | `vtv_trim`, slow / fast, drawn | 2.034 / 1.993 (codes 3, 4) | 1.94 to 2.06 | met |
+| | `vtv_trim`, tt / slow / fast, schematic | 1.994 / 2.068 / 1.958 (code 3 at each) | 1.94 to 2.06 | missed at slow on the schematic by 0.008 |
+| V-T-V gain before trim, 27 °C and 1.20 V | `vtv_trim`, ss / ff process, drawn | 1.995 / 1.972 | 1.94 to 2.06 (stretch) | met |
+| Stage A drift after trim | `vtv_trim`, slow / fast, drawn | +2.0 % / -1.0 % | ±1 % (stretch) | missed at slow |
+| V-T-V gain mismatch, sigma/mean | `vtv_mismatch`, tt, 20 seeds, drawn | 0.75 % | under 0.8 % | met |
+| | `vtv_mismatch`, tt, 20 seeds, schematic | 0.60 % | under 0.8 % | met |
+| Lagging side steered before freeze | `vtv_trim`, slow / fast, drawn | 0.80 / 1.16 ns | at least 0.75 ns (own row) | met |
+| Leg currents at freeze | `vtv_trim`, slow / fast, drawn | 0.039 % / 0.038 % | at most 0.3 % (own row) | met |
+| Leading leg at its pulse start against freeze | `vtv_trim`, slow / fast, drawn | +23.3 % / +1.6 % | printed | |
+| I_OUT cascode V_DS - V_DSAT at freeze | `vtv_trim`, slow / fast, drawn | 0.47 / 0.59 V | at least 0.1 V (own row) | met |
+| I_OUT mirror V_DS - V_DSAT at freeze | `vtv_trim`, slow / fast, drawn | 0.127 / 0.056 V | printed | |
+| Steering rail droop over a conversion | `vtv_trim`, slow / fast, drawn | 4.4 / 11.1 mV | at most 1 mV (own row) | open |
+| Trim span below and above the mid-range gain | `vtv_trim_span`, tt, schematic | 7.67 % / 7.76 % | at least 7 % (own rows) | met |
+| Largest trim step | `vtv_trim_span`, tt, schematic | 2.31 % | at most 2.0 % (own row) | open |
+| Stage C common-mode fall | `vtv_chain`, tt / slow / fast, drawn, 28 µm I_DAC cascodes | 0.169 / 0.054 / 0.287 V | under 0.6 V (own row) | met |
+| Front-end settling, 7.5 ns window | `frontend_settle`, slow, drawn core in the bench | 0.073 LSB | under 0.1 LSB (own row) | met |
 
-On the drawn core the stage holds its gain at tt but not at slow and fast, and the chain's
-stages B and C move by up to 20 % at tt. The causes are open and listed in section 7 of
-the design notes. The crossing runs of each block's shortest bench, made on the schematic
-core, are in `doc/crossings.rst`.
+The leg current at the leading pulse's start at slow is read inside the turn-on kick of
+the output gate, which the measurement does not yet separate from the leg's settling. The
+chain bench on the drawn core reads stage B low (1.76 at tt, 1.62 at slow), and its cause
+is open. The converter's figures were recorded before this redesign, on the circuits of
+the previous landing, and are given in section 2.2.
 
 ### 2.1 Drawn stage core
 
-`layout/vtv_core.py` draws `vtv_core` from the kit's PCells: 200.2 µm by 159.2 µm,
-31,878 µm². The I_DAC, I_OUT and trim mirror legs of both sides share one
-common-centroid array of 1 µm fingers with shorted dummies at the row ends, and a `vss`
-track parts the two sides' drain tracks in every row. In CI it has no DRC error in the
-kit's deck, LVS matches its schematic, and the planted missing via on a decoupling
-capacitor fails LVS.
+`layout/vtv_core.py` draws `vtv_core` from the kit's PCells: 258.6 µm by 171.5 µm,
+44,353 µm² (31,878 µm² before the redesign, which added the steering drivers, the
+per-side rail filters and three decoupling capacitors). The I_DAC, I_OUT and trim mirror
+legs of both sides share one common-centroid array of 1 µm fingers with shorted dummies at
+the row ends, and a `vss` track parts the two sides' drain tracks in every row. The output
+and dump gate lines of a side are never routed side by side (0.09 fF between them), and no
+steering gate line couples more than 1.58 fF to another net in the extraction. `signoff run
+signoff/vtv.toml --only drc,lvs` on this landing's layout finds no DRC error in the kit's
+deck and an LVS match, and the planted missing via on a decoupling capacitor must fail LVS
+in CI.
 
 ![Drawn V-T-V stage core](doc/vtv_core_layout.png)
 
-The converter figures at the typical corner are given in the table below. The recorded
-run on this landing's circuits (commit fdcb461) is marked landed, and the one before the
+### 2.2 Converter
+
+The converter has not run to the end on the cascode-steered stage. In a check at tt on
+the schematic of commit acfec84, whose I_DAC cascodes were 28 µm by 0.3 µm (`signoff sim
+signoff/casvet.toml adc_dc --schematic`, stopped after 7 minutes), the trim search picked
+code 6 and the first five codes of +0.307 V read 168, 167, 169, 167 and 168. The figures at the typical corner below
+come from the circuits before the redesign. The recorded run on those circuits (commit
+fdcb461) is marked landed, and the one before the
 bootstrapped share switches, the power cuts and stage A's trip step from `vref` (commit
 8228cae, with the bench at `reltol=1e-4`) is marked earlier. Both are cut to 24 measured
 conversions.
