@@ -54,18 +54,18 @@ after the table. The stage figures are given in the table below.
 
 | Figure | Bench, corner, view | Value | Limit | State |
 |---|---|---|---|---|
-| V-T-V gain after trim | `vtv_trim`, slow / fast, drawn | 2.034 / 1.993 (codes 3, 4) | 1.94 to 2.06 | met |
+| V-T-V gain after trim | `vtv_trim`, tt / slow / fast, drawn | 1.985 / 2.034 / 1.993 (codes 3, 3, 4) | 1.94 to 2.06 | met |
 | | `vtv_trim`, tt / slow / fast, schematic | 1.994 / 2.068 / 1.958 (code 3 at each) | 1.94 to 2.06 | missed at slow on the schematic by 0.008 |
-| V-T-V gain before trim, 27 °C and 1.20 V | `vtv_trim`, ss / ff process, drawn | 1.995 / 1.972 | 1.94 to 2.06 (stretch) | met |
+| V-T-V gain before trim, 27 °C and 1.20 V | `vtv_trim`, tt / ss / ff process, drawn | 1.987 / 1.995 / 1.972 | 1.94 to 2.06 (stretch) | met |
 | Stage A drift after trim | `vtv_trim`, slow / fast, drawn | +2.0 % / -1.0 % | ±1 % (stretch) | missed at slow |
 | V-T-V gain mismatch, sigma/mean | `vtv_mismatch`, tt, 20 seeds, drawn | 0.75 % | under 0.8 % | met |
 | | `vtv_mismatch`, tt, 20 seeds, schematic | 0.60 % | under 0.8 % | met |
-| Lagging side steered before freeze | `vtv_trim`, slow / fast, drawn | 0.80 / 1.16 ns | at least 0.75 ns (own row) | met |
+| Lagging side steered before freeze | `vtv_trim`, tt / slow / fast, drawn | 1.11 / 0.80 / 1.16 ns | at least 0.75 ns (own row) | met |
 | Leg currents at freeze | `vtv_trim`, slow / fast, drawn | 0.039 % / 0.038 % | at most 0.3 % (own row) | met |
 | Leading leg at its pulse start against freeze | `vtv_trim`, slow / fast, drawn | +23.3 % / +1.6 % | printed | |
 | I_OUT cascode V_DS - V_DSAT at freeze | `vtv_trim`, slow / fast, drawn | 0.47 / 0.59 V | at least 0.1 V (own row) | met |
 | I_OUT mirror V_DS - V_DSAT at freeze | `vtv_trim`, slow / fast, drawn | 0.127 / 0.056 V | printed | |
-| Steering rail droop over a conversion | `vtv_trim`, slow / fast, drawn | 4.4 / 11.1 mV | at most 1 mV (own row) | open |
+| Steering rail droop over a conversion | `vtv_trim`, tt / slow / fast, drawn | 8.0 / 4.4 / 11.1 mV | at most 1 mV (own row) | open |
 | Trim span below and above the mid-range gain | `vtv_trim_span`, tt, schematic | 7.67 % / 7.76 % | at least 7 % (own rows) | met |
 | Largest trim step | `vtv_trim_span`, tt, schematic | 2.31 % | at most 2.0 % (own row) | open |
 | Stage C common-mode fall | `vtv_chain`, tt / slow / fast, drawn, 28 µm I_DAC cascodes | 0.169 / 0.054 / 0.287 V | under 0.6 V (own row) | met |
