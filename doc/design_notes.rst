@@ -794,7 +794,10 @@ stage's untrimmed gain on the trim bench at tt (code 3) moved from 2.00188 to
 ===================
 
 The stage core ``vtv_core`` is drawn by ``layout/vtv_core.py`` from the kit's
-PCells (200.2 µm by 159.2 µm, 31,878 µm² by the sign-off's count). The mirror
+PCells. The cascode-steered core measures 258.6 µm by 171.5 µm (44,353 µm² by the
+sign-off's count), against 200.2 µm by 159.2 µm for the core before it, because of
+its eight decoupling capacitors and the ``vss`` shield tracks. The first rows of the
+table below describe the earlier core, and the rows after them the redrawn one. The mirror
 legs of both sides sit in one common-centroid array of 1 µm fingers in pairs
 around a shared drain, with a shorted dummy at each row end. The array's top
 and bottom edges have no dummy rows, and trim leg 0's odd seventh finger sits at
@@ -855,6 +858,37 @@ while it was drawn are listed below.
        the wiring that the drawn core adds to the stage nodes, whose
        capacitors were sized on the schematic, has not been run.
 
+
+   * - The redrawn core's first cut read 3.32 after trim at slow (code 7)
+       against 2.07 on the schematic of that time, and 2.086 with all its
+       wiring capacitors deleted.
+     - Timing lines coupled up to 9 fF into ``chop_b``, ``idle`` and
+       ``out_enable``, and each side's I_DAC and I_OUT drain tracks ran side
+       by side (258 fF). Shielding these moved the gain only from 3.12 to
+       3.01 at code 5.
+     - The split steering rails and the dump stack's order (section 8)
+       brought slow to about 2.0.
+   * - The drawn core's untrimmed gain read 6.3 % above the schematic at ss,
+       27 °C and 1.20 V.
+     - ``vbn_out`` ran beside the I_OUT drain tracks (170 fF a side), so the
+       drains' 0.3 V step at the legs' start raised the I_OUT current for the
+       whole window.
+     - A ``vss`` track between them (+1.6 %), then ``vbn_out`` on the bar
+       below each row and ``vbn`` on a ``vss``-parted track (+0.9 %).
+   * - The steering gate lines coupled to their own drivers' source wires.
+     - Drain and source pins 0.51 µm apart ran side by side to their tracks.
+     - The source tracks sit next to the upper row, and every steering gate
+       line stays under 1.6 fF to any signal net (5.5 fF to 8.2 fF to vss,
+       mostly substrate).
+   * - After trim the drawn core reads 1.6 % below the schematic at slow
+       (2.034 against 2.068), beyond the 1 % the plan asks.
+     - The I_OUT mirror node carries about 478 fF of wiring a side, 385 fF of
+       it to ``vss``. On an intermediate circuit, deleting only that
+       capacitance at slow gave 2.040 against 2.042 on the schematic. The same
+       load shows as ``leg_settle_pct`` of 23 % at slow against 1.3 %.
+     - Narrower array drain tracks cut a fifth of it and recovered about
+       0.6 %. Empty slots beside the I_OUT tracks would gain about 0.7 % more
+       for 34 µm of height, and are not drawn. Open.
 
 8. Cascode-steered stage
 ========================

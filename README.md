@@ -48,9 +48,9 @@ fingers merged. The stage's gain rests on trip-time differences of picoseconds, 
 stage and converter benches run at `reltol=1e-4`.
 
 The stage core was redrawn for cascode-steered I_OUT in this landing. Its figures below
-come from `signoff sim` at one corner on this landing's circuits (commit 76f79c2), marked
-drawn (extracted, fingers merged) or schematic. The CI run of this landing is described
-after the table. The stage figures are given in the table below.
+come from `signoff sim` at one corner on this landing's circuits (commit 76f79c2) or from
+the CI run described after the table, marked drawn (extracted, fingers merged) or
+schematic. The stage figures are given in the table below.
 
 | Figure | Bench, corner, view | Value | Limit | State |
 |---|---|---|---|---|
@@ -66,15 +66,26 @@ after the table. The stage figures are given in the table below.
 | I_OUT cascode V_DS - V_DSAT at freeze | `vtv_trim`, slow / fast, drawn | 0.47 / 0.59 V | at least 0.1 V (own row) | met |
 | I_OUT mirror V_DS - V_DSAT at freeze | `vtv_trim`, slow / fast, drawn | 0.127 / 0.056 V | printed | |
 | Steering rail droop over a conversion | `vtv_trim`, tt / slow / fast, drawn | 8.0 / 4.4 / 11.1 mV | at most 1 mV (own row) | open |
-| Trim span below and above the mid-range gain | `vtv_trim_span`, tt, schematic | 7.67 % / 7.76 % | at least 7 % (own rows) | met |
-| Largest trim step | `vtv_trim_span`, tt, schematic | 2.31 % | at most 2.0 % (own row) | open |
-| Stage C common-mode fall | `vtv_chain`, tt / slow / fast, drawn, 28 µm I_DAC cascodes | 0.169 / 0.054 / 0.287 V | under 0.6 V (own row) | met |
+| Trim span below and above the mid-range gain | `vtv_trim_span`, tt, drawn, CI | 7.71 % / 7.50 % | at least 7 % (own rows) | met |
+| Largest trim step | `vtv_trim_span`, tt, drawn, CI | 2.57 % (2.31 % on the schematic) | at most 2.0 % (own row) | open |
+| Stage C common-mode fall | `vtv_chain`, tt / slow / fast, drawn, CI | 0.184 / 0.070 / 0.297 V | under 0.6 V (own row) | met |
+| Stage gains A, B, C in the chain, code 3 | `vtv_chain`, tt / slow / fast, drawn, CI | 2.114, 1.937, 2.034 / 2.110, 1.806, 2.241 / 2.064, 2.040, 2.006 | within 3 % of `vtv_trim` (plan) | open |
+| Top-plate parasitic beside C_S | `top_parasitic`, tt / slow / fast, drawn core in the bench, CI | 194.1 / 191.6 / 195.6 fF | under 115 fF (own row) | open |
 | Front-end settling, 7.5 ns window | `frontend_settle`, slow, drawn core in the bench | 0.073 LSB | under 0.1 LSB (own row) | met |
 
+One `.ci/run` on a clean clone of commit 5a5f6ae, with stock ngspice and nothing else
+running on this 8-core machine, took 71.2 minutes and passed. The core's configuration
+ended SIGNOFF PASS: no DRC error, an LVS match, `vtv_gain` met on the drawn core at every
+corner (the values of the table above), and both planted faults caught (the missing via
+fails LVS, and the heavy trim leg sends the search to code 7 and fails `vtv_gain`). The
+converter's configuration ended SIGNOFF OPEN with 13 of its 30 rows met, and every miss
+is listed in `signoff/pending`. Every stage figure of the table that CI also printed
+agrees with it to the printed digit.
+
 The leg current at the leading pulse's start at slow is read inside the turn-on kick of
-the output gate, which the measurement does not yet separate from the leg's settling. The
-chain bench on the drawn core reads stage B low (1.76 at tt, 1.62 at slow), and its cause
-is open. The converter's figures were recorded before this redesign, on the circuits of
+the output gate, which the measurement does not yet separate from the leg's settling. In
+the chain bench stage B reads up to 11 % low and stage C up to 10 % high at slow, and the
+causes are open. The converter's figures were recorded before this redesign, on the circuits of
 the previous landing, and are given in section 2.2.
 
 ### 2.1 Drawn stage core
