@@ -62,11 +62,11 @@ xfilter_out    vbn        vbn_out    vss rhigh w=0.5u l=3.6u
 * ------------------------------------------------------------------------------
 * Steering rail and its off level
 * ------------------------------------------------------------------------------
-* vsteer is the I_OUT cascodes' on level: a cascode diode on a diode at seven
-* times the mirror finger density, on a 24 uA leg of its own. The steered gates
-* draw 5 uA to 8 uA from it on average, which lowers it by 45 mV to 70 mV, and
-* the diode's excess Vgs leaves the I_OUT mirrors 0.14 V to 0.23 V beyond
-* V_DSAT even so (DC, fast corner lowest, where V_DSAT is largest).
+* vsteer is the cascodes' on level: a cascode diode on a diode at seven times
+* the mirror finger density, on a 24 uA leg of its own. The steered gates draw
+* 5 uA to 8 uA from it on average, which lowers it by 45 mV to 70 mV, and the
+* diode's excess Vgs makes up for that. At freeze the I_OUT mirrors keep only
+* 0.06 V beyond V_DSAT at fast, where V_DSAT is largest, and 0.13 V at slow.
 xvsteer_source vsteer     vbp        vdd vdd sg13_lv_pmos w=19.2u l=1u  ng=8 as=3.6p  ad=3.4p  ps=25u  pd=24u
 xvsteer_diode  vsteer     vsteer     vsteer_low vss sg13_lv_nmos w=3u    l=0.15u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xvsteer_low    vsteer_low vsteer_low vss        vss sg13_lv_nmos w=2u    l=1u    ng=2 as=0.38p ad=0.38p ps=2.76u pd=2.76u
