@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import csv
+import json
 import shutil
 import subprocess
 import sys
@@ -28,27 +29,18 @@ BLOCKS = [
     ("residue bank",       ["bank_share"]),
     ("V-T-V stage A",      ["vtv_trim"]),
 ]
-TRIM_BENCHES = ["vtv_code0", "vtv_code7"]
+TRIM_CODES   = (0, 7)
+TRIM_BENCHES = [f"vtv_code{code}" for code in TRIM_CODES]
 
 # Stage A at the trim's end codes. No row reads them, so they live in the
 # crossing configuration and stay out of CI.
-TRIM_BENCH_TABLES = """
-[[bench]]
-name    = "vtv_code0"
-command = "python3 benches/vtv_trim.py code 0"
-minutes = 15
-cell    = ["vtv_core", "vtv_timing", "vtv_bias", "bootstrap_switch", "strongarm", "residue_bank",
-           "sg13g2_buf_1", "sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_nand2_2",
-           "sg13g2_nor2_1", "sg13g2_nor2_2", "sg13g2_and2_1", "sg13g2_dlygate4sd3_1"]
-
-[[bench]]
-name    = "vtv_code7"
-command = "python3 benches/vtv_trim.py code 7"
-minutes = 15
-cell    = ["vtv_core", "vtv_timing", "vtv_bias", "bootstrap_switch", "strongarm", "residue_bank",
-           "sg13g2_buf_1", "sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_nand2_2",
-           "sg13g2_nor2_1", "sg13g2_nor2_2", "sg13g2_and2_1", "sg13g2_dlygate4sd3_1"]
-"""
+TRIM_CELLS = ["vtv_core", "vtv_timing", "vtv_bias", "bootstrap_switch", "strongarm", "residue_bank",
+              "sg13g2_buf_1", "sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_nand2_2",
+              "sg13g2_nor2_1", "sg13g2_nor2_2", "sg13g2_and2_1", "sg13g2_dlygate4sd3_1"]
+TRIM_BENCH_TABLES = "".join(
+    f'\n[[bench]]\nname    = "vtv_code{code}"\ncommand = "python3 benches/vtv_trim.py code {code}"\n'
+    f'minutes = 15\ncell    = {json.dumps(TRIM_CELLS)}\n'
+    for code in TRIM_CODES)
 
 
 @dataclass(frozen=True)

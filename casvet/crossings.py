@@ -84,10 +84,6 @@ def _merge(into, other):
     return into
 
 
-def bench_names(configuration):
-    return [entry["name"] for entry in configuration.get("bench", [])]
-
-
 def corner(configuration, name):
     found = [entry for entry in configuration.get("corner", []) if entry.get("name") == name]
     if len(found) != 1:

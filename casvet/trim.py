@@ -247,12 +247,19 @@ def fixture_files():
     return files
 
 
+_SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
+
+
+def defined_blocks(text):
+    """Lower-case names of the subcircuits that a netlist defines."""
+    return {name.lower() for name in _SUBCKT.findall(text)}
+
+
 def check_fixtures(netlist_text, fixtures):
     """A fixture must not define a block that the netlist already holds."""
-    held = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.I | re.M)}
+    held = defined_blocks(netlist_text)
     for path in fixtures:
-        doubled = sorted(held & {name.lower() for name in
-                                 re.findall(r"^\s*\.subckt\s+(\S+)", Path(path).read_text(), re.I | re.M)})
+        doubled = sorted(held & defined_blocks(Path(path).read_text()))
         if doubled:
             raise SimulationError(f"the netlist already holds {', '.join(doubled)}, which fixture {path} defines again")
 
