@@ -25,11 +25,8 @@ xvbpc_diode vbpc vbpc  vdd vdd sg13_lv_pmos w=0.5u  l=1u   ng=1 as=0.17p ad=0.17
 * ------------------------------------------------------------------------------
 * Cascode gate line, 10 uA
 * ------------------------------------------------------------------------------
-* Halved from 20 uA to save 12 uW. The I_DAC gate drivers draw from the line,
-* and each uA they draw lowers vbc by 15 mV (7.5 mV at 20 uA). It carries
-* 25 pF (the stages' vbc and vbc_dac decoupling and the cascode gates), so it
-* settles to 1 mV only 3.6 us after power-up, and a bench must power up for
-* that long before the clock starts.
+* Only the vbn leg's cascode hangs on this line now, since the stages' cascode
+* gates run from vsteer, so its 10 uA could be cut.
 xvbc_source vbc  vbp   vdd vdd sg13_lv_pmos w=8u    l=1u   ng=4 as=1.5p ad=1.4p ps=11u pd=10u
 * mirror-finger diode under a cascode diode, so vbc tracks the mirror Vgs and
 * leaves about 0.2 V across the stage mirrors
@@ -79,8 +76,8 @@ xoff_diode     vsteer_off vsteer_off vss vss sg13_lv_nmos w=3u  l=1u    ng=3 as=
 * ------------------------------------------------------------------------------
 * Decoupling
 * ------------------------------------------------------------------------------
-* The gated legs of three stages kick vbn and vbc through their gate overlap,
-* and these lines recover only over tens of ns.
+* The gated legs of three stages kick vbn, vbn_out and the steering rails
+* through their gate overlap, and these lines recover only over tens of ns.
 xdecouple_vbn  vbn  vss  cap_cmim w=30u l=30u
 xdecouple_vbc  vbc  vss  cap_cmim w=30u l=30u
 xdecouple_out  vbn_out    vss  cap_cmim w=30u l=30u
