@@ -10,7 +10,7 @@ CORNER  ?= tt
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_RUN    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON)
 
-.PHONY: all deps test unit signoff pending layout extract layout-png adc trim chain crossings lock clean
+.PHONY: all deps test unit signoff pending layout extract layout-png adc trim chain assembly crossings lock clean
 
 all: test
 
@@ -82,10 +82,16 @@ trim: extract
 chain: extract
 	signoff sim signoff/casvet.toml vtv_chain --corner $(CORNER)
 
+# The chain inside the assembly under the logic's phases, at any corner of its
+# own configuration (tt, slow, fast and the crossings)
+assembly: extract
+	signoff sim signoff/crossings/vtv_assembly.toml vtv_assembly --corner $(CORNER)
+
 # ------------------------------------------------------------------------------
 # Crossing runs outside CI
 # ------------------------------------------------------------------------------
-# About an hour with two simulations at a time. Figures and logs go to
+# About three hours with two simulations at a time, of which the chain in the
+# assembly at its 15 corners takes about two. Figures and logs go to
 # build/crossings. BENCHES="frontend_settle bank_share" reruns some benches.
 crossings: extract
 	$(PYTHON) benches/crossings.py $(BENCHES)

@@ -19,6 +19,7 @@ from casvet.crossings import (CrossingError, Outcome, assess, corner, corner_tab
                               load_configuration, rows_of)
 
 CONFIGURATION = "signoff/casvet.toml"
+ASSEMBLY      = "signoff/crossings/vtv_assembly.toml"
 OUTPUT        = Path("build/crossings")
 CROSS_CONFIG  = OUTPUT / "crossings.toml"
 PARALLEL_RUNS = 2
@@ -29,6 +30,7 @@ BLOCKS = [
     ("residue bank",       ["bank_share"]),
     ("V-T-V stage A",      ["vtv_trim"]),
 ]
+ASSEMBLY_BENCH = "vtv_assembly"
 TRIM_CODES   = (0, 7)
 TRIM_BENCHES = [f"vtv_code{code}" for code in TRIM_CODES]
 
@@ -50,6 +52,7 @@ class Crossing:
     corner: str
     at: tuple = ()
     own_config: bool = False
+    config: str = CONFIGURATION
 
 
 CROSSINGS = [
@@ -94,7 +97,7 @@ def crossing_config(configuration):
 
 
 def command_of(bench, crossing):
-    config = str(CROSS_CONFIG) if crossing.own_config else CONFIGURATION
+    config = str(CROSS_CONFIG) if crossing.own_config else crossing.config
     command = ["signoff", "sim", "-j", "1", "--out", str(OUTPUT / "runs" / f"{bench}.{crossing.name}"),
                config, bench, "--corner", crossing.corner]
     for name, value in crossing.at:
@@ -112,6 +115,18 @@ def cases(configuration):
         for crossing in TRIM_CROSSINGS:
             found.append(Case("V-T-V stage A, trim code", bench, crossing, command_of(bench, crossing),
                               rows_of(configuration, bench)))
+    return found
+
+
+def assembly_cases(configuration):
+    """The chain in the assembly at every corner of its own configuration, the
+    sign-off corners first."""
+    found = []
+    for entry in configuration.get("corner", []):
+        text = f"{entry['process']}, {entry['vdd']:g} V, {entry['temp']:g} C, {entry.get('res', 'typ')} passives"
+        crossing = Crossing(entry["name"], text, entry["name"], config=ASSEMBLY)
+        found.append(Case("V-T-V chain in the assembly", ASSEMBLY_BENCH, crossing,
+                          command_of(ASSEMBLY_BENCH, crossing), rows_of(configuration, ASSEMBLY_BENCH)))
     return found
 
 
@@ -179,7 +194,7 @@ def main(chosen):
     try:
         configuration = load_configuration(CONFIGURATION, ROOT)
         cross_text = crossing_config(configuration)
-        every_case = cases(configuration)
+        every_case = cases(configuration) + assembly_cases(load_configuration(ASSEMBLY, ROOT))
     except CrossingError as problem:
         print(f"crossings: {problem}", file=sys.stderr)
         return 2
@@ -201,8 +216,8 @@ def main(chosen):
                              capture_output=True, text=True).stdout.strip()
 
     # longest benches first, trim codes last
-    order = sorted(every_case, key=lambda case: (case.bench in TRIM_BENCHES, case.bench != "vtv_trim",
-                                                 case.bench != "top_parasitic"))
+    order = sorted(every_case, key=lambda case: (case.bench in TRIM_BENCHES, case.bench != ASSEMBLY_BENCH,
+                                                 case.bench != "vtv_trim", case.bench != "top_parasitic"))
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         list(pool.map(run, order))
 

@@ -72,8 +72,8 @@ xbank_b res_n res_p cap_cmim w=29.61u l=29.61u
 
 * ---- stages ------------------------------------------------------------------
 xstage_a top_p top_n ab_p  ab_n  pre start  done_a chop trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off vref vdd vss vtv trip=0.475 window=2.8u
-xstage_b ab_p  ab_n  bc_p  bc_n  pre done_a done_b vss  trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off vdd vdd vss vtv trip=0.82
-xstage_c bc_p  bc_n  res_p res_n pre done_b done_c vss  trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off vdd vdd vss vtv trip=0.82
+xstage_b ab_p  ab_n  bc_p  bc_n  pre done_a done_b vss  trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off vdd vdd vss vtv
+xstage_c bc_p  bc_n  res_p res_n pre done_b done_c vss  trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off vdd vdd vss vtv
 
 .control
 save v(vdd) v(celsius) v(top_p) v(top_n) v(ab_p) v(ab_n) v(bc_p) v(bc_n) v(res_p) v(res_n)

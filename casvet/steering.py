@@ -1,5 +1,5 @@
 # ==============================================================================
-# steering.py           I_OUT steering figures of stage A
+# steering.py           I_OUT steering figures of a V-T-V stage
 # ==============================================================================
 
 import math
@@ -115,8 +115,9 @@ def find_devices(text):
     return found
 
 
-def probe_vectors(devices):
-    """Simulator vector of every quantity read, keyed by (device, quantity).
+def probe_vectors(devices, path=CORE_PATH):
+    """Simulator vector of every quantity read, keyed by (device, quantity), for
+    the stage core placed at path.
 
     PSP reports ids, vds and vdss with the drain taken on whichever end is the
     higher, so a device drawn with its ends swapped reads the same."""
@@ -125,7 +126,7 @@ def probe_vectors(devices):
         for side in SIDES:
             key = f"{role}_{side}"
             for quantity in quantities:
-                vectors[key, quantity] = f"@n.{CORE_PATH}.{devices[key]}.{PSP_DEVICE}[{quantity}]"
+                vectors[key, quantity] = f"@n.{path}.{devices[key]}.{PSP_DEVICE}[{quantity}]"
     return vectors
 
 
@@ -186,15 +187,17 @@ def before_kick(values, rise, start, level):
 # ------------------------------------------------------------------------------
 # One conversion
 # ------------------------------------------------------------------------------
-def conversion_figures(time, columns, start, done):
+def conversion_figures(time, columns, start, done, freeze=None):
     """Steering figures of one conversion from the probe table.
 
     columns holds 'out_p', 'dump_p', 'out_n', 'dump_n' (channel currents),
     'out_margin_p', 'out_margin_n', 'mirror_margin_p', 'mirror_margin_n'
-    (V_DS - V_DSAT) and 'rail'; start is stage A's start and done its done."""
+    (V_DS - V_DSAT) and 'rail'; start is the stage's start and done its done.
+    The legs are read at the end of their common flat top, or at freeze
+    where it is given in s, flat or not."""
     first, stop = start - RAIL_LEAD, done + AFTER_DONE
     if first < time[0] or stop > time[-1]:
-        raise SteeringError(f"stage A's window {first * 1e9:.2f} ns to {stop * 1e9:.2f} ns "
+        raise SteeringError(f"the stage's window {first * 1e9:.2f} ns to {stop * 1e9:.2f} ns "
                             "lies outside the simulated time")
     grid = np.arange(first, stop, GRID)
     wave = {name: np.interp(grid, time, values) for name, values in columns.items()}
@@ -213,9 +216,14 @@ def conversion_figures(time, columns, start, done):
     # Freeze is the end of the common flat top, not the collapse, because the
     # legs spike for about 0.15 ns as freeze lifts the output gates above
     # vsteer, and a reading on that edge would compare edge timing.
-    freeze = last_flat(total, rise, collapse, level)
     if freeze is None:
-        raise SteeringError("the legs never ran flat before they collapsed")
+        freeze = last_flat(total, rise, collapse, level)
+        if freeze is None:
+            raise SteeringError("the legs never ran flat before they collapsed")
+    else:
+        if not grid[rise] < freeze < grid[collapse]:
+            raise SteeringError(f"freeze at {freeze * 1e9:.3f} ns lies outside the legs' run")
+        freeze = int(np.searchsorted(grid, freeze))
     freeze_time = grid[freeze]
 
     # each side's pulse start; a side that never took its leg lags
@@ -264,6 +272,8 @@ def conversion_figures(time, columns, start, done):
         "notes": notes,
         "steer_margin_ns": margin,
         "leg_match_pct": 100 * (at_freeze[lag] / at_freeze[lead] - 1),
+        "lag_steered_pct": 100 * float(share[lag][freeze]),
+        "out_match_pct": 100 * (float(wave[f"out_{lag}"][freeze]) / float(wave[f"out_{lead}"][freeze]) - 1),
         "leg_settle_pct": settle,
         "iout_margin_v": min(float(wave[f"out_margin_{side}"][freeze]) for side in SIDES),
         "iout_mirror_margin_v": min(float(wave[f"mirror_margin_{side}"][freeze]) for side in SIDES),
@@ -310,9 +320,9 @@ def worst_figures(conversions):
     )
 
 
-def table_columns(table, vectors):
+def table_columns(table, vectors, rail=RAIL):
     """Probe table columns under the names that conversion_figures reads."""
-    columns = {"rail": table[RAIL]}
+    columns = {"rail": table[rail]}
     for side in SIDES:
         columns[f"out_{side}"] = table[vectors[f"out_cascode_{side}", "ids"]]
         columns[f"dump_{side}"] = table[vectors[f"dump_cascode_{side}", "ids"]]

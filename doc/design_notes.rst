@@ -987,3 +987,75 @@ signoff/casvet.toml vtv_trim --corner C --schematic``, one run a corner.
        60, ``strongarm`` 23 and ``bootstrap_switch`` 12. It was counted by a
        short script that flattens each subcircuit, run outside the project
        and not committed.
+
+9. Chain in the assembly
+========================
+
+``benches/vtv_assembly.py`` runs the three stages inside ``casvet_core``, with
+the drawn core extracted and its fingers merged, under the logic's phases from
+kit buffers, the DAC held and the bank written during the chain. Each of four
+runs holds two conversions 100 ns apart at ±2.2 mV and reads the second, in
+either chop state, so that the bias lines are in their periodic state. The
+stage gains, G1 (the written C1 plate over the top-plate residue), the share
+taps and G1·K_EF are fitted over the four runs, and each stage's I_OUT legs
+are read at the instant at which freeze starts to end its pulses. The code is
+the one that the trim procedure picks at the corner's process. The rows are in
+``signoff/crossings/vtv_assembly.toml``, at tt, slow, fast and twelve
+crossings of supply, temperature, devices and passives; ``make assembly
+CORNER=...`` runs one corner and ``make crossings BENCHES=vtv_assembly`` all of
+them, outside CI. The failures are listed below. Each figure comes from
+``signoff sim signoff/crossings/vtv_assembly.toml vtv_assembly --corner C``, one
+run a corner, with up to four such runs sharing this 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - On commit 7ee1372 G1·K_EF read 0.797 at tt (stages 1.944, 1.804 and
+       1.930, code 3), 0.546 at ff, 1.08 V and 85 °C (stage B 1.218, code 4)
+       and 0.499 at ss, 1.08 V and 85 °C (stage B 1.150, code 3), against
+       0.87 to 1.04. It read 0.899 at fast and 0.966 at slow, where stage C
+       read 2.489.
+     - At 1.08 V stage A's outputs end at about 0.73·vdd, and stage B's
+       detectors, nominally at 0.82·vdd, trip about 0.09·vdd lower, so they
+       tripped during stage A's pulses and stage B converted no ramp. At tt
+       the current of stages B and C at freeze still differed by 2.3 % and
+       3.0 % between the lagging and the leading side: each side's dump
+       gate falls one inverter delay before its output gate rises, the mirror
+       node dips about 0.11 V, and the output current recovers over about
+       0.13 ns, inside the 0.3 ns that their 1.2 µm window leaves the later
+       pulse. At slow the lagging sides of stages B and C carried 99.4 % and
+       99.5 % of their legs at freeze.
+     - Stages B and C trip at a nominal 0.70·vdd (attempt 1): 0.860 at tt,
+       0.799 at ff, 1.08 V and 85 °C (stage B 1.786), 0.822 at ss, 1.08 V
+       and 85 °C, 0.883 at fast and 1.025 at slow. Still open at tt and at
+       both low-supply crossings.
+   * - With stages B and C at a 2.4 µm window as well (attempt 2), G1·K_EF
+       read 0.858 at tt, with their leg currents within 0.12 % and 0.31 % at
+       freeze, and 0.660 at ff, 1.08 V and 85 °C (stage C 1.574).
+     - Stage C's output carries about 1.1 pF, so each 0.1 ns of window drops
+       its common mode by about 55 mV. At ff, 1.08 V and 85 °C it ended at
+       0.195 V, and its output cascodes ran out of headroom.
+     - Not kept. A window that lets the legs settle is too long for stage C's
+       common mode at 1.08 V.
+   * - With the dump gate's pull-down driven by the output gate, so that the
+       dump cascode turns off only once the output cascode is on (attempt 3,
+       trip 0.70), G1·K_EF read 0.920 at tt, 0.831 at ff, 1.08 V and 85 °C,
+       0.934 at ss, 1.08 V and 85 °C and 0.844 at fast with a 1.8 µm window
+       for stages B and C, but 0.322 at slow, where the lagging sides carried
+       55 % of their legs at freeze.
+     - The pull-down then has the output gate's level less ``vsteer_off``,
+       about 0.5 V, across its gate, which at ss, 1.08 V and -40 °C turns the
+       dump cascode off over nanoseconds.
+     - Not kept. A 1 µm dump pull-down on ``out_on`` (attempt 4), with or
+       without twice the output-gate inverter, read 0.904 and 0.980 at tt but
+       0.322 and 0.310 at slow for the same reason. Twice the output-gate
+       inverter alone brought the leg currents of stages B and C within
+       0.34 % and 0.40 % at tt, but G1·K_EF stayed at 0.862 there (stages
+       1.952, 1.958 and 1.932 at code 3), and the lagging sides at slow fell
+       to 98.3 %. At tt the three stages read alike about 2.5 % low at the
+       procedure's code, since the trim deck reads stage A at 1.987 at code
+       3 where the assembly reads 1.946.

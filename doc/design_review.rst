@@ -415,3 +415,10 @@ findings are listed in the table below.
      - moderate
      - At most 35 a stage's timing and a budget of 35 CPU minutes alone.
      - the run time of ``adc_dc`` (open)
+   * - 40
+     - Stage A's bench alone held the chain; in the assembly stage B lost a
+       third of its gain at 1.08 V, 85 °C.
+     - serious
+     - B and C trip at 0.70·vdd; the assembly bench holds the chain at
+       fifteen corners.
+     - ``vtv_assembly`` rows (open)

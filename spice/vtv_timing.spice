@@ -48,7 +48,7 @@ xbuffer       tripped out vdd vss sg13g2_buf_1
 * trip: V2T detector level as a fraction of step_supply
 * window: channel length of the freeze delay, which sets the common window
 .subckt vtv_timing inp inn pre start done chop dac_on_p dac_on_n out_on_p out_on_n
-+ out_enable precharge_b vbn vbp vbpc step_supply vdd vss trip=0.82 window=1.2u
++ out_enable precharge_b vbn vbp vbpc step_supply vdd vss trip=0.70 window=1.2u
 
 * ---- phase chain -------------------------------------------------------------
 * The auto-zero opens on pre, the plates follow three gates later and the step

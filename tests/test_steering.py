@@ -179,6 +179,45 @@ def test_legs_never_flat_fail():
         conversion_figures(time, columns, START * NS, DONE * NS)
 
 
+def test_lagging_share_and_output_match_at_freeze():
+    figures = figures_of(plateau=0.98)
+    assert figures["lag_steered_pct"] == pytest.approx(98.0, abs=1e-3)
+    # the lagging output carries 98 % of a leg 0.2 % above the leading one
+    assert figures["out_match_pct"] == pytest.approx(100 * (0.98 * 701.4 / (0.98 * 700) - 1), abs=1e-3)
+    swapped = figures_of(lead="n", lead_leg=701.4e-6, lag_leg=700e-6)
+    assert swapped["out_match_pct"] == pytest.approx(100 * (700 / 701.4 - 1), abs=1e-3)
+
+
+def cut_on_an_edge(decay=0.2):
+    """Both pulses start with a 30 % overshoot that decays over decay ns, and
+    freeze comes before the lagging one has settled."""
+    time, columns = conversion(lag_start=23.7, spike=0.5)
+    local = time / NS
+    for side, begin in (("p", 23.0), ("n", 23.7)):
+        overshoot = 1 + 0.3 * np.exp(-np.clip(local - begin, 0, None) / decay) * (local > begin)
+        columns[f"out_{side}"] = columns[f"out_{side}"] * overshoot
+    return time, columns
+
+
+def test_legs_are_read_at_a_given_freeze():
+    time, columns = cut_on_an_edge()
+    figures = conversion_figures(time, columns, START * NS, DONE * NS, freeze=FREEZE * NS)
+    assert figures["freeze_ns"] == pytest.approx(FREEZE, abs=0.006)
+    # the lagging output is 0.3 ns into its decay, the leading one 1 ns
+    lag = 701.4 * (1 + 0.3 * math.exp(-0.3 / 0.2))
+    lead = 700 * (1 + 0.3 * math.exp(-1.0 / 0.2))
+    assert figures["out_match_pct"] == pytest.approx(100 * (lag / lead - 1), abs=0.2)
+    earlier = conversion_figures(time, columns, START * NS, DONE * NS, freeze=(FREEZE - 0.1) * NS)
+    assert earlier["out_match_pct"] > figures["out_match_pct"] + 2
+
+
+def test_a_freeze_outside_the_legs_run_fails():
+    time, columns = conversion()
+    for instant in (20.0, 25.0):
+        with pytest.raises(SteeringError, match="outside the legs"):
+            conversion_figures(time, columns, START * NS, DONE * NS, freeze=instant * NS)
+
+
 # ------------------------------------------------------------------------------
 # Worst over conversions
 # ------------------------------------------------------------------------------

@@ -131,6 +131,30 @@ conversions.
 
 The power breakdown by block is in section 6 of the design notes.
 
+### 2.3 Chain in the assembly
+
+`benches/vtv_assembly.py` runs the three stages inside `casvet_core` (drawn core
+extracted, fingers merged) under the logic's phases from kit buffers, at the code that
+the trim procedure picks for the corner's process, and reads the second of two
+conversions 100 ns apart in four runs of ±2.2 mV. Its rows are in
+`signoff/crossings/vtv_assembly.toml` at tt, slow, fast and twelve crossings, outside CI.
+The figures below come from `signoff sim signoff/crossings/vtv_assembly.toml
+vtv_assembly --corner C` on this landing's circuits, one run a corner (codes 3 for tt
+and ss devices, 4 for ff).
+
+| Corner | Stages A, B, C | G1·K_EF (0.87 to 1.04) | Leg currents of B, C at freeze (at most 0.3 %) |
+|---|---|---|---|
+| tt | 1.946, 1.962, 1.914 | 0.860, missed | 2.39 %, 3.11 %, missed |
+| slow | 1.945, 2.071, 2.489 | 1.025 | 12.0 %, 13.1 %, missed |
+| fast | 1.980, 1.989, 1.885 | 0.883 | 1.97 %, 2.66 %, missed |
+| ff, 1.08 V, 85 °C, bcs | 1.968, 1.786, 1.906 | 0.799, missed | 0.89 %, 1.33 %, missed |
+| ss, 1.08 V, 85 °C, wcs | 1.946, 1.844, 2.004 | 0.822, missed | 0.63 %, 0.87 %, missed |
+
+Stage A's leg currents match within 0.13 % at freeze at each of these corners, and
+every stage's lagging side carries at least 99.3 % of its leg there. The other ten
+crossings have not been run on these circuits. The misses, their causes and the
+attempts are in section 9 of the design notes and in `signoff/pending`.
+
 The real-number model, the logic bench and flow, and the model's and the logic's planted
 faults are not built yet. They are listed, with every unmet row, in `signoff/pending`,
 which CI prints.
@@ -155,7 +179,10 @@ the three stages with stand-in nodes at the converter's timing. `make layout` dr
 stage core into `build/gds/vtv_core.gds`, `make extract` extracts it and merges its
 parallel fingers, and `make layout-png` renders `doc/vtv_core_layout.png`. `make
 crossings` runs each block's shortest bench at the crossing conditions of
-`doc/crossings.rst` (about an hour), and `BENCHES="..."` limits it to some benches.
+`doc/crossings.rst` and the chain in the assembly at its fifteen corners (each of those
+took 7.5 to 8.5 minutes with four sharing this 8-core machine), and `BENCHES="..."`
+limits it to some benches, for example `BENCHES=vtv_assembly`. `make assembly
+CORNER=ff_1v08_85c` runs the chain in the assembly at one of its corners.
 
 ## 4. Tools
 
