@@ -71,16 +71,19 @@ cwire_top_n   topn 0 15f
 * comparator held in reset, bank switches open
 xcompare topp topn low compare_p compare_n vdda 0 strongarm
 xbank topp topn res_p res_n low low low low low low chop vdda 0 residue_bank
-cbank_p res_p 0 1.11p
-cbank_n res_n 0 1.11p
 
 * ------------------------------------------------------------------------------
-* Stage A and its load
+* Stage A and the chain after it
 * ------------------------------------------------------------------------------
+* The bias lines carry the three stages as in the assembly, since their
+* decoupling and loads set how far vbn and vbn_out move while stage A's legs
+* start: with stages A and B alone the deck read stage A 2 % to 4 % above its
+* gain in the assembly.
 xbias ibias vbn vbn_out vbc vbp vbpc vsteer vsteer_off vdda 0 vtv_bias
 
 xsta topp topn abp abn pre start doneab chop trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off vref vdda 0 vtv trip=0.475 window=2.8u
-xstb abp  abn  bcp bcn pre doneab donebc low  trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off vdda vdda 0 vtv trip=0.82
+xstb abp  abn  bcp bcn pre doneab donebc low  trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off vdda vdda 0 vtv
+xstc bcp  bcn  res_p res_n pre donebc donec low trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off vdda vdda 0 vtv
 
 * the assembly's inter-stage capacitors and routes
 xstage_ab_p  abp  0  cap_cmim w=75.17u l=75.17u
@@ -91,6 +94,10 @@ cwire_ab_p   abp  0  22f
 cwire_ab_n   abn  0  22f
 cwire_bc_p   bcp  0  22f
 cwire_bc_n   bcn  0  22f
+xstage_out_p res_p 0  cap_cmim w=26.5u l=26.5u
+xstage_out_n res_n 0  cap_cmim w=26.5u l=26.5u
+cwire_out_p  res_p 0  15f
+cwire_out_n  res_n 0  15f
 
 .control
 save v(vdda) v(vdda_board) v(celsius) v(vinp_board) v(vinn_board) v(topp) v(topn)
@@ -106,8 +113,9 @@ let output = v(abp) - v(abn)
 let half = v(vdda)[0]/2
 
 * Per conversion: the source and the top plates at the end of sampling, the
-* top plates and chop just before start, and stage A's output 0.3 ns after
-* its done rises. Stage B then only moves the common mode.
+* top plates and chop just before start, and stage A's output 0.5 ns after
+* its done rises, the instant at which the assembly bench reads it. Stage B
+* then only moves the common mode.
 let k = 0
 while k < @COUNT@
   let t_sampled = k*@PERIOD@n + 7.5n
@@ -119,7 +127,7 @@ while k < @COUNT@
   meas tran m_input find top at=$&t_input
   meas tran m_chop find v(chop) at=$&t_input
   meas tran m_done when v(doneab)=$&half rise=1 td=$&t_start
-  let t_read = m_done + 0.3n
+  let t_read = m_done + 0.5n
   meas tran m_output find output at=$&t_read
   let time_a = (m_done - t_start)*1e9
   echo "point_$&k = $&m_input $&m_output $&time_a $&m_tracked $&m_source $&m_chop"

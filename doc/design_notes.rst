@@ -1059,3 +1059,21 @@ run a corner, with up to four such runs sharing this 8-core machine.
        to 98.3 %. At tt the three stages read alike about 2.5 % low at the
        procedure's code, since the trim deck reads stage A at 1.987 at code
        3 where the assembly reads 1.946.
+   * - The stage gains after trim in the assembly missed 1.94 to 2.06: with
+       the 0.70·vdd trip, stages A, B and C read 1.946, 1.962 and 1.914 at tt
+       (code 3), 1.945, 2.071 and 2.489 at slow (code 3) and 1.980, 1.989 and
+       1.885 at fast (code 4).
+     - The trim deck carried stages A and B on the bias lines where the
+       assembly carries three, and read stage A 0.3 ns after its done, so it
+       read stage A at 1.987 at code 3 and 27 °C where the assembly reads
+       1.946, and the procedure picked a code one step low. Stage C's gain
+       moves apart from stage A's with the corner: at the same code it reads
+       1.7 % below it at tt, 4.8 % below at fast and 28 % above at slow,
+       where its lagging leg is still being steered at freeze (row above).
+     - The trim deck carries stage C with its output load and reads stage A
+       0.5 ns after its done, as the assembly bench does: the procedure picks
+       code 4 at tt, slow and fast, and stages A, B and C read 1.986, 2.003
+       and 1.953 at tt (G1·K_EF 0.913), 1.984, 2.121 and 2.533 at slow
+       (1.094) and 1.980, 1.989 and 1.885 at fast (0.883). Stage A meets the
+       row at every corner; stages B and C at slow and stage C at fast are
+       open.

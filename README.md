@@ -139,18 +139,18 @@ the trim procedure picks for the corner's process, and reads the second of two
 conversions 100 ns apart in four runs of ±2.2 mV. Its rows are in
 `signoff/crossings/vtv_assembly.toml` at tt, slow, fast and twelve crossings, outside CI.
 The figures below come from `signoff sim signoff/crossings/vtv_assembly.toml
-vtv_assembly --corner C` on this landing's circuits, one run a corner (codes 3 for tt
-and ss devices, 4 for ff).
+vtv_assembly --corner C` on this landing's circuits, one run a corner, with four of them
+sharing this 8-core machine (the procedure picks code 4 for each process).
 
-| Corner | Stages A, B, C | G1·K_EF (0.87 to 1.04) | Leg currents of B, C at freeze (at most 0.3 %) |
+| Corner | Stages A, B, C (1.94 to 2.06 at tt, slow, fast) | G1·K_EF (0.87 to 1.04) | Leg currents of B, C at freeze (at most 0.3 %) |
 |---|---|---|---|
-| tt | 1.946, 1.962, 1.914 | 0.860, missed | 2.39 %, 3.11 %, missed |
-| slow | 1.945, 2.071, 2.489 | 1.025 | 12.0 %, 13.1 %, missed |
-| fast | 1.980, 1.989, 1.885 | 0.883 | 1.97 %, 2.66 %, missed |
+| tt | 1.986, 2.003, 1.953 | 0.913 | 2.26 %, 2.79 %, missed |
+| slow | 1.984, 2.121, 2.533, B and C missed | 1.094, missed | 11.8 %, 12.5 %, missed |
+| fast | 1.980, 1.989, 1.885, C missed | 0.883 | 1.97 %, 2.66 %, missed |
 | ff, 1.08 V, 85 °C, bcs | 1.968, 1.786, 1.906 | 0.799, missed | 0.89 %, 1.33 %, missed |
-| ss, 1.08 V, 85 °C, wcs | 1.946, 1.844, 2.004 | 0.822, missed | 0.63 %, 0.87 %, missed |
+| ss, 1.08 V, 85 °C, wcs | 1.983, 1.863, 2.046 | 0.862, missed | 0.61 %, 0.82 %, missed |
 
-Stage A's leg currents match within 0.13 % at freeze at each of these corners, and
+Stage A's leg currents match within 0.14 % at freeze at each of these corners, and
 every stage's lagging side carries at least 99.3 % of its leg there. The other ten
 crossings have not been run on these circuits. The misses, their causes and the
 attempts are in section 9 of the design notes and in `signoff/pending`.
