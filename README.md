@@ -23,6 +23,8 @@ picks the code from one gain measurement at 27 °C and 1.20 V for each process c
                                 chopped)
 ```
 
+The inputs are driven at a common mode of 0.60 V, at which the trim code is chosen and every figure is measured.
+
 The error feedback realises NTF(z) = 1 − G1·K_EF·(2z⁻¹ − z⁻²) with G1·K_EF = 0.95.
 Each V-T-V stage is the matched core `vtv_core` (I_DAC and I_OUT legs with their cascodes,
 trim legs, steering gate drivers and precharge) and its timing `vtv_timing` (detectors, trip
@@ -117,7 +119,7 @@ conversions.
 
 | Figure | Bench, corner, run | Value | Limit | State |
 |---|---|---|---|---|
-| Mean code, 24 conversions of +0.307 V | `adc_dc`, tt, recorded, landed | 167.75 (ideal 166.80), error 0.954 LSB | within 1 LSB (64 conversions) | met in the recorded run, open in CI |
+| Mean code, 24 conversions of +0.307 V | `adc_dc`, tt, recorded, landed (earlier circuits) | 167.75 (ideal 166.80), error 0.954 LSB | within 1 LSB (64 conversions) | met on the earlier circuits; the present circuits fail this row at tt, slow and fast |
 | | `adc_dc`, tt, recorded, earlier | 167.92, error 1.12 LSB | | |
 | G1·K_EF realised (`ef_product`) | `adc_dc`, tt, recorded, landed | 0.916 (G1 7.66, k1 +0.2392, k2 -0.1214) | 0.87 to 1.04 | met in the recorded run, open in CI |
 | | `adc_dc`, tt, recorded, earlier | 0.912 | | |
@@ -128,6 +130,12 @@ conversions.
 | Stage C common-mode fall, headroom at freeze | `adc_dc`, tt, recorded, landed | 0.197 V, 0.735 V | 0.6 V fall at slow (plan) | |
 | Trim code, untrimmed gain | `adc_dc`, tt, recorded, landed | 3, 1.9929 | | |
 | Run time | `adc_dc`, tt, recorded, landed, beside CI and other simulations | trim search 9.1 min, power-up 1.5 min, converter 85.2 min for 2.95 µs | 40 min for the whole bench (plan) | open |
+
+The converter with the drawn cascode-steered core, run under `casvet_ctrl` at tt, slow and
+fast with a +0.307 V differential DC input, read a mean code more than 1 LSB above the
+ideal 166.80 in every run, so the present circuits fail the mean-code row at tt, slow and
+fast. Those runs preceded this landing's 0.70·vdd trip of stages B and C and the trim
+deck with stage C, which have not run in the converter.
 
 The power breakdown by block is in section 6 of the design notes.
 
