@@ -49,46 +49,42 @@ bench of both sign-off configurations simulates its extracted netlist with paral
 fingers merged. The stage's gain rests on trip-time differences of picoseconds, so the
 stage and converter benches run at `reltol=1e-4`.
 
-The stage core was redrawn for cascode-steered I_OUT in this landing. Its figures below
-come from `signoff sim` at one corner on this landing's circuits (commit 76f79c2) or from
-the CI run described after the table, marked drawn (extracted, fingers merged) or
-schematic. The stage figures are given in the table below.
+The stage figures below come from the CI run described after the table (commit 20d387b),
+on the drawn core (extracted, fingers merged), except where a row names another run.
 
 | Figure | Bench, corner, view | Value | Limit | State |
 |---|---|---|---|---|
-| V-T-V gain after trim | `vtv_trim`, tt / slow / fast, drawn | 1.985 / 2.034 / 1.993 (codes 3, 3, 4) | 1.94 to 2.06 | met |
-| | `vtv_trim`, tt / slow / fast, schematic | 1.994 / 2.068 / 1.958 (code 3 at each) | 1.94 to 2.06 | missed at slow on the schematic by 0.008 |
-| V-T-V gain before trim, 27 °C and 1.20 V | `vtv_trim`, tt / ss / ff process, drawn | 1.987 / 1.995 / 1.972 | 1.94 to 2.06 (stretch) | met |
-| Stage A drift after trim | `vtv_trim`, slow / fast, drawn | +2.0 % / -1.0 % | ±1 % (stretch) | missed at slow |
+| V-T-V gain after trim | `vtv_trim`, tt / slow / fast, drawn | 2.006 / 2.047 / 1.980 (code 4 at each) | 1.94 to 2.06 | met |
+| | `vtv_trim`, tt / slow / fast, schematic, earlier trim deck (commit 76f79c2) | 1.994 / 2.068 / 1.958 (code 3 at each) | 1.94 to 2.06 | missed at slow on the schematic by 0.008 |
+| V-T-V gain before trim, 27 °C and 1.20 V | `vtv_trim`, tt / ss / ff process, drawn | 1.967 / 1.971 / 1.960 | 1.94 to 2.06 (stretch) | met |
+| Stage A drift after trim | `vtv_trim`, slow / fast, drawn | +1.8 % / -0.8 % | ±1 % (stretch) | missed at slow |
 | V-T-V gain mismatch, sigma/mean | `vtv_mismatch`, tt, 20 seeds, drawn | 0.75 % | under 0.8 % | met |
-| | `vtv_mismatch`, tt, 20 seeds, schematic | 0.60 % | under 0.8 % | met |
-| Lagging side steered before freeze | `vtv_trim`, tt / slow / fast, drawn | 1.11 / 0.80 / 1.16 ns | at least 0.75 ns (own row) | met |
-| Leg currents at freeze | `vtv_trim`, slow / fast, drawn | 0.039 % / 0.038 % | at most 0.3 % (own row) | met |
-| Leading leg at its pulse start against freeze | `vtv_trim`, slow / fast, drawn | +23.3 % / +1.6 % | printed | |
-| I_OUT cascode V_DS - V_DSAT at freeze | `vtv_trim`, slow / fast, drawn | 0.47 / 0.59 V | at least 0.1 V (own row) | met |
-| I_OUT mirror V_DS - V_DSAT at freeze | `vtv_trim`, slow / fast, drawn | 0.127 / 0.056 V | printed | |
-| Steering rail droop over a conversion | `vtv_trim`, tt / slow / fast, drawn | 8.0 / 4.4 / 11.1 mV | at most 1 mV (own row) | open |
-| Trim span below and above the mid-range gain | `vtv_trim_span`, tt, drawn, CI | 7.71 % / 7.50 % | at least 7 % (own rows) | met |
-| Largest trim step | `vtv_trim_span`, tt, drawn, CI | 2.57 % (2.31 % on the schematic) | at most 2.0 % (own row) | open |
-| Stage C common-mode fall | `vtv_chain`, tt / slow / fast, drawn, CI | 0.184 / 0.070 / 0.297 V | under 0.6 V (own row) | met |
-| Stage gains A, B, C in the chain, code 3 | `vtv_chain`, tt / slow / fast, drawn, CI | 2.114, 1.937, 2.034 / 2.110, 1.806, 2.241 / 2.064, 2.040, 2.006 | within 3 % of `vtv_trim` (plan) | open |
-| Top-plate parasitic beside C_S | `top_parasitic`, tt / slow / fast, drawn core in the bench, CI | 194.1 / 191.6 / 195.6 fF | under 115 fF (own row) | open |
+| Lagging side steered before freeze | `vtv_trim`, tt / slow / fast, drawn | 1.10 / 0.80 / 1.14 ns | at least 0.75 ns (own row) | met |
+| Leg currents at freeze | `vtv_trim`, slow / fast, drawn | 0.048 % / 0.039 % | at most 0.3 % (own row) | met |
+| Leading leg at its pulse start against freeze | `vtv_trim`, slow / fast, drawn | +24.4 % / +1.4 % | printed | |
+| I_OUT cascode V_DS - V_DSAT at freeze | `vtv_trim`, slow / fast, drawn | 0.47 / 0.60 V | at least 0.1 V (own row) | met |
+| I_OUT mirror V_DS - V_DSAT at freeze | `vtv_trim`, slow / fast, drawn | 0.113 / 0.025 V | printed | |
+| Steering rail droop over a conversion | `vtv_trim`, tt / slow / fast, drawn | 5.9 / 3.6 / 8.3 mV | at most 1 mV (own row) | open |
+| Trim span below and above the mid-range gain | `vtv_trim_span`, tt, drawn | 7.38 % / 7.02 % | at least 7 % (own rows) | met |
+| Largest trim step | `vtv_trim_span`, tt, drawn | 2.49 % | at most 2.0 % (own row) | open |
+| Stage C common-mode fall | `vtv_chain`, tt / slow / fast, drawn | 0.186 / 0.075 / 0.295 V | under 0.6 V (own row) | met |
+| Stage gains A, B, C in the chain, code 3 | `vtv_chain`, tt / slow / fast, drawn | 2.096, 2.019, 2.027 / 2.144, 1.909, 2.258 / 2.069, 1.992, 1.959 | within 3 % of `vtv_trim` (plan) | open |
+| Top-plate parasitic beside C_S | `top_parasitic`, tt / slow / fast, drawn core in the bench | 194.1 / 191.6 / 195.6 fF | under 115 fF (own row) | open |
 | Front-end settling, 7.5 ns window | `frontend_settle`, slow, drawn core in the bench | 0.073 LSB | under 0.1 LSB (own row) | met |
 
-One `.ci/run` on a clean clone of commit 5a5f6ae, with stock ngspice and nothing else
-running on this 8-core machine, took 71.2 minutes and passed. The core's configuration
-ended SIGNOFF PASS: no DRC error, an LVS match, `vtv_gain` met on the drawn core at every
-corner (the values of the table above), and both planted faults caught (the missing via
-fails LVS, and the heavy trim leg sends the search to code 7 and fails `vtv_gain`). The
+One `.ci/run` on a clean clone of commit 20d387b, with an empty HOME, stock ngspice and
+nothing else running on this 8-core machine, took 55.4 minutes (`/usr/bin/time`) and
+passed. The core's configuration ended SIGNOFF PASS: no DRC error, an LVS match,
+`vtv_gain` met on the drawn core at every corner, and both planted faults caught. The
 converter's configuration ended SIGNOFF OPEN with 13 of its 30 rows met, and every miss
-is listed in `signoff/pending`. Every stage figure of the table that CI also printed
-agrees with it to the printed digit.
+is listed in `signoff/pending`.
 
 The leg current at the leading pulse's start at slow is read inside the turn-on kick of
 the output gate, which the measurement does not yet separate from the leg's settling. In
-the chain bench stage B reads up to 11 % low and stage C up to 10 % high at slow, and the
-causes are open. The converter's figures were recorded before this redesign, on the circuits of
-the previous landing, and are given in section 2.2.
+the chain bench stage C reads 10 % above the trim bench at slow, and inside the assembly
+stages B and C at slow end their pulses while their lagging legs are still being steered
+(section 2.3). The converter's figures were recorded before the cascode-steered core, on
+the circuits of an earlier landing, and are given in section 2.2.
 
 ### 2.1 Drawn stage core
 
