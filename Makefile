@@ -90,8 +90,9 @@ assembly: extract
 # ------------------------------------------------------------------------------
 # Crossing runs outside CI
 # ------------------------------------------------------------------------------
-# About three hours with two simulations at a time, of which the chain in the
-# assembly at its 15 corners takes about two. Figures and logs go to
+# The block benches took 43 minutes with two simulations at a time; the chain
+# in the assembly adds 15 cases, each of which took 7.5 to 11 minutes with four
+# or five runs sharing an 8-core machine. Figures and logs go to
 # build/crossings. BENCHES="frontend_settle bank_share" reruns some benches.
 crossings: extract
 	$(PYTHON) benches/crossings.py $(BENCHES)

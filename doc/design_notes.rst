@@ -1005,7 +1005,7 @@ crossings of supply, temperature, devices and passives; ``make assembly
 CORNER=...`` runs one corner and ``make crossings BENCHES=vtv_assembly`` all of
 them, outside CI. The failures are listed below. Each figure comes from
 ``signoff sim signoff/crossings/vtv_assembly.toml vtv_assembly --corner C``, one
-run a corner, with up to four such runs sharing this 8-core machine.
+run a corner, with other runs sharing this 8-core machine.
 
 .. list-table::
    :header-rows: 1

@@ -143,7 +143,7 @@ the trim procedure picks for the corner's process, and reads the second of two
 conversions 100 ns apart in four runs of ±2.2 mV. Its rows are in
 `signoff/crossings/vtv_assembly.toml` at tt, slow, fast and twelve crossings, outside CI.
 The figures below come from `signoff sim signoff/crossings/vtv_assembly.toml
-vtv_assembly --corner C` on this landing's circuits, one run a corner, with four of them
+vtv_assembly --corner C` on this landing's circuits, one run a corner, with five runs
 sharing this 8-core machine (the procedure picks code 4 for each process).
 
 | Corner | Stages A, B, C (1.94 to 2.06 at tt, slow, fast) | G1·K_EF (0.87 to 1.04) | Leg currents of B, C at freeze (at most 0.3 %) |
@@ -184,7 +184,7 @@ stage core into `build/gds/vtv_core.gds`, `make extract` extracts it and merges 
 parallel fingers, and `make layout-png` renders `doc/vtv_core_layout.png`. `make
 crossings` runs each block's shortest bench at the crossing conditions of
 `doc/crossings.rst` and the chain in the assembly at its fifteen corners (each of those
-took 7.5 to 8.5 minutes with four sharing this 8-core machine), and `BENCHES="..."`
+took 7.5 to 11 minutes with four or five runs sharing this 8-core machine), and `BENCHES="..."`
 limits it to some benches, for example `BENCHES=vtv_assembly`. `make assembly
 CORNER=ff_1v08_85c` runs the chain in the assembly at one of its corners.
 
