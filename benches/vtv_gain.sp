@@ -77,8 +77,7 @@ xbank topp topn res_p res_n low low low low low low chop vdda 0 residue_bank
 * ------------------------------------------------------------------------------
 * The bias lines carry the three stages as in the assembly, since their
 * decoupling and loads set how far vbn and vbn_out move while stage A's legs
-* start: with stages A and B alone the deck read stage A 2 % to 4 % above its
-* gain in the assembly.
+* start, which moves stage A's gain by about 2 % at tt.
 xbias ibias vbn vbn_out vbc vbp vbpc vsteer vsteer_off vdda 0 vtv_bias
 
 xsta topp topn abp abn pre start doneab chop trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off vref vdda 0 vtv trip=0.475 window=2.8u
