@@ -6,9 +6,12 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-# KLayout's Python and the kit's PCells
+# KLayout's Python and the kit's PCells. The kit's PCell library writes its
+# preprocessed modules under a fixed name in the temporary folder, so each run
+# gets a folder of its own: the sign-off builds its planted faults side by side.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-KLAYOUT_RUN    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON)
+KLAYOUT_RUN    := tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && \
+                  TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON)
 
 .PHONY: all deps test unit signoff pending layout extract layout-png adc trim chain assembly crossings lock clean
 
