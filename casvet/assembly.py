@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -185,11 +184,9 @@ def render_deck(header, netlist, code, run, table, probes):
         "STOP": f"{STOP_NS:g}n", "SAVE": vector_lines("save", vectors),
         "WRITE": vector_lines(f"wrdata {table}", vectors),
     }
-    for name, value in fields.items():
-        text = text.replace(f"@{name}@", value)
-    left = re.findall(r"@[A-Z_0-9]+@", text)
+    text, left = trim.fill_fields(text, fields)
     if left:
-        raise MeasurementError(f"the assembly template has unfilled fields {sorted(set(left))}")
+        raise MeasurementError(f"the assembly template has unfilled fields {left}")
     return text
 
 
@@ -313,11 +310,6 @@ def run_figures(table, vdd, run, probes):
 # ------------------------------------------------------------------------------
 # Figures over the runs
 # ------------------------------------------------------------------------------
-def fit_stage(output, stage_input, chop, what):
-    """Slope of a stage's output on its input, with a constant and a chop-sign column."""
-    return measure.stage_gain(output, stage_input, chop, what)
-
-
 def figures(results):
     """Stage gains, G1, the share taps, G1*K_EF and each stage's worst steering
     over the runs."""
@@ -328,9 +320,9 @@ def figures(results):
     out = {stage: np.array([result.outputs[stage] for result in results]) for stage in STAGES}
 
     # stage A's output flips with chop; stages B and C see it as it is
-    gains = {"a": fit_stage(chop * out["a"], residue, chop, "stage A gain fit"),
-             "b": fit_stage(out["b"], out["a"], chop, "stage B gain fit"),
-             "c": fit_stage(out["c"], out["b"], chop, "stage C gain fit")}
+    gains = {"a": measure.stage_gain(chop * out["a"], residue, chop, "stage A gain fit"),
+             "b": measure.stage_gain(out["b"], out["a"], chop, "stage B gain fit"),
+             "c": measure.stage_gain(out["c"], out["b"], chop, "stage C gain fit")}
     g1 = measure.residue_gain(np.array([result.written for result in results]), residue, chop)
     k1, k2 = measure.share_taps(np.array([result.share_step for result in results]),
                                 np.array([result.first_plate for result in results]),

@@ -264,6 +264,14 @@ def check_fixtures(netlist_text, fixtures):
             raise SimulationError(f"the netlist already holds {', '.join(doubled)}, which fixture {path} defines again")
 
 
+def fill_fields(text, fields):
+    """A template with each @NAME@ replaced by fields[NAME], and the sorted
+    names of the fields still unfilled."""
+    for name, value in fields.items():
+        text = text.replace(f"@{name}@", value)
+    return text, sorted(set(re.findall(r"@[A-Z_0-9]+@", text)))
+
+
 def render_deck(header_path, netlist_path, code, levels_mv=LEVELS_MV, template=None, probes=None,
                 probe_table="steering.txt", fixtures=()):
     """The gain deck for the conversions of conversion_levels(levels_mv), with
@@ -287,11 +295,9 @@ def render_deck(header_path, netlist_path, code, levels_mv=LEVELS_MV, template=N
         "FIXTURES": "\n".join(f".include {path}" for path in fixtures),
         "PROBE_SAVE": probe_save, "PROBE_WRITE": probe_write,
     }
-    for name, value in fields.items():
-        text = text.replace(f"@{name}@", value)
-    left = re.findall(r"@[A-Z_0-9]+@", text)
+    text, left = fill_fields(text, fields)
     if left:
-        raise SimulationError(f"the gain template has unfilled fields {sorted(set(left))}")
+        raise SimulationError(f"the gain template has unfilled fields {left}")
     return text
 
 
