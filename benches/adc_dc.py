@@ -253,6 +253,7 @@ def write_powerup_deck(workdir, header, netlist, image, code):
     (workdir / "powerup_edges.txt").write_text("0 0s 0s\n")
     control = "\n".join([
         ".control",
+        "set num_threads=1",
         "save all",
         f"tran {POWERUP_STEP:.4e} {RESTART:.4e} {RESTART - 5 * POWERUP_STEP:.4e} {POWERUP_STEP:.4e}",
         "rusage all",

@@ -111,6 +111,7 @@ xcore vinp vinn vref ibias trim2 trim1 trim0
 .include @INITIAL@
 
 .control
+set num_threads=1
 save v(smp_l) v(chop_l) v(drp_l) v(drn_l) v(share1_l) v(share2a_l) v(share2b_l) v(write1_l) v(pre_l)
 + v(start_l) v(xcore.doneab) v(xcore.donebc) v(xcore.donec) v(xcore.topp) v(xcore.topn) v(xcore.abp)
 + v(xcore.abn) v(xcore.bcp) v(xcore.bcn) v(xcore.outp) v(xcore.outn) v(xcore.xbank.c1x)

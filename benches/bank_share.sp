@@ -100,6 +100,7 @@ xron1   r1t vcm r1o vcm ron_share 0 0 vdd 0 0 0 vdd 0 residue_bank
 xron2   vcm r2t r2o vcm 0 ron_share 0 0 vdd 0 0 vdd 0 residue_bank
 
 .control
+set num_threads=1
 save v(topp) v(topn) v(xbank.c1x) v(xbank.c1y) v(xbank.c2ax) v(xbank.c2ay)
 +    v(share1) v(vdd) i(vddbank) i(vr1t) i(vr2t) v(xron1.c1x) v(xron2.c2ax)
 +    v(outp) v(outn) v(xbank.c2bx) v(xbank.c2by) v(xbank.share1_x_gate) v(xbank.share1_y_gate)

@@ -67,6 +67,7 @@ hz      zout  0     poly(2) vzdn vzdp 0 1 -1
 .save v(zout) v(ztail) @n.xzp.nsg13_lv_nmos[vth] v(vdda) v(clk) v(inp) v(inn) v(outp) v(outn) v(xsa.dn) v(xsa.dp) i(vdda)
 
 .control
+set num_threads=1
 tran 5p 200n
 let half = v(vdda)[0]/2
 let errors = 0

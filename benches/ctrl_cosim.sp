@@ -116,6 +116,7 @@ xb_dac_b_n0  dac_b_n0  b_dac_b_n0  vdd 0  sg13g2_buf_1
 xb_dac_r_n   dac_r_n   b_dac_r_n   vdd 0  sg13g2_buf_1
 
 .control
+set num_threads=1
 save share1 write1 pre start dac_r_p dac_r_n vdd
 tran 1n 2u
 

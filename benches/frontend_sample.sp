@@ -49,6 +49,7 @@ xsa     topp  topn  0     outp  outn  vdda  0     strongarm
 .save v(vdds) v(smp) v(topp) v(topn) v(srcp) v(srcn) i(vdds)
 
 .control
+set num_threads=1
 tran 10p 400n
 let half = v(vdds)[0]/2
 let vdiff = v(topp) - v(topn)

@@ -65,6 +65,7 @@ xsa     topp  topn  0     outp  outn  vdda  0     strongarm
 .save v(vdda) v(smp_l) v(topp) v(topn) v(srcp) v(srcn) v(inp) v(inn) v(xswp.gate) v(xswn.gate)
 
 .control
+set num_threads=1
 tran 10p 400n 0 50p
 let vdiff = v(topp) - v(topn)
 let vsource = v(srcp) - v(srcn)

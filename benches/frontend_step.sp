@@ -56,6 +56,7 @@ xsa     topp  topn  0     outp  outn  vdda  0     strongarm
 +     v(xcdacp.ba6) v(xcdacn.bb6) v(xcdacp.ba0) v(xcdacn.bb0)
 
 .control
+set num_threads=1
 tran 5p 45n
 let half = v(vdda)[0]/2
 let reference = v(vref)[0]

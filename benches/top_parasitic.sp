@@ -60,6 +60,7 @@ xcore vinp vinn vref ibias low high high
 + cmp_o done_o vdda 0 casvet_core
 
 .control
+set num_threads=1
 save v(xcore.topp) v(vref) v(vdda) v(done_o) i(vprobep)
 * ngspice caps the step at the 1 ns print step, and the chain's trips cut it
 tran 1n 4320n

@@ -56,6 +56,7 @@ xcore vinp vinn vref ibias trim2 trim1 trim0
 + cmp_o done_o vdda 0 casvet_core
 
 .control
+set num_threads=1
 @SAVE@
 tran 20p @STOP@ 0 0.1n
 rusage totiter

@@ -76,6 +76,7 @@ xstage_b ab_p  ab_n  bc_p  bc_n  pre done_a done_b vss  trim2 trim1 trim0 vbn vb
 xstage_c bc_p  bc_n  res_p res_n pre done_b done_c vss  trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off vdd vdd vss vtv
 
 .control
+set num_threads=1
 save v(vdd) v(celsius) v(top_p) v(top_n) v(ab_p) v(ab_n) v(bc_p) v(bc_n) v(res_p) v(res_n)
 + v(done_a) v(done_b) v(done_c) v(chop) v(xstage_c.xcore.out_mirror_p) v(xstage_c.xcore.out_mirror_n)
 

@@ -99,6 +99,7 @@ cwire_out_p  res_p 0  15f
 cwire_out_n  res_n 0  15f
 
 .control
+set num_threads=1
 save v(vdda) v(vdda_board) v(celsius) v(vinp_board) v(vinn_board) v(topp) v(topn)
 +    v(abp) v(abn) v(doneab) v(chop)
 * I_OUT leg probes, trimmed run only

@@ -89,6 +89,7 @@ cload_ab_p   abp  0  60f
 cload_ab_n   abn  0  60f
 
 .control
+set num_threads=1
 save v(vdda) v(vdda_board) v(celsius) v(vinp_board) v(vinn_board) v(topp) v(topn)
 +    v(abp) v(abn) v(doneab) v(chop)
 tran 20p @STOP@ 0 @MAXSTEP@
