@@ -338,10 +338,11 @@ assembly under the logic's phases, at every corner of its own configuration,
 ``signoff/crossings/vtv_assembly.toml``: tt, slow and fast, the other corners
 of 1.08 V and 1.32 V by -40 °C and 85 °C with tt, ss and ff devices, and the
 passives against the devices at ss, 1.08 V, -40 °C and ff, 1.32 V, 85 °C. Its
-rows hold G1·K_EF within 0.87 to 1.04 and each stage's legs at freeze. The
-whole set has not been run through ``make crossings`` yet; the figures of the
-five corners run one at a time are in the README's section on the chain in the
-assembly and the failures in section 9 of the design notes.
+rows hold G1·K_EF within 0.87 to 1.04 and each stage's legs at freeze. On
+this landing's circuits all fifteen corners were run with ``signoff sim``, four
+side by side, not through ``make crossings``; their figures are in the README's
+section on the chain in the assembly and the failures in section 9 of the
+design notes.
 
 8. Failures
 ===========

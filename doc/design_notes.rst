@@ -794,9 +794,10 @@ stage's untrimmed gain on the trim bench at tt (code 3) moved from 2.00188 to
 ===================
 
 The stage core ``vtv_core`` is drawn by ``layout/vtv_core.py`` from the kit's
-PCells. The cascode-steered core measures 258.6 µm by 171.5 µm (44,353 µm² by the
-sign-off's count), against 200.2 µm by 159.2 µm for the core before it, because of
-its eight decoupling capacitors and the ``vss`` shield tracks. The first rows of the
+PCells. The cascode-steered core measures 265.6 µm by 172.1 µm (45,717 µm² by the
+sign-off's count, with the delayed dump pull-downs of section 9), against 200.2 µm
+by 159.2 µm for the core before it, because of its eight decoupling capacitors and
+the ``vss`` shield tracks. The first rows of the
 table below describe the earlier core, and the rows after them the redrawn one. The mirror
 legs of both sides sit in one common-centroid array of 1 µm fingers in pairs
 around a shared drain, with a shorted dummy at each row end. The array's top
@@ -895,9 +896,10 @@ while it was drawn are listed below.
 
 The stage core was redesigned so that its pulses end on a flat top. Each side's
 I_OUT mirror node carries two equal cascodes, one to the output and one to
-vdd, and the leg is steered by their gates alone. A running leg's gates swing
-between a rail (``vsteer``, one filtered copy a side) and ``vsteer_off``, which
-sits at the mirror node's level, and an idle leg's gates sit at vss. The I_OUT
+vdd, and the leg is steered by their gates alone. A running leg's output gate
+swings between a rail (``vsteer``, one filtered copy a side) and
+``vsteer_off``, which sits at the mirror node's level, its dump gate between
+the rail and vss (section 9), and an idle leg's gates sit at vss. The I_OUT
 mirrors have a gate line of their own (``vbn_out``), and the I_DAC cascodes
 reach the same rail through their 18 ns filter. The failures met on the
 schematic are listed below. Each figure is stage A's gain from ``signoff sim
@@ -1077,3 +1079,36 @@ run a corner, with other runs sharing this 8-core machine.
        (1.094) and 1.980, 1.989 and 1.885 at fast (0.883). Stage A meets the
        row at every corner; stages B and C at slow and stage C at fast are
        open.
+   * - With the trip and the trim deck above, stages B and C's leg currents
+       still differed at freeze by 2.3 % and 2.8 % at tt and 11.8 % and 12.5 %
+       at slow, and G1·K_EF read 0.799 at ff, 1.08 V, 85 °C, 0.862 at ss,
+       1.08 V, 85 °C and 1.094 at slow.
+     - Each dump gate was pulled to ``vsteer_off`` as soon as ``out_on``
+       rose, one inverter before the output gate rose, so both cascodes were
+       briefly off, the mirror node dipped and the output current settled
+       over about 0.3 ns at tt. ``vsteer_off`` sits about a threshold above
+       vss, so at slow that pull-down had about 0.1 V of overdrive and the
+       dump gate took about 0.45 ns to fall: the later leg was still being
+       steered at freeze. At freeze ``out_enable``, from a nor2_1, fell over
+       about 0.5 ns at slow while the output gates floated high, and the legs
+       ran on into the outputs, which cost stage C common mode.
+     - Attempt 5: the 4 µm dump pull-down takes the gate to vss, driven by an
+       inverter on the output gate's driver, so the dump turns off just after
+       the output turns on; ``out_enable`` goes through a buf_4; stages B and C
+       take a 1.8 µm window (0.82 ns at tt, 0.96 ns at slow). On the way, one
+       run a corner at the procedure's code read these leg currents: a 12 µm
+       pull-down to ``vsteer_off``, 11.5 % and 13.5 % at slow, and with a
+       2.0 µm window 0.23 % and 0.20 % there but stage C's output cascodes
+       0.013 V from triode at ff, 1.08 V, 85 °C; a 6 µm pull-down to vss
+       from a 2u/4u inverter, 0.47 % at fast, where the dump turned off about
+       50 ps before the output turned on, and 0.94 % at slow with a 0.3 µm
+       inverter PMOS; the landed pull-down with a 1.6 µm window, 0.58 % and
+       0.61 % at slow. With it, at all fifteen corners (README, section 2.3; one
+       run a corner, four side by side), every lagging leg is fully steered
+       at least 0.36 ns before freeze, the leg currents of B and C match
+       within 0.23 % except stage C's 0.34 % at ff, 1.08 V, 85 °C (0.07 V from
+       triode there), and G1·K_EF reads 0.882 to 0.966 except 0.839 at tt,
+       1.08 V, 85 °C, 0.855 at ss, 1.08 V, 85 °C and 0.869 at tt, 1.32 V,
+       85 °C: stages B and C lose up to
+       6.6 % of gain from -40 °C to 85 °C at 1.08 V while stage A loses under
+       1 %, for a cause not found. Open.

@@ -417,8 +417,8 @@ findings are listed in the table below.
      - the run time of ``adc_dc`` (open)
    * - 40
      - Stage A's bench alone held the chain; in the assembly stage B lost a
-       third of its gain at 1.08 V, 85 °C.
+       third of its gain at 1.08 V.
      - serious
-     - B and C trip at 0.70·vdd; the assembly bench holds the chain at
-       fifteen corners.
+     - B and C trip at 0.70·vdd, dumps turn off after outputs, 1.8 µm
+       window; bench at fifteen corners.
      - ``vtv_assembly`` rows (open)

@@ -103,7 +103,8 @@ UPPER = [("ntap1", "vdd", [("pair", ("pmos", 1, 0.13, 1, "chop", "chop_b", "vdd"
                                     ("pmos", 4, 0.13, 2, "out_enable", "idle", "vdd")),
                            ("pmos", 1, 0.13, 1, "dac_on_p", "dac_off_p", "vdd"),
                            ("pmos", 40, 0.13, 8, "precharge_b", "outp", "vdd"),
-                           ("pmos", 2, 0.13, 1, "out_on_p", "out_on_b_p", "vdd")]),
+                           ("pmos", 2, 0.13, 1, "out_on_p", "out_on_b_p", "vdd"),
+                           ("pmos", 2, 0.13, 1, "out_on_b_p", "out_on_d_p", "vdd")]),
          ("ptap1", "vss", [("rhigh", 0.5, 0.9, "vsteer", "rail_p"),
                            ("pair", ("nmos", 0.5, 0.13, 1, "chop", "chop_b", "vss"),
                                     ("nmos", 2, 0.13, 1, "out_enable", "idle", "vss")),
@@ -114,7 +115,8 @@ UPPER = [("ntap1", "vdd", [("pair", ("pmos", 1, 0.13, 1, "chop", "chop_b", "vdd"
          ("ntap1", "vsteer", [("pmos", 6, 0.13, 2, "out_on_b_p", "out_gate_p", "rail_p"),
                               ("pmos", 6, 0.13, 2, "out_on_p", "dump_mid_p", "rail_p"),
                               ("pmos", 6, 0.13, 2, "idle", "dump_gate_p", "dump_mid_p")]),
-         ("ptap1", "vss", [("nmos", 4, 0.13, 2, "out_on_p", "dump_gate_p", "vsteer_off"),
+         ("ptap1", "vss", [("nmos", 1, 0.13, 1, "out_on_b_p", "out_on_d_p", "vss"),
+                           ("nmos", 4, 0.13, 1, "out_on_d_p", "dump_gate_p", "vss"),
                            ("nmos", 2, 0.13, 1, "idle", "dump_gate_p", "vss"),
                            ("nmos", 0.5, 0.13, 1, "dac_on_p", "dac_off_p", "vss"),
                            ("nmos", 1, 0.13, 1, "dac_off_p", "dac_gate_pp", "vss"),
@@ -144,7 +146,7 @@ LOWER_TRACKS  = ["dac_mirror_p", "out_mirror_p", "trim2_mirror_p", "trim1_mirror
                  "trim2", "vbn_out", "trim1", "inp", "vsteer", "inn", "trim0", "vsteer_dac", "vbn", "vdd", "vss"]
 MIDDLE_TRACKS = ["dac_gate_pp", "out_gate_p", "dac_gate_pn", "dump_gate_p", "outp"]
 UPPER_TRACKS  = ["vdd", "idle", "shield", "out_enable", "shield", "chop", "chop_b", "vsteer_dac", "shield",
-                 "dac_on_p", "dac_off_p", "precharge_b", "out_on_p", "shield", "out_on_b_p", "vss", "vsteer",
+                 "dac_on_p", "dac_off_p", "precharge_b", "out_on_p", "shield", "out_on_b_p", "out_on_d_p", "vss", "vsteer",
                  "gate_mid_pn", "gate_mid_pp", "out_off_mid_p", "vsteer_off", "dump_mid_p", "rail_p"]
 LEVELS        = {"lower": LOWER_TRACKS, "middle": MIDDLE_TRACKS, "upper": UPPER_TRACKS}
 WIDE          = {"vss", "vdd"}

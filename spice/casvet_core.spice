@@ -51,10 +51,10 @@ xbias ibias vbn vbn_out vbc vbp vbpc vsteer vsteer_off vdda vss vtv_bias
 * to 5 ns at slow, where I_DAC settles within 1.2 ns of start and its cascode
 * still has about 0.17 V across it at the crossing. Stages B and C start from
 * the stage before's outputs and trip at 0.70*vdd (the default of vtv).
-* Stage A's window is about 1.3 ns, twice the others, because at slow its
-* I_OUT current is still settling 0.6 ns into a pulse, and the gain follows
-* the current at the end of the later pulse. Its outputs have 8.3 pF of
-* common mode, so the longer window costs them about 40 mV.
+* Stage A's window is about 1.4 ns at tt, against 0.8 ns for the others,
+* because at slow its I_OUT current is still settling 0.6 ns into a pulse, and
+* the gain follows the current at the end of the later pulse. Its outputs have
+* 8.3 pF of common mode, so the longer window costs them about 40 mV.
 xsta topp topn abp  abn  pre start  doneab chop trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off vref vdda vss vtv trip=0.475 window=2.8u
 xstb abp  abn  bcp  bcn  pre doneab donebc vss  trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off vdda vdda vss vtv
 xstc bcp  bcn  outp outn pre donebc donec  vss  trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off vdda vdda vss vtv

@@ -10,7 +10,7 @@
 * the ramp still starts about 0.13 V above the trip.
 .subckt vtv inp inn outp outn pre start done chop trim2 trim1 trim0 vbn vbn_out vbp vbpc vsteer vsteer_off
 + step_supply vdd vss
-+ trip=0.70 window=1.2u
++ trip=0.70 window=1.8u
 xtiming inp inn pre start done chop dac_on_p dac_on_n out_on_p out_on_n out_enable precharge_b
 +       vbn vbp vbpc step_supply vdd vss vtv_timing trip={trip} window={window}
 xcore   inp inn outp outn dac_on_p dac_on_n out_on_p out_on_n out_enable precharge_b chop

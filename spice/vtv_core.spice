@@ -102,14 +102,24 @@ xout_cascode_n     outn          out_gate_n   out_mirror_n vss sg13_lv_nmos w=24
 xdump_cascode_n    vdd           dump_gate_n  out_mirror_n vss sg13_lv_nmos w=24.5u l=0.15u ng=7 as=4.66p ad=4.66p ps=31.7u pd=31.7u
 
 * ---- steering gate drivers -----------------------------------------------------
-* A running leg's gates swing between vsteer and vsteer_off, which sits at the
-* mirror node's level, so an off cascode has no gate-source voltage at any
-* corner for about two thirds of a full swing's charge. An idle leg has both
-* gates at vss.
+* A running leg's output gate swings between vsteer and vsteer_off, which sits
+* at the mirror node's level, so the off output cascode has no gate-source
+* voltage at any corner for about two thirds of a full swing's charge. Its dump
+* gate swings between vsteer and vss. An idle leg has both gates at vss.
 xinv_out_p_n       out_on_b_p    out_on_p     vss           vss    sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xinv_out_p_p       out_on_b_p    out_on_p     vdd           vdd    sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xinv_out_n_n       out_on_b_n    out_on_n     vss           vss    sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xinv_out_n_p       out_on_b_n    out_on_n     vdd           vdd    sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The dump gate falls one inverter after the output gate starts to rise, so
+* the output cascode is on before the dump cascode turns off: with both off
+* for a moment the mirror node dipped, and the output current took longer than
+* the window to settle. The inverter is as small as the output gate's: a
+* 2u/4u one let the dump turn off about 50 ps before the output turned on at
+* fast.
+xinv_dump_p_n      out_on_d_p    out_on_b_p   vss           vss    sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv_dump_p_p      out_on_d_p    out_on_b_p   vdd           vdd    sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xinv_dump_n_n      out_on_d_n    out_on_b_n   vss           vss    sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv_dump_n_p      out_on_d_n    out_on_b_n   vdd           vdd    sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * output gates
 xout_up_p          out_gate_p    out_on_b_p   rail_p        vsteer sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.14p ps=7.52u pd=7.52u
@@ -122,14 +132,17 @@ xout_run_n         out_off_mid_n out_enable   vsteer_off    vss    sg13_lv_nmos 
 xout_idle_n        out_gate_n    idle         vss           vss    sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * dump gates, with out_on on the PMOS at the rail so that its edge does not
-* couple into the gate line
+* couple into the gate line. The pull-down takes the dump gate to vss: pulling
+* to vsteer_off, which sits about a threshold above vss, it had about 0.1 V of
+* overdrive at slow, the dump gate took about 0.45 ns to fall, and the later
+* leg was still being steered at freeze.
 xdump_up_a_p       dump_gate_p   idle         dump_mid_p    vsteer sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.14p ps=7.52u pd=7.52u
 xdump_up_b_p       dump_mid_p    out_on_p     rail_p        vsteer sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.14p ps=7.52u pd=7.52u
-xdump_off_p        dump_gate_p   out_on_p     vsteer_off    vss    sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u
+xdump_off_p        dump_gate_p   out_on_d_p   vss           vss    sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdump_idle_p       dump_gate_p   idle         vss           vss    sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdump_up_a_n       dump_gate_n   idle         dump_mid_n    vsteer sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.14p ps=7.52u pd=7.52u
 xdump_up_b_n       dump_mid_n    out_on_n     rail_n        vsteer sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=1.14p ps=7.52u pd=7.52u
-xdump_off_n        dump_gate_n   out_on_n     vsteer_off    vss    sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u
+xdump_off_n        dump_gate_n   out_on_d_n   vss           vss    sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdump_idle_n       dump_gate_n   idle         vss           vss    sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Each side's drivers run from a rail of its own behind a 3.4 ns filter

@@ -48,7 +48,7 @@ xbuffer       tripped out vdd vss sg13g2_buf_1
 * trip: V2T detector level as a fraction of step_supply
 * window: channel length of the freeze delay, which sets the common window
 .subckt vtv_timing inp inn pre start done chop dac_on_p dac_on_n out_on_p out_on_n
-+ out_enable precharge_b vbn vbp vbpc step_supply vdd vss trip=0.70 window=1.2u
++ out_enable precharge_b vbn vbp vbpc step_supply vdd vss trip=0.70 window=1.8u
 
 * ---- phase chain -------------------------------------------------------------
 * The auto-zero opens on pre, the plates follow three gates later and the step
@@ -91,10 +91,14 @@ xlatch_inv_n   enable_n    latched_n vdd vss sg13g2_inv_1
 * ---- output pulses -----------------------------------------------------------
 * The I_OUT legs start at the first trip and dump into vdd while they settle.
 * Each side's pulse starts a matched delay after its own trip, and freeze ends
-* both pulses about 0.25 ns after the later one starts. The common window gives
-* the later pulse its full width, so the output stays linear at small inputs,
-* and it is short because stage C's output has only about 1.2 pF of common-mode
-* capacitance: each 0.1 ns of window drops it by about 55 mV. Stage A, whose
+* both pulses a common window after the later one starts: with the default
+* 1.8u, 0.82 ns at tt, 0.78 ns at fast and 0.96 ns at slow (between the out_on
+* edges at half supply). The common window gives the later pulse its full
+* width, so the output stays linear at small inputs, and the later leg's
+* steering has settled by freeze at slow. It is no longer because stage C's
+* output has only about 1.2 pF of common-mode capacitance: each 0.1 ns of
+* window drops it by about 55 mV, and at ff, 1.08 V and 85 C its output
+* cascodes keep only about 0.07 V beyond saturation at freeze. Stage A, whose
 * outputs carry 8.3 pF of common mode, takes a longer window through window.
 * long channels make the delays, 0.5u/4u and 1u/4u
 xdelay_slow_n_p delayed_b_p latched_p vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -126,6 +130,11 @@ xpulse_b_n     pulse_b_n   delayed_n             vdd vss sg13g2_inv_1
 xout_gate_p    out_on_p    pulse_b_p  freeze     vdd vss sg13g2_nor2_2
 xout_gate_n    out_on_n    pulse_b_n  freeze     vdd vss sg13g2_nor2_2
 xfirst         none        enable_p   enable_n   vdd vss sg13g2_and2_1
-xout_enable    out_enable  none       freeze     vdd vss sg13g2_nor2_1
+* out_enable reaches the idle inverter and eight gate drivers across the core.
+* From a nor2_1 its fall at freeze took about 0.5 ns at slow, while the output
+* gates floated high and the legs kept running into the outputs, which cost
+* stage C common mode. Through a buf_4 it falls in under 0.1 ns there.
+xout_enable    out_enable_pre none    freeze     vdd vss sg13g2_nor2_1
+xout_enable_buf out_enable out_enable_pre        vdd vss sg13g2_buf_4
 
 .ends vtv_timing

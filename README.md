@@ -82,19 +82,21 @@ is listed in `signoff/pending`.
 The leg current at the leading pulse's start at slow is read inside the turn-on kick of
 the output gate, which the measurement does not yet separate from the leg's settling. In
 the chain bench stage C reads 10 % above the trim bench at slow, and inside the assembly
-stages B and C at slow end their pulses while their lagging legs are still being steered
-(section 2.3). The converter's figures were recorded before the cascode-steered core, on
+stages B and C read up to 6.6 % lower at 85 °C than at -40 °C, which takes G1·K_EF below
+its row at three hot corners (section 2.3). The converter's figures were recorded before the cascode-steered core, on
 the circuits of an earlier landing, and are given in section 2.2.
 
 ### 2.1 Drawn stage core
 
-`layout/vtv_core.py` draws `vtv_core` from the kit's PCells: 258.6 µm by 171.5 µm,
-44,353 µm² (31,878 µm² before the redesign, which added the steering drivers, the
-per-side rail filters and three decoupling capacitors). The I_DAC, I_OUT and trim mirror
+`layout/vtv_core.py` draws `vtv_core` from the kit's PCells: 265.6 µm by 172.1 µm,
+45,717 µm² (31,878 µm² before the redesign, which added the steering drivers, the
+per-side rail filters and three decoupling capacitors; the delayed dump pull-downs of
+section 2.3 added 1,364 µm²). The I_DAC, I_OUT and trim mirror
 legs of both sides share one common-centroid array of 1 µm fingers with shorted dummies at
 the row ends, and a `vss` track parts the two sides' drain tracks in every row. The output
-and dump gate lines of a side are never routed side by side (0.09 fF between them), and no
-steering gate line couples more than 1.58 fF to another net in the extraction. `signoff run
+and dump gate lines of a side are never routed side by side (0.11 fF between them), and no
+steering gate line couples more than 1.69 fF to a net other than `vss` in the extraction
+(each dump gate to `vdd`). `signoff run
 signoff/vtv.toml --only drc,lvs` on this landing's layout finds no DRC error in the kit's
 deck and an LVS match, and the planted missing via on a decoupling capacitor must fail LVS
 in CI.
@@ -142,22 +144,42 @@ extracted, fingers merged) under the logic's phases from kit buffers, at the cod
 the trim procedure picks for the corner's process, and reads the second of two
 conversions 100 ns apart in four runs of ±2.2 mV. Its rows are in
 `signoff/crossings/vtv_assembly.toml` at tt, slow, fast and twelve crossings, outside CI.
-The figures below come from `signoff sim signoff/crossings/vtv_assembly.toml
-vtv_assembly --corner C` on this landing's circuits, one run a corner, with five runs
-sharing this 8-core machine (the procedure picks code 4 for each process).
+Each stage's dump cascode turns off one inverter after its output cascode turns on, and
+stages B and C end their pulses 0.82 ns (tt) to 0.96 ns (slow) after the later one
+starts. The figures below come from `signoff sim -j 1
+signoff/crossings/vtv_assembly.toml vtv_assembly --corner C` on this landing's circuits,
+one run a corner, four corners side by side on this 8-core machine (9.1 to 10.8 minutes
+each). The procedure picks code 4 for tt and ss
+devices and code 5 for ff devices; ff devices carry bcs passives and ss devices wcs except
+in the last two rows.
 
-| Corner | Stages A, B, C (1.94 to 2.06 at tt, slow, fast) | G1·K_EF (0.87 to 1.04) | Leg currents of B, C at freeze (at most 0.3 %) |
+| Corner | Stages A, B, C (1.94 to 2.06) | G1·K_EF (0.87 to 1.04) | Leg currents of B, C at freeze (at most 0.3 %) |
 |---|---|---|---|
-| tt | 1.986, 2.003, 1.953 | 0.913 | 2.26 %, 2.79 %, missed |
-| slow | 1.984, 2.121, 2.533, B and C missed | 1.094, missed | 11.8 %, 12.5 %, missed |
-| fast | 1.980, 1.989, 1.885, C missed | 0.883 | 1.97 %, 2.66 %, missed |
-| ff, 1.08 V, 85 °C, bcs | 1.968, 1.786, 1.906 | 0.799, missed | 0.89 %, 1.33 %, missed |
-| ss, 1.08 V, 85 °C, wcs | 1.983, 1.863, 2.046 | 0.862, missed | 0.61 %, 0.82 %, missed |
+| tt | 1.962, 1.981, 1.947 | 0.883 | 0.02 %, 0.10 % |
+| slow (ss, 1.08 V, -40 °C) | 1.962, 2.010, 2.074, C missed | 0.924 | 0.21 %, 0.17 % |
+| fast (ff, 1.32 V, 85 °C) | 2.011, 1.997, 1.912, C missed | 0.913 | 0.06 %, 0.18 % |
+| tt, 1.08 V, -40 °C | 1.963, 2.003, 2.024 | 0.907 | 0.14 %, 0.08 % |
+| tt, 1.08 V, 85 °C | 1.947, 1.900, 1.890, B and C missed | 0.839, missed | 0.04 %, 0.23 % |
+| tt, 1.32 V, -40 °C | 1.968, 1.969, 1.932, C missed | 0.887 | 0.06 %, 0.05 % |
+| tt, 1.32 V, 85 °C | 1.966, 1.965, 1.899, C missed | 0.869, missed | 0.05 %, 0.14 % |
+| ss, 1.08 V, 85 °C | 1.942, 1.913, 2.071, B and C missed | 0.855, missed | 0.03 %, 0.18 % |
+| ss, 1.32 V, -40 °C | 1.979, 1.989, 1.982 | 0.919 | 0.22 %, 0.23 % |
+| ss, 1.32 V, 85 °C | 1.967, 1.970, 1.947 | 0.882 | 0.03 %, 0.11 % |
+| ff, 1.08 V, -40 °C | 2.011, 2.036, 2.003 | 0.966 | 0.19 %, 0.14 % |
+| ff, 1.08 V, 85 °C | 1.992, 1.945, 1.906, C missed | 0.883 | 0.02 %, 0.34 %, missed |
+| ff, 1.32 V, -40 °C | 2.010, 1.997, 1.945 | 0.927 | 0.07 %, 0.12 % |
+| ss devices, bcs passives, 1.08 V, -40 °C | 1.968, 2.014, 2.091, C missed | 0.925 | 0.20 %, 0.16 % |
+| ff devices, wcs passives, 1.32 V, 85 °C | 1.996, 1.981, 1.946 | 0.914 | 0.07 %, 0.16 % |
 
-Stage A's leg currents match within 0.14 % at freeze at each of these corners, and
-every stage's lagging side carries at least 99.3 % of its leg there. The other ten
-crossings have not been run on these circuits. The misses, their causes and the
-attempts are in section 9 of the design notes and in `signoff/pending`.
+At every corner each stage's lagging side carries its whole leg at freeze, at least
+0.36 ns before it, and stage A's leg currents match within 0.03 %. G1·K_EF misses at
+three hot corners: at tt and 1.08 V stages B and C read 5.1 % and 6.6 % below their
+gains at -40 °C and at ss and 1.08 V stage B 4.8 % below, while stage A moves by under
+1 %. Stage C's leg currents miss by 0.04 % at ff, 1.08 V and 85 °C, where its output
+cascodes keep only 0.07 V beyond saturation at freeze, and stage C's gain misses 1.94
+to 2.06 at eight of the fifteen corners, from 1.890 to 2.091. The
+misses, their causes and the attempts are in section 9 of the design notes and in
+`signoff/pending`.
 
 The real-number model, the logic bench and flow, and the model's and the logic's planted
 faults are not built yet. They are listed, with every unmet row, in `signoff/pending`,
@@ -184,7 +206,7 @@ stage core into `build/gds/vtv_core.gds`, `make extract` extracts it and merges 
 parallel fingers, and `make layout-png` renders `doc/vtv_core_layout.png`. `make
 crossings` runs each block's shortest bench at the crossing conditions of
 `doc/crossings.rst` and the chain in the assembly at its fifteen corners (each of those
-took 7.5 to 11 minutes with four or five runs sharing this 8-core machine), and `BENCHES="..."`
+took 9.1 to 10.8 minutes with four running side by side on this 8-core machine), and `BENCHES="..."`
 limits it to some benches, for example `BENCHES=vtv_assembly`. `make assembly
 CORNER=ff_1v08_85c` runs the chain in the assembly at one of its corners.
 
