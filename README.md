@@ -49,39 +49,40 @@ bench of both sign-off configurations simulates its extracted netlist with paral
 fingers merged. The stage's gain rests on trip-time differences of picoseconds, so the
 stage and converter benches run at `reltol=1e-4`.
 
-The stage figures below come from the CI run described after the table (commit 20d387b),
+The stage figures below come from the CI run described after the table (commit baf9fb5),
 on the drawn core (extracted, fingers merged), except where a row names another run.
 
 | Figure | Bench, corner, view | Value | Limit | State |
 |---|---|---|---|---|
-| V-T-V gain after trim | `vtv_trim`, tt / slow / fast, drawn | 2.006 / 2.047 / 1.980 (code 4 at each) | 1.94 to 2.06 | met |
+| V-T-V gain after trim | `vtv_trim`, tt / slow / fast, drawn | 1.984 / 2.055 / 2.003 (codes 4, 4, 5) | 1.94 to 2.06 | met |
 | | `vtv_trim`, tt / slow / fast, schematic, earlier trim deck (commit 76f79c2) | 1.994 / 2.068 / 1.958 (code 3 at each) | 1.94 to 2.06 | missed at slow on the schematic by 0.008 |
-| V-T-V gain before trim, 27 °C and 1.20 V | `vtv_trim`, tt / ss / ff process, drawn | 1.967 / 1.971 / 1.960 | 1.94 to 2.06 (stretch) | met |
-| Stage A drift after trim | `vtv_trim`, slow / fast, drawn | +1.8 % / -0.8 % | ±1 % (stretch) | missed at slow |
-| V-T-V gain mismatch, sigma/mean | `vtv_mismatch`, tt, 20 seeds, drawn | 0.75 % | under 0.8 % | met |
-| Lagging side steered before freeze | `vtv_trim`, tt / slow / fast, drawn | 1.10 / 0.80 / 1.14 ns | at least 0.75 ns (own row) | met |
-| Leg currents at freeze | `vtv_trim`, slow / fast, drawn | 0.048 % / 0.039 % | at most 0.3 % (own row) | met |
-| Leading leg at its pulse start against freeze | `vtv_trim`, slow / fast, drawn | +24.4 % / +1.4 % | printed | |
-| I_OUT cascode V_DS - V_DSAT at freeze | `vtv_trim`, slow / fast, drawn | 0.47 / 0.60 V | at least 0.1 V (own row) | met |
-| I_OUT mirror V_DS - V_DSAT at freeze | `vtv_trim`, slow / fast, drawn | 0.113 / 0.025 V | printed | |
-| Steering rail droop over a conversion | `vtv_trim`, tt / slow / fast, drawn | 5.9 / 3.6 / 8.3 mV | at most 1 mV (own row) | open |
-| Trim span below and above the mid-range gain | `vtv_trim_span`, tt, drawn | 7.38 % / 7.02 % | at least 7 % (own rows) | met |
-| Largest trim step | `vtv_trim_span`, tt, drawn | 2.49 % | at most 2.0 % (own row) | open |
-| Stage C common-mode fall | `vtv_chain`, tt / slow / fast, drawn | 0.186 / 0.075 / 0.295 V | under 0.6 V (own row) | met |
-| Stage gains A, B, C in the chain, code 3 | `vtv_chain`, tt / slow / fast, drawn | 2.096, 2.019, 2.027 / 2.144, 1.909, 2.258 / 2.069, 1.992, 1.959 | within 3 % of `vtv_trim` (plan) | open |
-| Top-plate parasitic beside C_S | `top_parasitic`, tt / slow / fast, drawn core in the bench | 194.1 / 191.6 / 195.6 fF | under 115 fF (own row) | open |
+| V-T-V gain before trim, 27 °C and 1.20 V | `vtv_trim`, tt / ss / ff process, drawn | 1.944 / 1.950 / 1.938 | 1.94 to 2.06 (stretch) | missed at ff by 0.002 |
+| Stage A drift after trim | `vtv_trim`, slow / fast, drawn | +3.4 % / -0.9 % | ±1 % (stretch) | missed at slow |
+| V-T-V gain mismatch, sigma/mean | `vtv_mismatch`, tt, 20 seeds, drawn | 0.56 % | under 0.8 % | met |
+| Lagging side steered before freeze | `vtv_trim`, tt / slow / fast, drawn | 1.08 / 1.04 / 1.15 ns | at least 0.75 ns (own row) | met |
+| Leg currents at freeze | `vtv_trim`, slow / fast, drawn | 0.010 % / 0.027 % | at most 0.3 % (own row) | met |
+| Leading leg at its pulse start against freeze | `vtv_trim`, slow / fast, drawn | +2.6 % / +1.8 % | printed | |
+| I_OUT cascode V_DS - V_DSAT at freeze | `vtv_trim`, slow / fast, drawn | 0.48 / 0.60 V | at least 0.1 V (own row) | met |
+| I_OUT mirror V_DS - V_DSAT at freeze | `vtv_trim`, slow / fast, drawn | 0.101 / 0.019 V | printed | |
+| Steering rail droop over a conversion | `vtv_trim`, tt / slow / fast, drawn | 6.4 / 3.6 / 8.9 mV | at most 1 mV (own row) | open |
+| Trim span below and above the mid-range gain | `vtv_trim_span`, tt, drawn | 7.15 % / 7.13 % | at least 7 % (own rows) | met |
+| Largest trim step | `vtv_trim_span`, tt, drawn | 2.29 % | at most 2.0 % (own row) | open |
+| Stage C common-mode fall | `vtv_chain`, tt / slow / fast, drawn | 0.291 / 0.170 / 0.450 V | under 0.6 V (own row) | met |
+| Stage gains A, B, C in the chain, code 3 | `vtv_chain`, tt / slow / fast, drawn | 2.024, 1.994, 1.986 / 2.022, 2.034, 2.056 / 2.025, 1.944, 1.903 | within 3 % of `vtv_trim` (plan) | open, C at fast |
+| Top-plate parasitic beside C_S | `top_parasitic`, tt / slow / fast, drawn core in the bench | 194.1 / 191.7 / 195.6 fF | under 115 fF (own row) | open |
 | Front-end settling, 7.5 ns window | `frontend_settle`, slow, drawn core in the bench | 0.073 LSB | under 0.1 LSB (own row) | met |
 
-One `.ci/run` on a clean clone of commit 20d387b, with an empty HOME, stock ngspice and
-nothing else running on this 8-core machine, took 55.4 minutes (`/usr/bin/time`) and
-passed. The core's configuration ended SIGNOFF PASS: no DRC error, an LVS match,
+One `.ci/run` on a clean clone of commit baf9fb5, with an empty HOME, stock ngspice and
+nothing else running on this 8-core machine (but a few seconds of reading earlier run
+tables), took 56.7 minutes (`/usr/bin/time`) and passed. The core's configuration ended SIGNOFF PASS: no DRC error, an LVS match,
 `vtv_gain` met on the drawn core at every corner, and both planted faults caught. The
 converter's configuration ended SIGNOFF OPEN with 13 of its 30 rows met, and every miss
 is listed in `signoff/pending`.
 
-The leg current at the leading pulse's start at slow is read inside the turn-on kick of
-the output gate, which the measurement does not yet separate from the leg's settling. In
-the chain bench stage C reads 10 % above the trim bench at slow, and inside the assembly
+The leading leg at its pulse start reads 2.6 % above its current at freeze at slow (24.4 %
+on commit 20d387b, where the reading fell inside the output gate's turn-on kick, before
+the delayed dump pull-downs). In the chain bench stage C reads 5.0 % below the trim bench
+at fast, and inside the assembly
 stages B and C read up to 6.6 % lower at 85 °C than at -40 °C, which takes G1·K_EF below
 its row at three hot corners (section 2.3). The converter's figures were recorded before the cascode-steered core, on
 the circuits of an earlier landing, and are given in section 2.2.
@@ -132,8 +133,8 @@ conversions.
 The converter with the drawn cascode-steered core, run under `casvet_ctrl` at tt, slow and
 fast with a +0.307 V differential DC input, read a mean code more than 1 LSB above the
 ideal 166.80 in every run, so the present circuits fail the mean-code row at tt, slow and
-fast. Those runs preceded this landing's 0.70·vdd trip of stages B and C and the trim
-deck with stage C, which have not run in the converter.
+fast. Those runs preceded the 0.70·vdd trip of stages B and C, the trim deck with stage C
+and the delayed dump pull-downs, which have not run in the converter.
 
 The power breakdown by block is in section 6 of the design notes.
 
