@@ -28,22 +28,29 @@ test: deps unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, the drawn core's on three eighths of the
-# cores and the converter's on the rest, since each would leave most cores idle
-# while its longest bench runs.
+# Two lanes run side by side, the drawn core's configuration on three eighths
+# of the cores and the others one after another on the rest, since each would
+# leave most cores idle while its longest bench runs.
 CORES      := $(shell nproc)
 VTV_CORES  := $(shell echo $$(( $(CORES) * 3 / 8 > 0 ? $(CORES) * 3 / 8 : 1 )))
 MAIN_CORES := $(shell echo $$(( $(CORES) - $(VTV_CORES) > 0 ? $(CORES) - $(VTV_CORES) : 1 )))
+VTV_LANE   := $(filter %/vtv.toml,$(CONFIGS))
+MAIN_LANE  := $(filter-out %/vtv.toml,$(CONFIGS))
+
+define run_lane
+for config in $(2); do \
+    name=$$(basename $$config .toml); \
+    echo "signoff run -j $(1) $$config"; \
+    signoff run -j $(1) $$config > build/logs/$$name.log 2>&1; \
+    echo $$? > build/logs/$$name.status; \
+done
+endef
 
 signoff: extract
 	@mkdir -p build/logs && rm -f build/logs/*.status
-	@for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    cores=$(MAIN_CORES); [ $$name = vtv ] && cores=$(VTV_CORES); \
-	    echo "signoff run -j $$cores $$config"; \
-	    ( signoff run -j $$cores $$config > build/logs/$$name.log 2>&1; \
-	      echo $$? > build/logs/$$name.status ) & \
-	done; wait
+	@( $(call run_lane,$(VTV_CORES),$(VTV_LANE)) ) & \
+	( $(call run_lane,$(MAIN_CORES),$(MAIN_LANE)) ) & \
+	wait
 	@failed=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    cat build/logs/$$name.log; \

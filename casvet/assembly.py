@@ -35,6 +35,11 @@ START_OFF     = PERIOD_NS + 52.5
 SOURCE_CHANGE = 20.0
 COMMON_MODE   = 0.60
 
+# Each run starts as a conversion's pre leaves the stages, with pre high until
+# RESET_PRE. With pre low at the operating point the detectors' gates float,
+# and the operating point failed for some mismatch seeds.
+RESET_PRE     = 2.0
+
 # Conversion 0 brings the bias lines into their periodic state, conversion 1
 # is measured, and conversion 2 shares what conversion 1 wrote. Each run
 # carries the signs of its first two levels and the phase of the logic's
@@ -44,6 +49,12 @@ MEASURED      = 1
 LEVEL_MV      = 2.2
 RUNS          = ((1, 1, 0), (-1, -1, 0), (1, -1, 1), (-1, 1, 1))
 STOP_NS       = LEAD_NS + 2 * PERIOD_NS + 3 * CYCLE_NS
+
+# A mismatch sample converts once at each sign of the residue, in one chop
+# state, and stops once stage C's output has been read. The first share holds
+# about 0.64 of the sampled level, so 6.3 mV leaves a residue of about 4 mV.
+MISMATCH_RUNS = ((1, 1, 0, 6.3), (-1, -1, 0, 6.3))
+MISMATCH_STOP = LEAD_NS + START_ON + 6 * CYCLE_NS
 
 # instants against the edges they follow or precede, in s
 AFTER_DONE    = 0.5e-9
@@ -74,6 +85,7 @@ class Run:
     first_sign: int
     second_sign: int
     phase: int
+    level_mv: float = LEVEL_MV
 
     @property
     def label(self):
@@ -91,7 +103,7 @@ class Run:
         return (conversion + self.phase + 1) % 2
 
     def levels_mv(self):
-        return (self.first_sign * LEVEL_MV, self.second_sign * LEVEL_MV, 0.0)
+        return (self.first_sign * self.level_mv, self.second_sign * self.level_mv, 0.0)
 
 
 # ------------------------------------------------------------------------------
@@ -118,6 +130,8 @@ def phase_intervals(run, conversions=3):
         if run.chop(conversion):
             intervals["chop"].append((begin + RELEASE, begin + RELEASE + PERIOD_NS))
     initial = {name: 0 for name in PHASES}
+    intervals["pre"].append((0.0, RESET_PRE))
+    initial["pre"] = 1
     if run.chop(-1):
         intervals["chop"].insert(0, (0.0, conversion_start(0) + RELEASE))
         initial["chop"] = 1
@@ -172,7 +186,7 @@ def vector_lines(command, vectors):
     return command + "".join(f"\n+    {vector}" for vector in vectors)
 
 
-def render_deck(header, netlist, code, run, table, probes):
+def render_deck(header, netlist, code, run, table, probes, stop_ns=STOP_NS):
     text = TEMPLATE.read_text()
     trim.trim_factor(code)
     source_p, source_n = source_waveforms(run.levels_mv())
@@ -181,7 +195,7 @@ def render_deck(header, netlist, code, run, table, probes):
         "HEADER": str(header), "NETLIST": str(netlist), "ROOT": str(ROOT),
         "TRIM2": str(code >> 2 & 1), "TRIM1": str(code >> 1 & 1), "TRIM0": str(code & 1),
         "SOURCE_P": source_p, "SOURCE_N": source_n, "PHASE_SOURCES": phase_sources(run),
-        "STOP": f"{STOP_NS:g}n", "SAVE": vector_lines("save", vectors),
+        "STOP": f"{stop_ns:g}n", "SAVE": vector_lines("save", vectors),
         "WRITE": vector_lines(f"wrdata {table}", vectors),
     }
     text, left = trim.fill_fields(text, fields)
@@ -366,6 +380,63 @@ def measure_run(header, netlist, workdir, code, vdd, temp, run, probes):
     data = measure.read_table(table, NODES + sorted(set(probes.values())))
     check_conditions(data, vdd, temp, run.label)
     return run_figures(data, vdd, run, probes)
+
+
+def mismatch_figures(table, vdd, run):
+    """Chop sign, residue and each stage's output in the first conversion of a mismatch run."""
+    instants = chain_instants(table, vdd, 0)
+    chop = float(measure.chop_signs(measure.sample(table["time"], table["v(xcore.chop)"], [instants["start"]]),
+                                    vdd)[0])
+    expected = -1.0 if run.chop(0) else 1.0
+    if chop != expected:
+        raise MeasurementError(f"{run.label}: chop read {chop:+.0f}, the phases set {expected:+.0f}")
+    residue = float(differential(table, "top", [instants["start"]])[0])
+    outputs = {stage: float(differential(table, OUTPUTS[stage], [instants[stage] + AFTER_DONE])[0])
+               for stage in STAGES}
+    return chop, residue, outputs
+
+
+def mismatch_gains(results):
+    """Each stage's gain as the slope between the two signs of the residue.
+    Stage A's output flips with chop, so its slope takes the chop sign."""
+    if len(results) != 2:
+        raise MeasurementError(f"{len(results)} mismatch runs, the slopes need two")
+    (chop_p, residue_p, out_p), (chop_n, residue_n, out_n) = results
+    values = [residue_p, residue_n, *out_p.values(), *out_n.values()]
+    if not all(math.isfinite(value) for value in values):
+        raise MeasurementError("a mismatch run gave a value that is not a finite number")
+    if chop_p != chop_n:
+        raise MeasurementError("the two mismatch runs ran in different chop states")
+    signs = {"a": chop_p, "b": 1.0, "c": 1.0}
+    inputs = {"a": (residue_p, residue_n), "b": (out_p["a"], out_n["a"]), "c": (out_p["b"], out_n["b"])}
+    gains = {}
+    for stage in STAGES:
+        rise = out_p[stage] - out_n[stage]
+        run = inputs[stage][0] - inputs[stage][1]
+        if abs(run) < 1e-4:
+            raise MeasurementError(f"stage {stage.upper()}'s input moved {run * 1e3:.3f} mV between the signs")
+        gains[f"gain_{stage}"] = signs[stage] * rise / run
+    return gains
+
+
+def measure_mismatch(header, netlist, workdir, code, vdd, temp, simulators=1):
+    """Each stage's gain in the assembly at one code, for one mismatch sample."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    def one(run):
+        table = workdir / f"{run.label}.txt"
+        table.unlink(missing_ok=True)
+        deck = workdir / f"{run.label}.sp"
+        deck.write_text(render_deck(header, Path(netlist).resolve(), code, run, table.name, {}, MISMATCH_STOP))
+        trim.raise_on_failure(trim.run_ngspice(deck, workdir / f"{run.label}.log"))
+        data = measure.read_table(table, NODES)
+        check_conditions(data, vdd, temp, run.label)
+        return mismatch_figures(data, vdd, run)
+
+    runs = [Run(*entry) for entry in MISMATCH_RUNS]
+    results = trim.run_jobs([(run.label, lambda run=run: one(run)) for run in runs], [], simulators)
+    return mismatch_gains([results[run.label] for run in runs])
 
 
 def measure_assembly(header, netlist, workdir, code, vdd, temp, simulators=trim.SIMULATORS):

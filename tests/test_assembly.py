@@ -55,6 +55,9 @@ def test_phases_follow_the_logic_order():
     assert intervals["chop"][0][0] == assembly.conversion_start(0) + assembly.RELEASE
     intervals, initial = assembly.phase_intervals(Run(1, -1, 1))
     assert initial["chop"] == 1 and intervals["chop"][0][0] == 0.0
+    # the run starts with pre high, and it falls before the first sampling
+    assert initial["pre"] == 1 and (0.0, assembly.RESET_PRE) in intervals["pre"]
+    assert assembly.RESET_PRE + assembly.EDGE_NS < assembly.conversion_start(0)
 
 
 def test_pwl_merges_abutting_intervals_and_starts_low():
@@ -258,3 +261,98 @@ def test_a_missing_table_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(assembly.trim, "run_ngspice", lambda deck, log: (log.write_text("done\n"), "done\n")[1])
     with pytest.raises(MeasurementError, match="no simulator table"):
         assembly.measure_run("h.spice", tmp_path / "core.spice", tmp_path, 3, 1.2, 27.0, Run(1, 1, 0), {})
+
+
+# ------------------------------------------------------------------------------
+# Mismatch samples
+# ------------------------------------------------------------------------------
+def mismatch_pair(gains=GAINS, chop=-1.0, residue=4e-3):
+    """The two runs of a sample, outputs following the gains with offsets."""
+    results = []
+    for sign in (1, -1):
+        out_a = chop * gains["a"] * sign * residue + 0.3e-3
+        out_b = gains["b"] * out_a - 0.8e-3
+        out_c = gains["c"] * out_b + 0.5e-3
+        results.append((chop, sign * residue + 0.2e-3, {"a": out_a, "b": out_b, "c": out_c}))
+    return results
+
+
+def test_mismatch_runs_take_both_signs_in_one_chop_state():
+    runs = [Run(*entry) for entry in assembly.MISMATCH_RUNS]
+    assert sorted(run.levels_mv()[0] > 0 for run in runs) == [False, True]
+    assert len({run.chop(0) for run in runs}) == 1
+    # the first share keeps about 0.64 of the sampled level: a 4 mV residue
+    assert all(abs(run.levels_mv()[0]) * 0.64 == pytest.approx(4.0, abs=0.1) for run in runs)
+
+
+@pytest.mark.parametrize("chop", [1.0, -1.0])
+def test_mismatch_gains_come_back_in_either_order(chop):
+    pair = mismatch_pair(chop=chop)
+    for results in (pair, pair[::-1]):
+        found = assembly.mismatch_gains(results)
+        for stage, gain in GAINS.items():
+            assert found[f"gain_{stage}"] == pytest.approx(gain, rel=1e-9)
+
+
+def test_a_halved_or_inverted_mismatch_stage_is_read_as_such():
+    found = assembly.mismatch_gains(mismatch_pair(gains={"a": -1.90, "b": 1.025, "c": 1.97}))
+    assert found["gain_a"] == pytest.approx(-1.90, rel=1e-9)
+    assert found["gain_b"] == pytest.approx(1.025, rel=1e-9)
+
+
+def test_mismatch_runs_in_two_chop_states_fail():
+    results = mismatch_pair()
+    results[1] = (-results[1][0], *results[1][1:])
+    with pytest.raises(MeasurementError, match="chop"):
+        assembly.mismatch_gains(results)
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_a_mismatch_sample_without_two_runs_fails(count):
+    with pytest.raises(MeasurementError, match="two"):
+        assembly.mismatch_gains((mismatch_pair() * 2)[:count])
+
+
+def test_a_mismatch_input_that_did_not_move_fails():
+    results = mismatch_pair()
+    results[1] = (results[1][0], results[0][1], results[1][2])
+    with pytest.raises(MeasurementError, match="stage A"):
+        assembly.mismatch_gains(results)
+
+
+def test_a_garbled_mismatch_output_fails():
+    results = mismatch_pair()
+    results[0][2]["c"] = float("nan")
+    with pytest.raises(MeasurementError, match="finite"):
+        assembly.mismatch_gains(results)
+
+
+def mismatch_table(chop_level=0.0):
+    """Conversion 0 of a mismatch run: start, three dones, and plates and
+    outputs that step to their read values at the stage's done."""
+    time = np.arange(0.0, assembly.MISMATCH_STOP, 0.01) * NS
+    start = assembly.conversion_start(0) + assembly.START_ON
+    dones = {"a": start + 5.0, "b": start + 12.0, "c": start + 20.0}
+    table = {"time": time, "v(xcore.start)": step(time, start * NS),
+             "v(xcore.chop)": np.full_like(time, chop_level),
+             "v(xcore.topp)": np.full_like(time, 0.602), "v(xcore.topn)": np.full_like(time, 0.598)}
+    for stage, node in assembly.DONE_NODES.items():
+        table[node] = step(time, dones[stage] * NS)
+    for stage, level in (("a", 8e-3), ("b", -16e-3), ("c", 30e-3)):
+        name = assembly.OUTPUTS[stage]
+        table[f"v(xcore.{name}p)"] = 1.0 + step(time, dones[stage] * NS, level=level / 2)
+        table[f"v(xcore.{name}n)"] = 1.0 - step(time, dones[stage] * NS, level=level / 2)
+    return table
+
+
+def test_a_mismatch_run_is_read_at_its_instants():
+    run = Run(1, 1, 1, 6.3)
+    assert run.chop(0) == 0
+    chop, residue, outputs = assembly.mismatch_figures(mismatch_table(), VDD, run)
+    assert chop == 1.0 and residue == pytest.approx(4e-3)
+    assert outputs == pytest.approx({"a": 8e-3, "b": -16e-3, "c": 30e-3})
+
+
+def test_a_mismatch_run_in_the_wrong_chop_state_fails():
+    with pytest.raises(MeasurementError, match="chop"):
+        assembly.mismatch_figures(mismatch_table(chop_level=VDD), VDD, Run(1, 1, 1, 6.3))
