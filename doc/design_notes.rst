@@ -794,8 +794,9 @@ stage's untrimmed gain on the trim bench at tt (code 3) moved from 2.00188 to
 ===================
 
 The stage core ``vtv_core`` is drawn by ``layout/vtv_core.py`` from the kit's
-PCells. The cascode-steered core measures 265.6 µm by 172.1 µm (45,717 µm² by the
-sign-off's count, with the delayed dump pull-downs of section 9), against 200.2 µm
+PCells. The cascode-steered core measures 273.7 µm by 172.1 µm (47,100 µm² by the
+sign-off's count, with the delayed dump pull-downs of section 9 and the idle line a
+side of section 10), against 200.2 µm
 by 159.2 µm for the core before it, because of its eight decoupling capacitors and
 the ``vss`` shield tracks. The first rows of the
 table below describe the earlier core, and the rows after them the redrawn one. The mirror
@@ -985,7 +986,7 @@ signoff/casvet.toml vtv_trim --corner C --schematic``, one run a corner.
        stage C's common mode fall 0.48 V.
      - Open. The landed timing is the earlier one, with a 6 µm plate NMOS.
        The PSP count of each leaf, with kit cells expanded, is ``vtv_timing``
-       140, ``vtv_core`` 73, ``vtv_bias`` 16, ``residue_bank`` 128, ``cdac``
+       140, ``vtv_core`` 77, ``vtv_bias`` 16, ``residue_bank`` 128, ``cdac``
        60, ``strongarm`` 23 and ``bootstrap_switch`` 12. It was counted by a
        short script that flattens each subcircuit, run outside the project
        and not committed.
@@ -1112,3 +1113,62 @@ run a corner, with other runs sharing this 8-core machine.
        85 °C: stages B and C lose up to
        6.6 % of gain from -40 °C to 85 °C at 1.08 V while stage A loses under
        1 %, for a cause not found. Open.
+
+10. Gain mismatch on the schematic
+==================================
+
+``signoff/schematic.toml`` runs the converter's blocks from their schematics,
+since the converter's own configuration simulates the drawn core. Its bench,
+``python3 benches/vtv_assembly.py mismatch``, converts once at each sign of a
+4 mV residue inside ``casvet_core`` at code 3, in one chop state, and takes
+each stage's gain as the slope between the two signs (stage A from the top
+plates at start, each stage's output 0.5 ns after its done). The rows
+``gain_sigma_a``, ``gain_sigma_b`` and ``gain_sigma_c`` hold sigma/mean over
+the 20 fixed seeds to under 0.8 %. The figures below come from ``signoff run
+-j 4 signoff/schematic.toml`` and from the same deck run outside the sign-off
+(all 20 seeds, or two residue levels a side at nominal), with other runs
+sharing this 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Over the 20 seeds stages A, B and C read 0.557 %, 1.007 % and
+       0.616 %, so stage B misses. At nominal stage A read 1.877 at a 0.64 mV
+       residue and 1.908 at 4.0 mV.
+     - Not found for the spread. The small-residue loss has a cause: the
+       charge that a side puts on its output for each picosecond of trip
+       difference falls by 3.3 % when the two sides steer within 30 ps of
+       each other, where the core before the delayed dump pull-downs read
+       0.6 % high. A side's dump gate floats high from ``out_on`` until its
+       pull-down, and both sides' idle devices hang on one ``idle`` line,
+       which the leading side's gate edges kick by about 7 mV. That moves the
+       lagging side's dump turn-off about 0.4 ps earlier, and a picosecond
+       there moves about as much charge as a picosecond of trip difference.
+       Given ideal copies a side, ``vbn_out``, ``vbn``, ``vdd``, the dump
+       drains' supply and the driver rails left the 3.3 % in place, and an
+       ideal ``idle`` a side left the small residue 1.0 % high instead.
+     - Attempt 1, not kept: an ``idle`` line and inverter a side (2 µm and
+       4 µm, as the shared one). The charge slope then read 0.8 % high at the
+       small residue, and at tt, slow, fast and ss, 1.08 V, 85 °C in the
+       assembly (drawn core) G1·K_EF read 0.931, 0.966, 0.903 and 0.897
+       against 0.883, 0.924, 0.913 and 0.855. But the spread read 0.854 %,
+       0.627 % and 0.653 %, 0.718 % in root mean square over the three
+       stages against 0.753 % for the landed core, a difference that 20
+       seeds do not resolve, and stage C read 1.893 at fast against 1.912. A sensed make-before-break (the dump turned off by a buffer of
+       the output gate, its pull-up held until then) read the charge slope
+       5.5 % low and was dropped. Open.
+   * - The same deck with ``pre`` low at time zero and the default solver
+       read 0.678 %, 0.742 % and 0.663 % over 19 seeds on the landed core
+       and 0.670 %, 0.574 % and 0.692 % over 20 with an idle line a side,
+       with gains about 2 % lower. The operating point of seed 6 failed, and
+       with KLU seed 2 stopped at its first steps with a singular matrix on a
+       detector's gate.
+     - With ``pre`` low at time zero the detectors' coupled gates float. The
+       gains and their spread in the run's first conversion also depend on
+       the state that the run starts from, through the bias lines' slow
+       filters.
+     - Each run starts with ``pre`` high for its first 2 ns, as a
+       conversion's ``pre`` leaves the stages, and every seed runs with KLU.
+       A measurement in the periodic state, one conversion later, is not
+       built yet.

@@ -422,3 +422,10 @@ findings are listed in the table below.
      - B and C trip at 0.70·vdd, dumps turn off after outputs, 1.8 µm
        window; bench at fifteen corners.
      - ``vtv_assembly`` rows (open)
+   * - 41
+     - Mismatch was judged on the drawn stage A alone; on the schematic
+       stage B's spread reads 1.0 %.
+     - serious
+     - A schematic configuration with a row a stage; the circuit's mend is
+       open.
+     - ``gain_sigma`` rows, ``signoff/schematic.toml`` (open)

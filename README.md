@@ -45,9 +45,11 @@ described in `doc/design_notes.rst`, and the review of its plan in `doc/design_r
 Every analog block is hand-written SPICE on SG13G2 devices, simulated with junction
 areas and estimated wire loads, and the conversion control runs in Icarus inside ngspice
 through `d_cosim`. The V-T-V stage core `vtv_core` is drawn (section 2.1), and every
-bench of both sign-off configurations simulates its extracted netlist with parallel
-fingers merged. The stage's gain rests on trip-time differences of picoseconds, so the
-stage and converter benches run at `reltol=1e-4`.
+bench of the converter's and the core's sign-off configurations simulates its extracted
+netlist with parallel fingers merged. A third configuration, `signoff/schematic.toml`,
+runs the gain's mismatch on the schematic, as the specification asks (section 2.4). The
+stage's gain rests on trip-time differences of picoseconds, so the stage and converter
+benches run at `reltol=1e-4`.
 
 The stage figures below come from the CI run described after the table (commit baf9fb5),
 on the drawn core (extracted, fingers merged), except where a row names another run.
@@ -58,7 +60,8 @@ on the drawn core (extracted, fingers merged), except where a row names another 
 | | `vtv_trim`, tt / slow / fast, schematic, earlier trim deck (commit 76f79c2) | 1.994 / 2.068 / 1.958 (code 3 at each) | 1.94 to 2.06 | missed at slow on the schematic by 0.008 |
 | V-T-V gain before trim, 27 °C and 1.20 V | `vtv_trim`, tt / ss / ff process, drawn | 1.944 / 1.950 / 1.938 | 1.94 to 2.06 (stretch) | missed at ff by 0.002 |
 | Stage A drift after trim | `vtv_trim`, slow / fast, drawn | +3.4 % / -0.9 % | ±1 % (stretch) | missed at slow |
-| V-T-V gain mismatch, sigma/mean | `vtv_mismatch`, tt, 20 seeds, drawn | 0.56 % | under 0.8 % | met |
+| V-T-V gain mismatch, sigma/mean, stages A, B, C | `vtv_mismatch_chain`, tt, 20 seeds, schematic, outside the sign-off (section 2.4) | 0.557 %, 1.007 %, 0.616 % | under 0.8 % | open, B missed |
+| V-T-V gain mismatch, sigma/mean, stage A | `vtv_mismatch`, tt, 20 seeds, drawn | 0.56 % | under 0.8 % | met |
 | Lagging side steered before freeze | `vtv_trim`, tt / slow / fast, drawn | 1.08 / 1.04 / 1.15 ns | at least 0.75 ns (own row) | met |
 | Leg currents at freeze | `vtv_trim`, slow / fast, drawn | 0.010 % / 0.027 % | at most 0.3 % (own row) | met |
 | Leading leg at its pulse start against freeze | `vtv_trim`, slow / fast, drawn | +2.6 % / +1.8 % | printed | |
@@ -182,6 +185,18 @@ to 2.06 at eight of the fifteen corners, from 1.890 to 2.091. The
 misses, their causes and the attempts are in section 9 of the design notes and in
 `signoff/pending`.
 
+### 2.4 Gain mismatch on the schematic
+
+`signoff/schematic.toml` takes every block from its schematic and runs `python3
+benches/vtv_assembly.py mismatch` at tt over the 20 fixed seeds of the specification's
+row. Each seed converts once at each sign of a 4 mV residue inside `casvet_core` at the
+untrimmed code 3, in one chop state, and each stage's gain is the slope between the two
+signs (stage A from the top plates at start, each output 0.5 ns after its stage's done).
+Its rows hold sigma/mean of each stage to under 0.8 %. The same deck run outside the
+sign-off over the 20 seeds, eight runs side by side on this 8-core machine, read 0.557 %,
+1.007 % and 0.616 % for stages A, B and C, so stage B's row is open (design notes,
+section 10, and `signoff/pending`).
+
 The real-number model, the logic bench and flow, and the model's and the logic's planted
 faults are not built yet. They are listed, with every unmet row, in `signoff/pending`,
 which CI prints.
@@ -191,8 +206,9 @@ which CI prints.
 Two commands do all the set-up on a fresh machine with the tools of section 4. The
 first runs the whole converter at the typical corner (trim search, a coarse power-up,
 then 68 conversions of a +0.307 V differential DC input) and prints its codes and
-figures. The second runs the tests, draws and extracts the stage core, runs both
-sign-off configurations side by side, then prints the list of open items.
+figures. The second runs the tests, draws and extracts the stage core, runs the
+sign-off configurations (the core's beside the other two, which run one after the
+other), then prints the list of open items.
 
 ```
 make adc
@@ -235,6 +251,6 @@ items, `signoff/pending`, which CI prints.
 | `rtl/` | Conversion control in SystemVerilog |
 | `benches/` | ngspice decks and bench scripts |
 | `casvet/` | Python measurements, the trim procedure and the crossing runs |
-| `signoff/` | Sign-off configurations of the converter and the drawn core, the locked limits and the open items |
+| `signoff/` | Sign-off configurations of the converter, the drawn core and the schematic, the locked limits and the open items |
 | `tests/` | pytest tests of the measurement code, with `cases/`, `fixtures/` and `faults/` |
 | `doc/` | Design review, design notes, crossing runs and the drawn core's plot |
