@@ -368,17 +368,23 @@ def check_conditions(table, vdd, temp, label):
         raise MeasurementError(f"{label} ran at {supply:.4f} V and {degrees:g} C, expected {vdd} V and {temp} C")
 
 
-def measure_run(header, netlist, workdir, code, vdd, temp, run, probes):
+def simulate_run(header, netlist, workdir, code, vdd, temp, run, probes, stop_ns=STOP_NS):
+    """The table of one run, checked for the corner's supply and temperature."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     table = workdir / f"{run.label}.txt"
     table.unlink(missing_ok=True)
     deck = workdir / f"{run.label}.sp"
-    deck.write_text(render_deck(header, Path(netlist).resolve(), code, run, table.name, probes))
+    deck.write_text(render_deck(header, Path(netlist).resolve(), code, run, table.name, probes, stop_ns))
     log = trim.run_ngspice(deck, workdir / f"{run.label}.log")
     trim.raise_on_failure(log)
     data = measure.read_table(table, NODES + sorted(set(probes.values())))
     check_conditions(data, vdd, temp, run.label)
+    return data
+
+
+def measure_run(header, netlist, workdir, code, vdd, temp, run, probes):
+    data = simulate_run(header, netlist, workdir, code, vdd, temp, run, probes)
     return run_figures(data, vdd, run, probes)
 
 
@@ -421,17 +427,8 @@ def mismatch_gains(results):
 
 def measure_mismatch(header, netlist, workdir, code, vdd, temp, simulators=1):
     """Each stage's gain in the assembly at one code, for one mismatch sample."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-
     def one(run):
-        table = workdir / f"{run.label}.txt"
-        table.unlink(missing_ok=True)
-        deck = workdir / f"{run.label}.sp"
-        deck.write_text(render_deck(header, Path(netlist).resolve(), code, run, table.name, {}, MISMATCH_STOP))
-        trim.raise_on_failure(trim.run_ngspice(deck, workdir / f"{run.label}.log"))
-        data = measure.read_table(table, NODES)
-        check_conditions(data, vdd, temp, run.label)
+        data = simulate_run(header, netlist, workdir, code, vdd, temp, run, {}, MISMATCH_STOP)
         return mismatch_figures(data, vdd, run)
 
     runs = [Run(*entry) for entry in MISMATCH_RUNS]
