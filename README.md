@@ -68,6 +68,7 @@ on the drawn core (extracted, fingers merged), except where a row names another 
 | I_OUT cascode V_DS - V_DSAT at freeze | `vtv_trim`, slow / fast, drawn | 0.48 / 0.60 V | at least 0.1 V (own row) | met |
 | I_OUT mirror V_DS - V_DSAT at freeze | `vtv_trim`, slow / fast, drawn | 0.101 / 0.019 V | printed | |
 | Steering rail droop over a conversion | `vtv_trim`, tt / slow / fast, drawn | 6.4 / 3.6 / 8.9 mV | at most 1 mV (own row) | open |
+| I_OUT trim step's largest distance from the mean step, DC | `vtv_legs`, tt / slow / fast, drawn (`signoff sim`) | 0.0046 / 0.0085 / 0.0044 of a step (mean step 1.90 / 1.81 / 1.91 % of code 3's current) | at most 0.25 (own row) | met |
 | Trim span below and above the mid-range gain | `vtv_trim_span`, tt, drawn | 7.15 % / 7.13 % | at least 7 % (own rows) | met |
 | Largest trim step | `vtv_trim_span`, tt, drawn | 2.29 % | at most 2.0 % (own row) | open |
 | Stage C common-mode fall | `vtv_chain`, tt / slow / fast, drawn | 0.291 / 0.170 / 0.450 V | under 0.6 V (own row) | met |
