@@ -28,14 +28,17 @@ test: deps unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Two lanes run side by side, the drawn core's configuration on three eighths
-# of the cores and the others one after another on the rest, since each would
-# leave most cores idle while its longest bench runs.
+# The drawn core's configuration runs on three eighths of the cores beside the
+# converter's on the rest, since each would leave most cores idle while its
+# longest bench runs. The core's takes about 40 minutes and the converter's
+# about an hour on this 8-core machine, so the configurations after the
+# converter's take every core.
 CORES      := $(shell nproc)
 VTV_CORES  := $(shell echo $$(( $(CORES) * 3 / 8 > 0 ? $(CORES) * 3 / 8 : 1 )))
 MAIN_CORES := $(shell echo $$(( $(CORES) - $(VTV_CORES) > 0 ? $(CORES) - $(VTV_CORES) : 1 )))
 VTV_LANE   := $(filter %/vtv.toml,$(CONFIGS))
-MAIN_LANE  := $(filter-out %/vtv.toml,$(CONFIGS))
+MAIN_LANE  := $(filter %/casvet.toml,$(CONFIGS))
+LAST_LANE  := $(filter-out $(VTV_LANE) $(MAIN_LANE),$(CONFIGS))
 
 define run_lane
 for config in $(2); do \
@@ -49,7 +52,7 @@ endef
 signoff: extract
 	@mkdir -p build/logs && rm -f build/logs/*.status
 	@( $(call run_lane,$(VTV_CORES),$(VTV_LANE)) ) & \
-	( $(call run_lane,$(MAIN_CORES),$(MAIN_LANE)) ) & \
+	( $(call run_lane,$(MAIN_CORES),$(MAIN_LANE)); $(call run_lane,$(CORES),$(LAST_LANE)) ) & \
 	wait
 	@failed=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
