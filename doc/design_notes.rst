@@ -1126,8 +1126,8 @@ plates at start, each stage's output 0.5 ns after its done). The rows
 ``gain_sigma_a``, ``gain_sigma_b`` and ``gain_sigma_c`` hold sigma/mean over
 the 20 fixed seeds to under 0.8 %. The figures below come from ``signoff run
 -j 4 signoff/schematic.toml`` and from the same deck run outside the sign-off
-(all 20 seeds, or two residue levels a side at nominal), with other runs
-sharing this 8-core machine.
+(all 20 seeds, or runs at nominal with the residue's size or centre
+moved), with other runs sharing this 8-core machine.
 
 .. list-table::
    :header-rows: 1
@@ -1158,6 +1158,36 @@ sharing this 8-core machine.
        seeds do not resolve, and stage C read 1.893 at fast against 1.912. A sensed make-before-break (the dump turned off by a buffer of
        the output gate, its pull-up held until then) read the charge slope
        5.5 % low and was dropped. Open.
+   * - The spread follows each seed's operating point. Over the 20 seeds
+       stage B's gain rises with the size of its output's offset
+       (correlation +0.79, 1.956 to 2.018). At nominal, with the sampled
+       level's centre moved so that stage B's input sits 0, 3.8, 10 and
+       20 mV off zero, its gain over ±7.8 mV read 1.968, 1.963, 1.975 and
+       2.004; stage A read 1.938 to 1.967 and stage C 1.903 to 1.916 over
+       the same runs.
+     - Stage B's trip time difference grows faster than its input once the
+       two trips lie hundreds of picoseconds apart: 19.55 ps/mV at ±8 mV and
+       19.88 ps/mV at ±28 mV between the latches, while the input
+       difference shrinks by the same fraction over the ramp at every size.
+       Both detectors' step capacitors and latch inputs hang on one
+       ``step`` line, which the leading side kicks by about 4 mV as it
+       trips and latches while the lagging detector is still deciding. A
+       second, smaller part is ``vbn``: the leading I_DAC leg's turn-off
+       lowers it by 3.6 mV over 0.5 ns and slows the lagging ramp by
+       3.6 %. On attempt 2's circuit an ideal supply for stage B, or ideal
+       copies of ``vbn``, ``vbp`` and ``vbpc``, left the growth in place.
+     - Attempt 2, not kept: both I_DAC legs held on until both sides have
+       latched. The lagging ramp then held 50.2 mV/ns to its trip, but
+       stage B still read 1.975 to 2.012 from 0 to 20 mV. Attempt 3, not
+       kept: a ``step`` inverter a side, each line to its own detector and
+       latch. Stage B's chord between the latches then read 19.67 and
+       19.74 ps/mV at ±8 and ±28 mV, and its spread 0.544 %, but stage C's
+       read 1.034 % (stage A 0.619 %): its gain now falls with the size of
+       its output's offset (correlation -0.71), since the charge that its
+       outputs take for each picosecond falls by 3.9 % from 0 to 680 ps of
+       trip difference, which the step line's growth had partly offset.
+       That loss at stage C's outputs, of about 1.2 pF of common mode, is
+       the next to mend. Open.
    * - The same deck with ``pre`` low at time zero and the default solver
        read 0.678 %, 0.742 % and 0.663 % over 19 seeds on the landed core
        and 0.670 %, 0.574 % and 0.692 % over 20 with an idle line a side,
