@@ -60,7 +60,7 @@ on the drawn core (extracted, fingers merged), except where a row names another 
 | | `vtv_trim`, tt / slow / fast, schematic, earlier trim deck (commit 76f79c2) | 1.994 / 2.068 / 1.958 (code 3 at each) | 1.94 to 2.06 | missed at slow on the schematic by 0.008 |
 | V-T-V gain before trim, 27 °C and 1.20 V | `vtv_trim`, tt / ss / ff process, drawn | 1.944 / 1.950 / 1.938 | 1.94 to 2.06 (stretch) | missed at ff by 0.002 |
 | Stage A drift after trim | `vtv_trim`, slow / fast, drawn | +3.4 % / -0.9 % | ±1 % (stretch) | missed at slow |
-| V-T-V gain mismatch, sigma/mean, stages A, B, C | `vtv_mismatch_chain`, tt, 20 seeds, schematic, outside the sign-off (section 2.4) | 0.557 %, 1.007 %, 0.616 % | under 0.8 % | open, B missed |
+| V-T-V gain mismatch, sigma/mean, stages A, B, C | `vtv_mismatch_chain`, tt, 20 seeds, schematic (section 2.4) | 0.557 %, 1.007 %, 0.616 % | under 0.8 % | open, B missed |
 | V-T-V gain mismatch, sigma/mean, stage A | `vtv_mismatch`, tt, 20 seeds, drawn | 0.56 % | under 0.8 % | met |
 | Lagging side steered before freeze | `vtv_trim`, tt / slow / fast, drawn | 1.08 / 1.04 / 1.15 ns | at least 0.75 ns (own row) | met |
 | Leg currents at freeze | `vtv_trim`, slow / fast, drawn | 0.010 % / 0.027 % | at most 0.3 % (own row) | met |
@@ -68,7 +68,7 @@ on the drawn core (extracted, fingers merged), except where a row names another 
 | I_OUT cascode V_DS - V_DSAT at freeze | `vtv_trim`, slow / fast, drawn | 0.48 / 0.60 V | at least 0.1 V (own row) | met |
 | I_OUT mirror V_DS - V_DSAT at freeze | `vtv_trim`, slow / fast, drawn | 0.101 / 0.019 V | printed | |
 | Steering rail droop over a conversion | `vtv_trim`, tt / slow / fast, drawn | 6.4 / 3.6 / 8.9 mV | at most 1 mV (own row) | open |
-| I_OUT trim step's largest distance from the mean step, DC | `vtv_legs`, tt / slow / fast, drawn (`signoff sim`) | 0.0046 / 0.0085 / 0.0044 of a step (mean step 1.90 / 1.81 / 1.91 % of code 3's current) | at most 0.25 (own row) | met |
+| I_OUT trim step's largest distance from the mean step, DC | `vtv_legs`, tt / slow / fast, drawn | 0.0046 / 0.0085 / 0.0044 of a step (mean step 1.90 / 1.81 / 1.91 % of code 3's current) | at most 0.25 (own row) | met |
 | Trim span below and above the mid-range gain | `vtv_trim_span`, tt, drawn | 7.15 % / 7.13 % | at least 7 % (own rows) | met |
 | Largest trim step | `vtv_trim_span`, tt, drawn | 2.29 % | at most 2.0 % (own row) | open |
 | Stage C common-mode fall | `vtv_chain`, tt / slow / fast, drawn | 0.291 / 0.170 / 0.450 V | under 0.6 V (own row) | met |
@@ -76,11 +76,12 @@ on the drawn core (extracted, fingers merged), except where a row names another 
 | Top-plate parasitic beside C_S | `top_parasitic`, tt / slow / fast, drawn core in the bench | 194.1 / 191.7 / 195.6 fF | under 115 fF (own row) | open |
 | Front-end settling, 7.5 ns window | `frontend_settle`, slow, drawn core in the bench | 0.073 LSB | under 0.1 LSB (own row) | met |
 
-One `.ci/run` on a clean clone of commit baf9fb5, with an empty HOME, stock ngspice and
-nothing else running on this 8-core machine (but a few seconds of reading earlier run
-tables), took 56.7 minutes (`/usr/bin/time`) and passed. The core's configuration ended SIGNOFF PASS: no DRC error, an LVS match,
-`vtv_gain` met on the drawn core at every corner, and both planted faults caught. The
-converter's configuration ended SIGNOFF OPEN with 13 of its 30 rows met, and every miss
+One `.ci/run` on a clean clone of commit eea34fa, with an empty HOME, stock ngspice and
+nothing else running on this 8-core machine, took 90.0 minutes (`/usr/bin/time`) and
+passed. The core's configuration ended SIGNOFF PASS: no DRC error, an LVS match,
+`vtv_gain` and `trim_leg_dnl` met on the drawn core at every corner, and both planted
+faults caught. The converter's configuration ended SIGNOFF OPEN with 13 of its 30 rows
+met, and the schematic configuration SIGNOFF OPEN with 2 of its 3 rows met; every miss
 is listed in `signoff/pending`.
 
 The leading leg at its pulse start reads 2.6 % above its current at freeze at slow (24.4 %
@@ -193,10 +194,9 @@ benches/vtv_assembly.py mismatch` at tt over the 20 fixed seeds of the specifica
 row. Each seed converts once at each sign of a 4 mV residue inside `casvet_core` at the
 untrimmed code 3, in one chop state, and each stage's gain is the slope between the two
 signs (stage A from the top plates at start, each output 0.5 ns after its stage's done).
-Its rows hold sigma/mean of each stage to under 0.8 %. The same deck run outside the
-sign-off over the 20 seeds, eight runs side by side on this 8-core machine, read 0.557 %,
-1.007 % and 0.616 % for stages A, B and C, so stage B's row is open (design notes,
-section 10, and `signoff/pending`).
+Its rows hold sigma/mean of each stage to under 0.8 %. In CI on commit eea34fa they
+read 0.557 %, 1.007 % and 0.616 % for stages A, B and C, as the same deck did outside the
+sign-off, so stage B's row is open (design notes, section 10, and `signoff/pending`).
 
 The real-number model, the logic bench and flow, and the model's and the logic's planted
 faults are not built yet. They are listed, with every unmet row, in `signoff/pending`,
