@@ -9,7 +9,8 @@
 import math
 import re
 
-CODES = range(8)
+from casvet.trim import CODES, UNTRIMMED_CODE
+
 SIDES = ("p", "n")
 LINE = re.compile(r"^leg_current\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
@@ -60,7 +61,8 @@ def step_errors(currents):
 
 def leg_figures(legs):
     """The largest step error over both sides, and the mean step in percent of
-    the current at code 3, the untrimmed code."""
+    the current at the untrimmed code."""
     errors = [error for side in SIDES for error in step_errors(legs[side])]
-    steps = [100 * (legs[side][-1] - legs[side][0]) / (len(CODES) - 1) / legs[side][3] for side in SIDES]
+    steps = [100 * (legs[side][-1] - legs[side][0]) / (len(CODES) - 1) / legs[side][UNTRIMMED_CODE]
+             for side in SIDES]
     return {"trim_leg_dnl": max(abs(error) for error in errors), "trim_leg_step_pct": sum(steps) / len(steps)}

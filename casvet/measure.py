@@ -3,7 +3,9 @@
 # ==============================================================================
 
 import math
+import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +23,21 @@ class MeasurementError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Simulator output
 # ------------------------------------------------------------------------------
+def print_log_figures(bench, figures_of, errors):
+    """A deck's post script: figures_of(the text of $SIGNOFF_DIR/run.log)
+    printed as 'name = value', and 0; or 1 with the reason, where reading the
+    log or a figure fails with one of errors."""
+    log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    try:
+        figures = figures_of(log.read_text())
+    except (OSError, *errors) as problem:
+        print(f"{bench} failed: {problem}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
 def read_table(path, names):
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
     path = Path(path)
