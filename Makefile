@@ -13,7 +13,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_RUN    := tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && \
                   TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON)
 
-.PHONY: all deps test unit signoff pending layout extract layout-png adc trim chain assembly crossings lock clean
+.PHONY: all deps test unit signoff pending layout wide-space extract layout-png adc trim chain assembly crossings lock clean
 
 all: test
 
@@ -23,7 +23,7 @@ all: test
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-test: deps unit signoff pending
+test: deps unit wide-space signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -72,6 +72,11 @@ lock:
 # ------------------------------------------------------------------------------
 layout:
 	$(KLAYOUT_RUN) layout/vtv_core.py
+
+# The kit's rules on the space beside wide metal, with gaps inside one merged
+# polygon judged too, which the kit's deck in the sign-off leaves out
+wide-space: layout
+	$(KLAYOUT_PYTHON) layout/wide_space.py build/gds/vtv_core.gds
 
 # Magic's netlist has one device a finger, and the simulator's cost follows the
 # device count, so the benches read it with parallel fingers merged.

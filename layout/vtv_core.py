@@ -164,7 +164,11 @@ PORTS = ["inp", "inn", "outp", "outn", "dac_on_p", "dac_on_n", "out_on_p", "out_
 # the bottom up. Each side's driver rail has its MIM on its own side.
 DECOUPLING = {1: [("vbn", 50.0), ("vbn_out", 50.0), ("rail_n", 30.0)],
               -1: [("vsteer_dac", 50.0), ("vsteer", 40.0), ("vsteer_off", 40.0), ("rail_p", 30.0)]}
-MIM_GAP    = 1.5
+# The kit's cmim draws its Metal5 plate 0.6 um beyond the MIM, and the plates
+# of a column are one vss polygon through the spine. Two Metal5 lines wider
+# than 10 um over a run of more than 10 um must stand 0.6 um apart (the kit's
+# rule Mn.f), so MIMs 2.0 um apart leave 0.8 um between their plates.
+MIM_GAP    = 2.0
 
 
 def other_side(net):

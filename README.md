@@ -105,7 +105,12 @@ steering gate line couples more than 1.69 fF to a net other than `vss` in the ex
 (each dump gate to `vdd`). `signoff run
 signoff/vtv.toml --only drc,lvs` on this landing's layout finds no DRC error in the kit's
 deck and an LVS match, and the planted missing via on a decoupling capacitor must fail LVS
-in CI.
+in CI. The kit's deck does not mark a gap between two parts of a metal that are both
+wider than a rule's bound, so `make wide-space` (`layout/wide_space.py`, in CI) judges
+the kit's rules on the space beside wide metal (M1.e, M1.f and Mn.e, Mn.f on Metal2 to
+Metal5) on every gap, and finds none too narrow on this landing's layout. The decoupling
+MIMs of a column stand 2.0 µm apart for it, which leaves 0.8 µm between their Metal5
+plates against the 0.6 µm of Mn.f.
 
 ![Drawn V-T-V stage core](doc/vtv_core_layout.png)
 
@@ -207,9 +212,9 @@ which CI prints.
 Two commands do all the set-up on a fresh machine with the tools of section 4. The
 first runs the whole converter at the typical corner (trim search, a coarse power-up,
 then 68 conversions of a +0.307 V differential DC input) and prints its codes and
-figures. The second runs the tests, draws and extracts the stage core, runs the
-sign-off configurations (the core's beside the other two, which run one after the
-other), then prints the list of open items.
+figures. The second runs the tests, draws the stage core, checks its space beside
+wide metal, extracts it, runs the sign-off configurations (the core's beside the other
+two, which run one after the other), then prints the list of open items.
 
 ```
 make adc
@@ -220,8 +225,8 @@ make test
 limit in `signoff/casvet.toml`, so a run to the end needs that limit raised for about
 three and a half hours. `make trim` runs the trim procedure alone, and `make chain` runs
 the three stages with stand-in nodes at the converter's timing. `make layout` draws the
-stage core into `build/gds/vtv_core.gds`, `make extract` extracts it and merges its
-parallel fingers, and `make layout-png` renders `doc/vtv_core_layout.png`. `make
+stage core into `build/gds/vtv_core.gds`, `make wide-space` checks its space beside
+wide metal, `make extract` extracts it and merges its parallel fingers, and `make layout-png` renders `doc/vtv_core_layout.png`. `make
 crossings` runs each block's shortest bench at the crossing conditions of
 `doc/crossings.rst` and the chain in the assembly at its fifteen corners (each of those
 took 9.1 to 10.8 minutes with four running side by side on this 8-core machine), and `BENCHES="..."`
@@ -240,7 +245,8 @@ in `signoff/` at the typical, slow and fast corners, with fixed-seed mismatch wh
 asks for it, and holds each figure to the specification's limits, which are locked in
 `signoff/casvet.limits.toml` and, for the drawn stage core, `signoff/vtv.limits.toml`.
 The drawn core also passes the kit's DRC, LVS against its schematic and extraction. Its last line is the verdict, and only `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open
+signed off. Where the kit's DRC deck leaves a rule's case unmarked, an own check in
+`make test` stands in: `make wide-space` for the space beside wide metal. `SIGNOFF OPEN` means that everything that failed is on the list of open
 items, `signoff/pending`, which CI prints.
 
 ## 5. Layout of the repository
