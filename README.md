@@ -105,12 +105,13 @@ steering gate line couples more than 1.69 fF to a net other than `vss` in the ex
 (each dump gate to `vdd`). `signoff run
 signoff/vtv.toml --only drc,lvs` on this landing's layout finds no DRC error in the kit's
 deck and an LVS match, and the planted missing via on a decoupling capacitor must fail LVS
-in CI. The kit's deck does not mark a gap between two parts of a metal that are both
-wider than a rule's bound, so `make wide-space` (`layout/wide_space.py`, in CI) judges
-the kit's rules on the space beside wide metal (M1.e, M1.f and Mn.e, Mn.f on Metal2 to
-Metal5) on every gap, and finds none too narrow on this landing's layout. The decoupling
-MIMs of a column stand 2.0 µm apart for it, which leaves 0.8 µm between their Metal5
-plates against the 0.6 µm of Mn.f.
+in CI. Run alone on test shapes, the kit's deck marks a 5 µm Metal5 line 0.3 µm beside
+a 50 µm plate under M5.f, but not two 50 µm plates 0.3 µm apart. So `make wide-space`
+(`layout/wide_space.py`, in CI) judges the kit's rules on the space beside wide metal
+(M1.e, M1.f and Mn.e, Mn.f on Metal2 to Metal5) on every gap, within one polygon or
+between two, and finds none too narrow on this landing's layout. The decoupling MIMs of
+a column stand 2.0 µm apart for it, which leaves 0.8 µm between their Metal5 plates
+against the 0.6 µm of Mn.f.
 
 ![Drawn V-T-V stage core](doc/vtv_core_layout.png)
 
@@ -226,8 +227,8 @@ limit in `signoff/casvet.toml`, so a run to the end needs that limit raised for 
 three and a half hours. `make trim` runs the trim procedure alone, and `make chain` runs
 the three stages with stand-in nodes at the converter's timing. `make layout` draws the
 stage core into `build/gds/vtv_core.gds`, `make wide-space` checks its space beside
-wide metal, `make extract` extracts it and merges its parallel fingers, and `make layout-png` renders `doc/vtv_core_layout.png`. `make
-crossings` runs each block's shortest bench at the crossing conditions of
+wide metal, `make extract` extracts it and merges its parallel fingers, and `make
+layout-png` renders `doc/vtv_core_layout.png`. `make crossings` runs each block's shortest bench at the crossing conditions of
 `doc/crossings.rst` and the chain in the assembly at its fifteen corners (each of those
 took 9.1 to 10.8 minutes with four running side by side on this 8-core machine), and `BENCHES="..."`
 limits it to some benches, for example `BENCHES=vtv_assembly`. `make assembly
@@ -244,10 +245,11 @@ module in `$PYTHON_EXE` (with Magic and netgen, which `signoff` calls), and `sig
 in `signoff/` at the typical, slow and fast corners, with fixed-seed mismatch where a row
 asks for it, and holds each figure to the specification's limits, which are locked in
 `signoff/casvet.limits.toml` and, for the drawn stage core, `signoff/vtv.limits.toml`.
-The drawn core also passes the kit's DRC, LVS against its schematic and extraction. Its last line is the verdict, and only `SIGNOFF PASS` is
-signed off. Where the kit's DRC deck leaves a rule's case unmarked, an own check in
-`make test` stands in: `make wide-space` for the space beside wide metal. `SIGNOFF OPEN` means that everything that failed is on the list of open
-items, `signoff/pending`, which CI prints.
+The drawn core also passes the kit's DRC, LVS against its schematic and extraction. Its
+last line is the verdict, and only `SIGNOFF PASS` is signed off. Where the kit's DRC deck
+leaves a rule's case unmarked, an own check in `make test` stands in: `make wide-space`
+for the space beside wide metal. `SIGNOFF OPEN` means that everything that failed is on
+the list of open items, `signoff/pending`, which CI prints.
 
 ## 5. Layout of the repository
 
