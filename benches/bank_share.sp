@@ -26,9 +26,9 @@ bwp     srcp    0   v = 0.8 + 0.5*v(dsrc)
 bwn     srcn    0   v = 0.8 - 0.5*v(dsrc)
 rwp     srcp    outp  1k
 rwn     srcn    outn  1k
-* 27.15u square is 1.11 pF (C_G)
-xcgp    outp    0   cap_cmim  w=27.15u l=27.15u
-xcgn    outn    0   cap_cmim  w=27.15u l=27.15u
+* 25.05u square is 0.95 pF (C_G)
+xcgp    outp    0   cap_cmim  w=25.05u l=25.05u
+xcgn    outn    0   cap_cmim  w=25.05u l=25.05u
 
 * ------------------------------------------------------------------------------
 * Top-plate stand-in

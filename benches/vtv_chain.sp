@@ -57,15 +57,15 @@ vchop  chop  0 pwl(55n {0*vdd} 55.1n {1*vdd} 155n {1*vdd} 155.1n {0*vdd}
 *   top plate       9.48 pF
 *   A out, B in     8.49 pF
 *   B out, C in     7.39 pF
-*   C out           1.06 pF per side, plus 2.64 pF floating
+*   C out           0.95 pF per side, plus 2.64 pF floating
 xtop_p  top_p vss cap_cmim w=79.45u l=79.45u
 xtop_n  top_n vss cap_cmim w=79.45u l=79.45u
 xab_p   ab_p  vss cap_cmim w=75.27u l=75.27u
 xab_n   ab_n  vss cap_cmim w=75.27u l=75.27u
 xbc_p   bc_p  vss cap_cmim w=70.16u l=70.16u
 xbc_n   bc_n  vss cap_cmim w=70.16u l=70.16u
-xcg_p   res_p vss cap_cmim w=26.53u l=26.53u
-xcg_n   res_n vss cap_cmim w=26.53u l=26.53u
+xcg_p   res_p vss cap_cmim w=25.05u l=25.05u
+xcg_n   res_n vss cap_cmim w=25.05u l=25.05u
 * residue bank while written, as two halves of opposite orientation
 xbank_a res_p res_n cap_cmim w=29.61u l=29.61u
 xbank_b res_n res_p cap_cmim w=29.61u l=29.61u

@@ -93,8 +93,8 @@ cwire_ab_p   abp  0  22f
 cwire_ab_n   abn  0  22f
 cwire_bc_p   bcp  0  22f
 cwire_bc_n   bcn  0  22f
-xstage_out_p res_p 0  cap_cmim w=26.5u l=26.5u
-xstage_out_n res_n 0  cap_cmim w=26.5u l=26.5u
+xstage_out_p res_p 0  cap_cmim w=25.05u l=25.05u
+xstage_out_n res_n 0  cap_cmim w=25.05u l=25.05u
 cwire_out_p  res_p 0  15f
 cwire_out_n  res_n 0  15f
 

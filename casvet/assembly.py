@@ -281,6 +281,18 @@ def freeze_instant(table, vdd, stage, begin, done):
     return min(falls)
 
 
+def stage_outputs(table, instants, settled):
+    """Each stage's output difference: stages A and B AFTER_DONE after their
+    done, as the next stage starts from them, and stage C at the instant
+    settled, once its output and the bank have shared their charge, which is
+    what the bank holds at the end of its write."""
+    if settled < instants["c"] + AFTER_DONE:
+        raise MeasurementError(f"stage C is read {(settled - instants['c']) * 1e9:+.3f} ns from its done, "
+                               "before its output has settled")
+    reads = {"a": instants["a"] + AFTER_DONE, "b": instants["b"] + AFTER_DONE, "c": settled}
+    return {stage: float(differential(table, OUTPUTS[stage], [reads[stage]])[0]) for stage in STAGES}
+
+
 def run_figures(table, vdd, run, probes):
     """Residue, stage outputs, written C1 plate, the next share and each stage's
     steering in the measured conversion of one run."""
@@ -292,8 +304,6 @@ def run_figures(table, vdd, run, probes):
         raise MeasurementError(f"{run.label}: chop read {chop:+.0f} in the measured conversion, "
                                f"the phases set {expected:+.0f}")
     residue = float(differential(table, "top", [instants["start"]])[0])
-    outputs = {stage: float(differential(table, OUTPUTS[stage], [instants[stage] + AFTER_DONE])[0])
-               for stage in STAGES}
 
     # the write of the measured conversion ends in the next one, before its share
     following = conversion_start(MEASURED + 1) * 1e-9
@@ -302,6 +312,7 @@ def run_figures(table, vdd, run, probes):
     share = measure.first_edge(time, table["v(share1_l)"], vdd / 2, following, following + (SHARE_ON + 1) * 1e-9)
     if write_end is None or share is None:
         raise MeasurementError(f"{run.label}: the write or the share after the measured conversion is missing")
+    outputs = stage_outputs(table, instants, write_end - BEFORE_WRITE)
     written = plate(table, "c1", write_end - BEFORE_WRITE)
     half = "c2a" if run.parity(MEASURED + 1) == 0 else "c2b"
     before, after = share - BEFORE_SHARE, share + AFTER_SHARE

@@ -1000,7 +1000,9 @@ kit buffers, the DAC held and the bank written during the chain. Each of four
 runs holds two conversions 100 ns apart at ±2.2 mV and reads the second, in
 either chop state, so that the bias lines are in their periodic state. The
 stage gains, G1 (the written C1 plate over the top-plate residue), the share
-taps and G1·K_EF are fitted over the four runs, and each stage's I_OUT legs
+taps and G1·K_EF are fitted over the four runs, with stages A and B read
+0.5 ns after their done and stage C at its settled output, at the end of the
+bank's write, and each stage's I_OUT legs
 are read at the instant at which freeze starts to end its pulses. The code is
 the one that the trim procedure picks at the corner's process. The rows are in
 ``signoff/crossings/vtv_assembly.toml``, at tt, slow, fast and twelve
@@ -1104,8 +1106,8 @@ run a corner, with other runs sharing this 8-core machine.
        from a 2u/4u inverter, 0.47 % at fast, where the dump turned off about
        50 ps before the output turned on, and 0.94 % at slow with a 0.3 µm
        inverter PMOS; the landed pull-down with a 1.6 µm window, 0.58 % and
-       0.61 % at slow. With it, at all fifteen corners (README, section 2.3; one
-       run a corner, four side by side), every lagging leg is fully steered
+       0.61 % at slow. With it, at all fifteen corners (one run a corner, four
+       side by side, stage C read 0.5 ns after its done), every lagging leg is fully steered
        at least 0.36 ns before freeze, the leg currents of B and C match
        within 0.23 % except stage C's 0.34 % at ff, 1.08 V, 85 °C (0.07 V from
        triode there), and G1·K_EF reads 0.882 to 0.966 except 0.839 at tt,
@@ -1113,6 +1115,30 @@ run a corner, with other runs sharing this 8-core machine.
        85 °C: stages B and C lose up to
        6.6 % of gain from -40 °C to 85 °C at 1.08 V while stage A loses under
        1 %, for a cause not found. Open.
+   * - Read at its settled output, at the end of the bank's write, stage C
+       read 1.9275 at tt (code 4) against 1.94 to 2.06, with stages A and B
+       at 1.987 and 2.001 (commit b1cf4bb's circuit, one run); read 0.5 ns
+       after its done, as the bench had read it, it gave 1.971 in the runs
+       pp0 and nn0 of a tt run of the same circuit.
+     - Stage C's output difference falls for about 2 ns after its done while
+       the bank's plates charge behind the write switches (at tt 61.47 mV at
+       0.5 ns, 60.14 mV at the write's end), so the settled charge sees about
+       6.69 pF a side of differential capacitance, where C_G had been sized
+       on the early read. At tt its legs gave within 0.7 % of stage B's charge
+       a picosecond and its output cascodes kept 0.36 V to 0.39 V beyond
+       saturation at freeze (runs pp0 and nn0, read by a script outside the
+       project), so headroom is not the cause there.
+     - C_G from 1.06 pF to 0.95 pF a side, in the trim deck and the chain
+       bench's stand-in too (attempt 2). Attempt 1, 0.84 pF, read stage C at
+       1.989, 2.036 and 1.997 at tt, slow and fast, but its leg currents
+       differed at freeze by 0.362 % at tt, 1.08 V, 85 °C and 0.314 % at ss,
+       1.08 V, 85 °C (0.224 % and 0.183 % with 1.06 pF) and 0.767 % at ff,
+       1.08 V, 85 °C (0.313 %), since the smaller common-mode capacitance let
+       the outputs fall further. With 0.95 pF stages A, B and C read 1.984,
+       1.999 and 1.958 at tt, 1.969, 2.025 and 2.000 at slow and 2.031, 2.016
+       and 1.965 at fast; stage C's leg currents match within 0.272 % and
+       0.238 % at the first two hot corners but differ by 0.458 % at ff,
+       1.08 V, 85 °C. Met at tt, slow and fast.
 
 10. Gain mismatch on the schematic
 ==================================

@@ -429,3 +429,9 @@ findings are listed in the table below.
      - A schematic configuration with a row a stage; the circuit's mend is
        open.
      - ``gain_sigma`` rows, ``signoff/schematic.toml`` (open)
+   * - 42
+     - Stage C was read 0.5 ns after its done, before the bank took its
+       charge; settled, it read 1.9275 at tt.
+     - serious
+     - C_G from 1.06 pF to 0.95 pF, sized on the settled read.
+     - ``assembly_gain_c`` read settled at tt, slow and fast

@@ -65,12 +65,16 @@ xdone done_o donec vdda vss sg13g2_buf_1
 * nodes are 3 % (A out) and 2.6 % (B out) above the plan's ratio of 1.143,
 * because stages B and C ramp near vdd, where their cascodes and detectors give
 * them 3 % to 5 % less gain than stage A at the same ratio (chain run at tt).
+* C out is 0.95 pF a side (25.05 um). Stage C is read settled, once the bank
+* it writes has taken its charge, and with 1.06 pF it read 3.6 % below stage B
+* at tt. 0.84 pF left its output cascodes too little headroom at 1.08 V and
+* 85 C, where its leg currents then differed by 0.36 % at freeze (assembly runs).
 xstage_ab_p  abp  vss cap_cmim w=75.17u l=75.17u
 xstage_ab_n  abn  vss cap_cmim w=75.17u l=75.17u
 xstage_bc_p  bcp  vss cap_cmim w=70.05u l=70.05u
 xstage_bc_n  bcn  vss cap_cmim w=70.05u l=70.05u
-xstage_out_p outp vss cap_cmim w=26.5u l=26.5u
-xstage_out_n outn vss cap_cmim w=26.5u l=26.5u
+xstage_out_p outp vss cap_cmim w=25.05u l=25.05u
+xstage_out_n outn vss cap_cmim w=25.05u l=25.05u
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -356,3 +356,43 @@ def test_a_mismatch_run_is_read_at_its_instants():
 def test_a_mismatch_run_in_the_wrong_chop_state_fails():
     with pytest.raises(MeasurementError, match="chop"):
         assembly.mismatch_figures(mismatch_table(chop_level=VDD), VDD, Run(1, 1, 1, 6.3))
+
+
+# ------------------------------------------------------------------------------
+# Stage outputs
+# ------------------------------------------------------------------------------
+def settling_table():
+    """Outputs that step at each done; stage C's then settles 2 % lower over
+    2 ns, as its output shares charge with the bank. Times in ns."""
+    time = np.arange(0.0, 100.0, 0.01) * NS
+    dones = {"a": 20.0, "b": 30.0, "c": 40.0}
+    levels = {"a": 8e-3, "b": -16e-3, "c": 30e-3}
+    table = {"time": time}
+    for stage, name in assembly.OUTPUTS.items():
+        level = levels[stage] * step(time, dones[stage] * NS, level=1.0)
+        if stage == "c":
+            level = level * (1 - 0.02 * np.clip((time / NS - dones[stage]) / 2.0, 0.0, 1.0))
+        table[f"v(xcore.{name}p)"] = 0.9 + level / 2
+        table[f"v(xcore.{name}n)"] = 0.9 - level / 2
+    return table, {stage: at * NS for stage, at in dones.items()}
+
+
+def test_stage_c_is_read_settled_and_the_others_after_their_done():
+    table, instants = settling_table()
+    outputs = assembly.stage_outputs(table, instants, 60.0 * NS)
+    assert outputs == pytest.approx({"a": 8e-3, "b": -16e-3, "c": 30e-3 * 0.98}, rel=1e-6)
+    # 0.5 ns after its done stage C has moved only an eighth of its settling
+    early = assembly.stage_outputs(table, instants, instants["c"] + assembly.AFTER_DONE)
+    assert early["c"] == pytest.approx(30e-3 * (1 - 0.02 / 4), rel=1e-6)
+
+
+def test_stage_c_read_before_it_settles_fails():
+    table, instants = settling_table()
+    with pytest.raises(MeasurementError, match="before its output has settled"):
+        assembly.stage_outputs(table, instants, instants["c"])
+
+
+def test_stage_c_read_outside_the_run_fails():
+    table, instants = settling_table()
+    with pytest.raises(MeasurementError, match="outside"):
+        assembly.stage_outputs(table, instants, 120.0 * NS)

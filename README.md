@@ -71,8 +71,8 @@ on the drawn core (extracted, fingers merged), except where a row names another 
 | I_OUT trim step's largest distance from the mean step, DC | `vtv_legs`, tt / slow / fast, drawn | 0.0046 / 0.0085 / 0.0044 of a step (mean step 1.90 / 1.81 / 1.91 % of code 3's current) | at most 0.25 (own row) | met |
 | Trim span below and above the mid-range gain | `vtv_trim_span`, tt, drawn | 7.15 % / 7.13 % | at least 7 % (own rows) | met |
 | Largest trim step | `vtv_trim_span`, tt, drawn | 2.29 % | at most 2.0 % (own row) | open |
-| Stage C common-mode fall | `vtv_chain`, tt / slow / fast, drawn | 0.291 / 0.170 / 0.450 V | under 0.6 V (own row) | met |
-| Stage gains A, B, C in the chain, code 3 | `vtv_chain`, tt / slow / fast, drawn | 2.024, 1.994, 1.986 / 2.022, 2.034, 2.056 / 2.025, 1.944, 1.903 | within 3 % of `vtv_trim` (plan) | open, C at fast |
+| Stage C common-mode fall | `vtv_chain`, tt / slow / fast, drawn, one run a corner outside CI on this landing's circuits | 0.324 / 0.189 / 0.500 V | under 0.6 V (own row) | met |
+| Stage gains A, B, C in the chain, code 3 | `vtv_chain`, tt / slow / fast, drawn, the same runs | 2.025, 1.998, 2.031 / 2.021, 1.996, 2.124 / 2.017, 1.935, 1.931 | within 3 % of `vtv_trim` (plan) | open, C at slow, B and C at fast |
 | Top-plate parasitic beside C_S | `top_parasitic`, tt / slow / fast, drawn core in the bench | 194.1 / 191.7 / 195.6 fF | under 115 fF (own row) | open |
 | Front-end settling, 7.5 ns window | `frontend_settle`, slow, drawn core in the bench | 0.073 LSB | under 0.1 LSB (own row) | met |
 
@@ -86,10 +86,9 @@ is listed in `signoff/pending`.
 
 The leading leg at its pulse start reads 2.6 % above its current at freeze at slow (24.4 %
 on commit 20d387b, where the reading fell inside the output gate's turn-on kick, before
-the delayed dump pull-downs). In the chain bench stage C reads 5.0 % below the trim bench
-at fast, and inside the assembly
-stages B and C read up to 6.6 % lower at 85 °C than at -40 °C, which takes G1·K_EF below
-its row at three hot corners (section 2.3). The converter's figures were recorded before the cascode-steered core, on
+the delayed dump pull-downs). In the chain bench stage C reads 3.4 % above the trim bench
+at slow and 3.6 % below it at fast, and inside the assembly
+stage B reads below its row at 1.08 V and 85 °C with tt and ss devices (section 2.3). The converter's figures were recorded before the cascode-steered core, on
 the circuits of an earlier landing, and are given in section 2.2.
 
 ### 2.1 Drawn stage core
@@ -154,44 +153,38 @@ The power breakdown by block is in section 6 of the design notes.
 `benches/vtv_assembly.py` runs the three stages inside `casvet_core` (drawn core
 extracted, fingers merged) under the logic's phases from kit buffers, at the code that
 the trim procedure picks for the corner's process, and reads the second of two
-conversions 100 ns apart in four runs of ±2.2 mV. Its rows are in
+conversions 100 ns apart in four runs of ±2.2 mV: stages A and B 0.5 ns after their
+done, and stage C at its settled output, at the end of the bank's write. Its rows are in
 `signoff/crossings/vtv_assembly.toml` at tt, slow, fast and twelve crossings, outside CI.
 Each stage's dump cascode turns off one inverter after its output cascode turns on, and
 stages B and C end their pulses 0.82 ns (tt) to 0.96 ns (slow) after the later one
 starts. The figures below come from `signoff sim -j 1
 signoff/crossings/vtv_assembly.toml vtv_assembly --corner C` on this landing's circuits,
-one run a corner, four corners side by side on this 8-core machine (9.1 to 10.8 minutes
-each). The procedure picks code 4 for tt and ss
-devices and code 5 for ff devices; ff devices carry bcs passives and ss devices wcs except
-in the last two rows.
+one run a corner, with four to seven runs sharing this 8-core machine (23 to 26 minutes
+each). The five cold crossings with tt and ff devices and ss, 1.32 V, -40 °C have not
+been run on these circuits. The procedure picks code 4 for tt and ss devices and code 5
+for ff devices; ff devices carry bcs passives and ss devices wcs except in the last two
+rows.
 
 | Corner | Stages A, B, C (1.94 to 2.06) | G1·K_EF (0.87 to 1.04) | Leg currents of B, C at freeze (at most 0.3 %) |
 |---|---|---|---|
-| tt | 1.962, 1.981, 1.947 | 0.883 | 0.02 %, 0.10 % |
-| slow (ss, 1.08 V, -40 °C) | 1.962, 2.010, 2.074, C missed | 0.924 | 0.21 %, 0.17 % |
-| fast (ff, 1.32 V, 85 °C) | 2.011, 1.997, 1.912, C missed | 0.913 | 0.06 %, 0.18 % |
-| tt, 1.08 V, -40 °C | 1.963, 2.003, 2.024 | 0.907 | 0.14 %, 0.08 % |
-| tt, 1.08 V, 85 °C | 1.947, 1.900, 1.890, B and C missed | 0.839, missed | 0.04 %, 0.23 % |
-| tt, 1.32 V, -40 °C | 1.968, 1.969, 1.932, C missed | 0.887 | 0.06 %, 0.05 % |
-| tt, 1.32 V, 85 °C | 1.966, 1.965, 1.899, C missed | 0.869, missed | 0.05 %, 0.14 % |
-| ss, 1.08 V, 85 °C | 1.942, 1.913, 2.071, B and C missed | 0.855, missed | 0.03 %, 0.18 % |
-| ss, 1.32 V, -40 °C | 1.979, 1.989, 1.982 | 0.919 | 0.22 %, 0.23 % |
-| ss, 1.32 V, 85 °C | 1.967, 1.970, 1.947 | 0.882 | 0.03 %, 0.11 % |
-| ff, 1.08 V, -40 °C | 2.011, 2.036, 2.003 | 0.966 | 0.19 %, 0.14 % |
-| ff, 1.08 V, 85 °C | 1.992, 1.945, 1.906, C missed | 0.883 | 0.02 %, 0.34 %, missed |
-| ff, 1.32 V, -40 °C | 2.010, 1.997, 1.945 | 0.927 | 0.07 %, 0.12 % |
-| ss devices, bcs passives, 1.08 V, -40 °C | 1.968, 2.014, 2.091, C missed | 0.925 | 0.20 %, 0.16 % |
-| ff devices, wcs passives, 1.32 V, 85 °C | 1.996, 1.981, 1.946 | 0.914 | 0.07 %, 0.16 % |
+| tt | 1.984, 1.999, 1.958 | 0.927 | 0.03 %, 0.14 % |
+| slow (ss, 1.08 V, -40 °C) | 1.969, 2.025, 2.000 | 0.960 | 0.21 %, 0.14 % |
+| fast (ff, 1.32 V, 85 °C) | 2.031, 2.016, 1.965 | 0.975 | 0.08 %, 0.22 % |
+| tt, 1.08 V, 85 °C | 1.954, 1.928, 1.938, B and C missed | 0.872 | 0.04 %, 0.27 % |
+| tt, 1.32 V, 85 °C | 1.993, 1.986, 1.943 | 0.918 | 0.05 %, 0.17 % |
+| ss, 1.08 V, 85 °C | 1.956, 1.934, 1.968, B missed | 0.891 | 0.03 %, 0.24 % |
+| ss, 1.32 V, 85 °C | 1.990, 1.994, 1.966 | 0.931 | 0.04 %, 0.14 % |
+| ff, 1.08 V, 85 °C | 2.000, 1.987, 1.946 | 0.922 | 0.03 %, 0.46 %, missed |
+| ss devices, bcs passives, 1.08 V, -40 °C | 1.985, 2.028, 1.990 | 0.967 | 0.21 %, 0.13 % |
+| ff devices, wcs passives, 1.32 V, 85 °C | 2.024, 2.010, 2.000 | 0.984 | 0.08 %, 0.20 % |
 
-At every corner each stage's lagging side carries its whole leg at freeze, at least
-0.36 ns before it, and stage A's leg currents match within 0.03 %. G1·K_EF misses at
-three hot corners: at tt and 1.08 V stages B and C read 5.1 % and 6.6 % below their
-gains at -40 °C and at ss and 1.08 V stage B 4.8 % below, while stage A moves by under
-1 %. Stage C's leg currents miss by 0.04 % at ff, 1.08 V and 85 °C, where its output
-cascodes keep only 0.07 V beyond saturation at freeze, and stage C's gain misses 1.94
-to 2.06 at eight of the fifteen corners, from 1.890 to 2.091. The
-misses, their causes and the attempts are in section 9 of the design notes and in
-`signoff/pending`.
+At every corner run each stage's lagging side carries its whole leg at freeze, at least
+0.51 ns before it, and stage A's leg currents match within 0.04 %. Stage B reads below
+1.94 at 1.08 V and 85 °C with tt and ss devices, and stage C with tt devices there. Stage
+C's leg currents differ by 0.46 % at ff, 1.08 V and 85 °C, where its outputs fall
+furthest. The misses, their causes and the attempts are in section 9 of the design notes
+and in `signoff/pending`.
 
 ### 2.4 Gain mismatch on the schematic
 
