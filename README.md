@@ -160,9 +160,8 @@ Each stage's dump cascode turns off one inverter after its output cascode turns 
 stages B and C end their pulses 0.82 ns (tt) to 0.96 ns (slow) after the later one
 starts. The figures below come from `signoff sim -j 1
 signoff/crossings/vtv_assembly.toml vtv_assembly --corner C` on this landing's circuits,
-one run a corner, with four to seven runs sharing this 8-core machine (23 to 26 minutes
-each). The five cold crossings with tt and ff devices and ss, 1.32 V, -40 °C have not
-been run on these circuits. The procedure picks code 4 for tt and ss devices and code 5
+one run a corner, with four to seven runs sharing this 8-core machine (23 to 28 minutes
+each). The procedure picks code 4 for tt and ss devices and code 5
 for ff devices; ff devices carry bcs passives and ss devices wcs except in the last two
 rows.
 
@@ -171,16 +170,21 @@ rows.
 | tt | 1.984, 1.999, 1.958 | 0.927 | 0.03 %, 0.14 % |
 | slow (ss, 1.08 V, -40 °C) | 1.969, 2.025, 2.000 | 0.960 | 0.21 %, 0.14 % |
 | fast (ff, 1.32 V, 85 °C) | 2.031, 2.016, 1.965 | 0.975 | 0.08 %, 0.22 % |
+| tt, 1.08 V, -40 °C | 1.980, 2.019, 1.971 | 0.941 | 0.13 %, 0.07 % |
 | tt, 1.08 V, 85 °C | 1.954, 1.928, 1.938, B and C missed | 0.872 | 0.04 %, 0.27 % |
+| tt, 1.32 V, -40 °C | 2.009, 2.001, 1.989 | 0.968 | 0.04 %, 0.08 % |
 | tt, 1.32 V, 85 °C | 1.993, 1.986, 1.943 | 0.918 | 0.05 %, 0.17 % |
-| ss, 1.08 V, 85 °C | 1.956, 1.934, 1.968, B missed | 0.891 | 0.03 %, 0.24 % |
+| ss, 1.08 V, 85 °C | 1.956, 1.934, 1.968, B missed | 0.890 | 0.03 %, 0.24 % |
+| ss, 1.32 V, -40 °C | 2.015, 2.021, 2.013 | 0.992 | 0.21 %, 0.20 % |
 | ss, 1.32 V, 85 °C | 1.990, 1.994, 1.966 | 0.931 | 0.04 %, 0.14 % |
+| ff, 1.08 V, -40 °C | 2.032, 2.051, 1.994 | 1.008 | 0.18 %, 0.11 % |
 | ff, 1.08 V, 85 °C | 2.000, 1.987, 1.946 | 0.922 | 0.03 %, 0.46 %, missed |
+| ff, 1.32 V, -40 °C | 2.042, 2.026, 2.006 | 1.006 | 0.13 %, 0.20 % |
 | ss devices, bcs passives, 1.08 V, -40 °C | 1.985, 2.028, 1.990 | 0.967 | 0.21 %, 0.13 % |
 | ff devices, wcs passives, 1.32 V, 85 °C | 2.024, 2.010, 2.000 | 0.984 | 0.08 %, 0.20 % |
 
-At every corner run each stage's lagging side carries its whole leg at freeze, at least
-0.51 ns before it, and stage A's leg currents match within 0.04 %. Stage B reads below
+At every corner each stage's lagging side carries its whole leg at freeze, at least
+0.36 ns before it, and stage A's leg currents match within 0.04 %. Stage B reads below
 1.94 at 1.08 V and 85 °C with tt and ss devices, and stage C with tt devices there. Stage
 C's leg currents differ by 0.46 % at ff, 1.08 V and 85 °C, where its outputs fall
 furthest. The misses, their causes and the attempts are in section 9 of the design notes
