@@ -381,7 +381,7 @@ def test_stage_c_is_read_settled_and_the_others_after_their_done():
     table, instants = settling_table()
     outputs = assembly.stage_outputs(table, instants, 60.0 * NS)
     assert outputs == pytest.approx({"a": 8e-3, "b": -16e-3, "c": 30e-3 * 0.98}, rel=1e-6)
-    # 0.5 ns after its done stage C has moved only an eighth of its settling
+    # 0.5 ns after its done stage C has moved only a quarter of its settling
     early = assembly.stage_outputs(table, instants, instants["c"] + assembly.AFTER_DONE)
     assert early["c"] == pytest.approx(30e-3 * (1 - 0.02 / 4), rel=1e-6)
 
